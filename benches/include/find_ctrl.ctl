@@ -1,0 +1,47 @@
+* VCTRL for a wanted lower cutoff, by a short AC search at the run's own corner (architecture,
+* "Trim procedure"): fL is the -3 dB point below the response's peak. The bench sets fl_target (Hz)
+* before this part; it leaves the param ctrl at the point found (circuit reset there), and the
+* variables ctrl_found and fl_found. 2 + 7 AC runs: the ends tell which way fL moves, then bisection.
+* A crossing below the sweep's lowest frequency counts as fL = 0.005 Hz (flm's preset).
+.control
+set c_lo = 0
+set c_hi = 1
+alterparam ctrl = 0
+reset
+ac dec 10 0.01 10k
+let flm = 0.005
+meas ac gpk max vdb(out)
+let lvl = gpk - 3
+meas ac flm when vdb(out)=$&lvl rise=1
+set fl_at0 = "$&flm"
+alterparam ctrl = 1
+reset
+ac dec 10 0.01 10k
+let flm = 0.005
+meas ac gpk max vdb(out)
+let lvl = gpk - 3
+meas ac flm when vdb(out)=$&lvl rise=1
+* up = 1 when fL rises with VCTRL
+let up = flm > $fl_at0
+set fl_up = "$&up"
+repeat 7
+  let c = ($c_lo + $c_hi)/2
+  set c_mid = "$&c"
+  alterparam ctrl = $c_mid
+  reset
+  ac dec 10 0.01 10k
+  let flm = 0.005
+  meas ac gpk max vdb(out)
+  let lvl = gpk - 3
+  meas ac flm when vdb(out)=$&lvl rise=1
+  set fl_found = "$&flm"
+  let above = flm > $fl_target
+  if above eq $fl_up
+    set c_hi = $c_mid
+  else
+    set c_lo = $c_mid
+  end
+end
+set ctrl_found = $c_mid
+echo "ctrl_found = $ctrl_found"
+.endc

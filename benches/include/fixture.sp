@@ -1,0 +1,20 @@
+* Bench fixture of the channel (architecture, "Benches"): supply, VREF, the control pin, the trim
+* pins driven to 0 or VDD from the params gcode and bcode (bit 0 the LSB), the electrode's 25 kOhm
+* source resistance on each input (noiseless in .noise) and the 2 pF sampling load on OUT.
+* The bench adds its sources at sp and sn and instantiates the channel.
+.param gcode=8 bcode=8 ctrl=0.5
+VDD vdd 0 dc {vdd} ac 0
+VREF vref 0 dc {vref}
+VCTRL vctrl 0 dc {ctrl*vdd}
+VGT0 gt0 0 dc {vdd*(gcode-2*floor(gcode/2))}
+VGT1 gt1 0 dc {vdd*(floor(gcode/2)-2*floor(gcode/4))}
+VGT2 gt2 0 dc {vdd*(floor(gcode/4)-2*floor(gcode/8))}
+VGT3 gt3 0 dc {vdd*(floor(gcode/8)-2*floor(gcode/16))}
+VBT0 bt0 0 dc {vdd*(bcode-2*floor(bcode/2))}
+VBT1 bt1 0 dc {vdd*(floor(bcode/2)-2*floor(bcode/4))}
+VBT2 bt2 0 dc {vdd*(floor(bcode/4)-2*floor(bcode/8))}
+VBT3 bt3 0 dc {vdd*(floor(bcode/8)-2*floor(bcode/16))}
+RSP sp inp 25k noisy=0
+RSN sn inn 25k noisy=0
+CL out 0 2p
+.include benches/include/ibpred.sp
