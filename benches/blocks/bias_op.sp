@@ -4,11 +4,11 @@
 * for inject_pct). R is read from a separate rppd of the core resistor's size (w, l, b as R1) with
 * 50 mV across, at the core resistor's own potential (VDD end), body at VSS.
 * Prediction (R16): IB_pred = M x factor(code) x n UT ln(K) / R, factor(code) = (20.5 + code)/27.7,
-*   n = 1.332 (slope factor of the gm-setting sg13_hv_pmos, fitted at tt), K = 4, M = 55.4/28.
+*   n = 1.551 (slope factor of the gm-setting sg13_hv_pmos, fitted at tt), K = 4, M = 55.4/28.
 .param vr=0.05
 vdd vdd 0 {vdd}
 but ut 0 v=8.617333e-5*(temper+273.15)
-xrref vdd rrn 0 rppd w=0.5e-6 l=190.0e-6 b=0 m=1
+xrref vdd rrn 0 rppd w=0.5e-6 l=216.5e-6 b=0 m=1
 vrr rrn 0 {vdd-vr}
 xc0 vdd 0 0 0 0 0 ib0 bias
 vm0 ibn0 ib0 0
@@ -63,8 +63,8 @@ vs8 vdd vdd8 0
 op
 let ut = v(ut)
 let r = 0.05/i(vrr)
-* unit = IB_pred at factor 1: M n UT ln(K)/R with M = 55.4/28, n = NFIT, K = 4
-let unit = (55.4/28)*1.332*ut*ln(4)/r
+* unit = IB_pred at factor 1: M n UT ln(K)/R with M = 55.4/28, n = 1.551, K = 4
+let unit = (55.4/28)*1.551*ut*ln(4)/r
 let ib0 = i(vm0)
 let ib1 = i(vm1)
 let ib2 = i(vm2)
@@ -83,113 +83,50 @@ let ib14 = i(vm14)
 let ib15 = i(vm15)
 let ibnom = ib8/((20.5+8)/27.7)
 let ib_ratio = ib8/(unit*(20.5+8)/27.7)
+* relative steps (percent of the lower code's IB) and absolute steps (uA) over all 16 codes
+let ibv = vector(16)
+let ibv[0] = ib0
+let ibv[1] = ib1
+let ibv[2] = ib2
+let ibv[3] = ib3
+let ibv[4] = ib4
+let ibv[5] = ib5
+let ibv[6] = ib6
+let ibv[7] = ib7
+let ibv[8] = ib8
+let ibv[9] = ib9
+let ibv[10] = ib10
+let ibv[11] = ib11
+let ibv[12] = ib12
+let ibv[13] = ib13
+let ibv[14] = ib14
+let ibv[15] = ib15
 let smax = 0
 let smin = 100
-let s = 100*(ib1-ib0)/ib0
-if s > smax
-  let smax = s
+let amax = 0
+let amin = 1
+let k = 0
+while k < 15
+  let a = ibv[k+1] - ibv[k]
+  let s = 100*a/ibv[k]
+  if s > smax
+    let smax = s
+  end
+  if s < smin
+    let smin = s
+  end
+  if a > amax
+    let amax = a
+  end
+  if a < amin
+    let amin = a
+  end
+  let k = k + 1
 end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib2-ib1)/ib1
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib3-ib2)/ib2
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib4-ib3)/ib3
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib5-ib4)/ib4
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib6-ib5)/ib5
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib7-ib6)/ib6
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib8-ib7)/ib7
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib9-ib8)/ib8
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib10-ib9)/ib9
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib11-ib10)/ib10
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib12-ib11)/ib11
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib13-ib12)/ib12
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib14-ib13)/ib13
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
-let s = 100*(ib15-ib14)/ib14
-if s > smax
-  let smax = s
-end
-if s < smin
-  let smin = s
-end
+* spread of the absolute steps: (largest - smallest) over the mean step (IB15 - IB0)/15
+let step_spread_pct = 100*(amax-amin)/((ib15-ib0)/15)
+let step_min_ua = 1e6*amin
+let step_max_ua = 1e6*amax
 let ib_ua = 1e6*ib8
 let ib_code0_ua = 1e6*ib0
 let ib_code15_ua = 1e6*ib15
@@ -197,16 +134,16 @@ let ib_code0_rel = ib0/ibnom
 let ib_code15_rel = ib15/ibnom
 let ib_ratio_code0 = ib0/(unit*20.5/27.7)
 let ib_ratio_code15 = ib15/(unit*35.5/27.7)
-let inject_pct = 100*@n.xdut.xminj.nsg13_lv_nmos[ids]/ib8
+let inject_pct = 100*@n.xdut.xminj.nsg13_hv_nmos[ids]/ib8
 let idd_ua = 1e6*(i(vs8)+ib8)
 let r_kohm = r/1e3
 let v_ib = v(ibn8)
 let v_pg = v(xdut.pg)
 let v_ng = v(xdut.ng)
 let v_su = v(xdut.su)
-let icore_ua = 1e6*@n.xdut.xmn2.nsg13_lv_nmos[ids]
+let icore_ua = 1e6*@n.xdut.xmn2.nsg13_hv_nmos[ids]
 let ipu_na = -1e9*@n.xdut.xmpu.nsg13_hv_pmos[ids]
-let n_fit = 1.332*ib_ratio
+let n_fit = 1.551*ib_ratio
 echo "ib_ua = $&ib_ua"
 echo "ib_code0_ua = $&ib_code0_ua"
 echo "ib_code15_ua = $&ib_code15_ua"
@@ -217,6 +154,9 @@ echo "ib_code0_rel = $&ib_code0_rel"
 echo "ib_code15_rel = $&ib_code15_rel"
 echo "max_step_pct = $&smax"
 echo "min_step_pct = $&smin"
+echo "step_min_ua = $&step_min_ua"
+echo "step_max_ua = $&step_max_ua"
+echo "step_spread_pct = $&step_spread_pct"
 echo "inject_pct = $&inject_pct"
 echo "idd_ua = $&idd_ua"
 echo "r_kohm = $&r_kohm"
