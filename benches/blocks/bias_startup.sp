@@ -32,16 +32,20 @@ let n = length(er)-1
 let idx = vector(length(er))
 let bad = er gt 0.1
 let ilast = vecmax(bad*idx)
-let tin = time[ilast+1]
-if ilast >= n
-  let tin = 1
+* never inside at the end: i1 stays at the last sample and tin is 1 s (t_start_us about 1e6)
+let i1 = ilast + 1
+let tin = 1
+if i1 <= n
+  let tin = time[i1]
+else
+  let i1 = n
 end
 * IB may settle before VDD reaches 90% (slow ramps): then t_start_us is 0 and vdd_in says where it settled
 let t_start_us = 1e6*(tin - t90)
 if t_start_us < 0
   let t_start_us = 0
 end
-let vdd_in = v(vdd)[ilast+1]
+let vdd_in = v(vdd)[i1]
 let ib_ratio = i(vm)[n]/pred[n]
 let inject_pct = 100*@n.xdut.xminj.nsg13_hv_nmos[ids][n]/i(vm)[n]
 let ib_ua = 1e6*i(vm)[n]

@@ -31,3 +31,5 @@ bias_startup (schematic), t_start_us (VDD at 90% to IB within 10% of its predict
 tt 1.53 (tramp 1 us) and 0 (1 ms: IB settled at VDD 0.68 V, before the 90% point); ss_cold 1.99 / 0
 (at 0.75 V); ff_hot 1.30 / 0 (at 0.60 V). ib_ratio and inject_pct at the end as in bias_op.
 Failures met and mended: doc/notes/bias-mirror-dibl.md, doc/notes/bias-switch-leakage.md.
+Planted fault (XMREL removed from the netlist, tt, both ramps): IB 2.74 uA, ib_ratio 2.66,
+inject_pct 328, t_start_us 1e6 (never settles): caught.
