@@ -41,62 +41,62 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=TAIL}
 T {M2 800/1 ng=16: pair, XP side: matched to M1, well at common source} 1180 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSA l=20u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.6e-12 as=9.6e-12 pd=2.88e-05 ps=2.88e-05
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSA l=40u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.6e-12 as=9.6e-12 pd=2.88e-05 ps=2.88e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {MSA 24/20 ng=6: fold sink 3.0 uA: 6 fingers of 4/20 like MBD, long and low gm/I for flicker and thermal noise} 1580 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSB l=20u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.6e-12 as=9.6e-12 pd=2.88e-05 ps=2.88e-05
+T {MSA 24/40 ng=6: fold sink 3.2 uA: 6 fingers of 4/40 like MBD; 40 um long: low gm/I and 960 um2 for flicker (2.2 -> 1.5 uVrms), ro for A0} 1580 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSB l=40u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X ad=9.6e-12 as=9.6e-12 pd=2.88e-05 ps=2.88e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {MSB 24/20 ng=6: fold sink 3.1 uA, matched to MSA} 1980 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MCA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.6e-12 as=1.6e-12 pd=4.8e-06 ps=4.8e-06
+T {MSB 24/40 ng=6: fold sink 3.2 uA, matched to MSA} 1980 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MCA l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.6e-12 as=2.4e-12 pd=4.8e-06 ps=7.2e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l25 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l27 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {MCA 4/1 ng=1: NMOS cascode 1 uA: short, wide, small Vgs} 2380 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MCB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.6e-12 as=1.6e-12 pd=4.8e-06 ps=4.8e-06
+T {MCA 8/4 ng=2: NMOS cascode 1.2 uA: 4 um long for gm ro (A0); W/L 2, 9x the density of MCD, puts FA at 0.25 V (tt) and keeps 0.15 V VDS at ss_cold 1.08 V} 2380 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MCB l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.6e-12 as=2.4e-12 pd=4.8e-06 ps=7.2e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l30 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l31 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {MCB 4/1 ng=1: NMOS cascode 1 uA, matched to MCA} -20 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MLA l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.6e-12 as=1.6e-12 pd=4.8e-06 ps=4.8e-06
+T {MCB 8/4 ng=2: NMOS cascode 1.2 uA, matched to MCA} -20 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MLA l=20u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.6e-12 as=2.4e-12 pd=4.8e-06 ps=7.2e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l33 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l34 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {MLA 4/10 ng=1: PMOS mirror load 1 uA: long for flicker and match} 380 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MLB l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.6e-12 as=1.6e-12 pd=4.8e-06 ps=4.8e-06
+T {MLA 8/20 ng=2: PMOS mirror load 1 uA: 20 um long and 160 um2 for flicker (largest contributor at 4/10) and ro for A0} 380 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MLB l=20u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.6e-12 as=2.4e-12 pd=4.8e-06 ps=7.2e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l37 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l38 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {MLB 4/10 ng=1: PMOS mirror load 1 uA, matched to MLA} 780 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP2 l=10u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.4e-12 as=2.4e-12 pd=6.8e-06 ps=6.8e-06
+T {MLB 8/20 ng=2: PMOS mirror load 1 uA, matched to MLA} 780 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP2 l=20u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.4e-12 as=3.2e-12 pd=6.8e-06 ps=9.6e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l41 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {MP2 6/10 ng=1: second stage 1.5 uA: 1.5x MLB density match for zero systematic offset} 1180 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MN2 l=20u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X ad=4.8e-12 as=4.8e-12 pd=1.44e-05 ps=1.44e-05
+T {MP2 12/20 ng=3: second stage 1.5 uA: 1.5x MLB density match for zero systematic offset} 1180 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MN2 l=40u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X ad=4.8e-12 as=4.8e-12 pd=1.44e-05 ps=1.44e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l45 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l46 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {MN2 12/20 ng=3: second-stage sink 1.5 uA: 3 fingers of 4/20 like MBD} 1580 350 0 0 0.15 0.15 {}
+T {MN2 12/40 ng=3: second-stage sink 1.6 uA: 3 fingers of 4/40 like MBD; 40 um long for ro (A0)} 1580 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPB1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=4e-13 as=4e-13 pd=1.8e-06 ps=1.8e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l49 sig_type=std_logic lab=VCN}
@@ -104,20 +104,20 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l50 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {MPB1 1/4 ng=1: 0.5 uA for the NMOS bias stack} 1980 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MCD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=4e-13 as=4e-13 pd=1.8e-06 ps=1.8e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MCD l=4u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.28e-11 as=1.36e-11 pd=3.84e-05 ps=4.08e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l53 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l54 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l55 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {MCD 1/1 ng=1: cascode bias diode: 2x density of MCA lifts FA/FB a little above VBN} 2380 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MBD l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.6e-12 as=1.6e-12 pd=4.8e-06 ps=4.8e-06
+T {MCD 64/4 ng=16: cascode bias diode 0.5 uA, L of MCA, wide (low Vgs) so FA/FB sit near VBN: sink and cascode share the ss_cold headroom} 2380 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MBD l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.6e-12 as=1.6e-12 pd=4.8e-06 ps=4.8e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l57 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l58 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {MBD 4/20 ng=1: sink diode 0.5 uA: one 4/20 finger, the unit of MSA/MSB/MN2} -20 650 0 0 0.15 0.15 {}
+T {MBD 4/40 ng=1: sink diode 0.5 uA: one 4/40 finger, the unit of MSA/MSB/MN2} -20 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPB2 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=8e-13 as=8e-13 pd=2.8e-06 ps=2.8e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l61 sig_type=std_logic lab=VBF}

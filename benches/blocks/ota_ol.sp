@@ -39,14 +39,16 @@ meas ac a0_db find adb at=0.1
 meas ac f_unity_hz when adb=0 fall=1
 let tdb = adb - 20*log10(225)
 meas ac f_loop_hz when tdb=0 fall=1
-meas ac ph_loop find aph at=f_loop_hz
-let pm = 180 + ph_loop
-echo "pm_deg = $&pm"
-let tdb3 = adb - 20*log10(225) - 20*log10(3)
+let pmv = 180 + aph
+meas ac pm_deg find pmv when tdb=0 fall=1
 noise v(out) vac dec 20 1 7.5k 1
 setplot noise2
-let vni = sqrt(inoise_total^2)*1e6
-echo "vni_uvrms = $&inoise_total"
-print all > noise_contrib.txt
+let vni = inoise_total*1e6
+echo "vni_uvrms = $&vni"
+* per-device table, all input-referred or all output-referred V rms over 1 Hz..7.5 kHz; read the
+* device totals (no suffix): the PSP sub-source names are shifted in ngspice 45 (two "_flicker",
+* and the input-referred "_idid" holds the device's output-referred total)
+print inoise_total onoise_total > noise_contrib.txt
+print all >> noise_contrib.txt
 .endc
 .end
