@@ -13,20 +13,20 @@ C {devices/iopin.sym} 600 -400 0 0 {name=p6 lab=IB}
 C {devices/iopin.sym} 720 -400 0 0 {name=p7 lab=VREF}
 C {devices/iopin.sym} 840 -400 0 0 {name=p8 lab=OUTS}
 C {devices/iopin.sym} 960 -400 0 0 {name=p9 lab=REFS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIB l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=8e-13 as=8e-13 pd=2.8e-06 ps=2.8e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.6e-12 as=1.6e-12 pd=4.8e-06 ps=4.8e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {MIB 2/4 ng=1: IB diode, 1 uA in: 2/4 long for mirror matching; every OTA current mirrors it} -20 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT l=4u w=8.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.36e-12 as=3.36e-12 pd=1.16e-05 ps=1.16e-05
+T {MIB 4/4 ng=1: IB diode (sg13_lv_pmos), 1 uA in: 4 um wide for lower density (tail vdsat 0.16 V at ss_cold) and no narrow-width error; every OTA current mirrors it} -20 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT l=4u w=16.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X ad=3.36e-12 as=4.2e-12 pd=1.16e-05 ps=1.45e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {MT 8.4/4 ng=4: tail 4.2 uA = 4.2x IB (2.1 uA a side); L 4 like MIB} 380 50 0 0 0.15 0.15 {}
+T {MT 16.8/4 ng=8: tail 4.2x IB (2.2 uA a side at tt); L 4 like MIB; 67 mV over vdsat at ss_cold 1.08 V} 380 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M1 l=1u w=800u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X ad=4e-10 as=4e-10 pd=0.000816 ps=0.000816
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=FA}
@@ -97,13 +97,13 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l46 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {MN2 12/40 ng=3: second-stage sink 1.6 uA: 3 fingers of 4/40 like MBD; 40 um long for ro (A0)} 1580 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPB1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=4e-13 as=4e-13 pd=1.8e-06 ps=1.8e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPB1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=8e-13 as=8e-13 pd=2.8e-06 ps=2.8e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l49 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l50 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {MPB1 1/4 ng=1: 0.5 uA for the NMOS bias stack} 1980 350 0 0 0.15 0.15 {}
+T {MPB1 2/4 ng=1: 0.5 uA for the NMOS bias stack (half of MIB)} 1980 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MCD l=4u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.28e-11 as=1.36e-11 pd=3.84e-05 ps=4.08e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l53 sig_type=std_logic lab=VCN}
@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l58 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {MBD 4/40 ng=1: sink diode 0.5 uA: one 4/40 finger, the unit of MSA/MSB/MN2} -20 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPB2 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=8e-13 as=8e-13 pd=2.8e-06 ps=2.8e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPB2 l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.6e-12 as=1.6e-12 pd=4.8e-06 ps=4.8e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l61 sig_type=std_logic lab=VBF}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l62 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {MPB2 2/20 ng=1: 0.2 uA for the follower sinks} 380 650 0 0 0.15 0.15 {}
+T {MPB2 4/20 ng=1: 0.2 uA for the follower sinks} 380 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MFD l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=6.4e-12 as=6.4e-12 pd=1.92e-05 ps=1.92e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l65 sig_type=std_logic lab=VBF}
@@ -160,10 +160,10 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l82 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l83 sig_type=std_logic lab=REFS}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {MFR 2/2 ng=1: VREF follower, matched to MFO: REFS = VREF - Vgs} 2380 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l85 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l86 sig_type=std_logic lab=OUT}
-T {CC 56x56 um MIM = 4.7 pF: loop crosses at beta gm1/(2 pi Cc) = 7.5 kHz} -20 1050 0 0 0.15 0.15 {}
+T {CC 57x57 um MIM = 4.9 pF: gm1 54.5 uS, loop crosses at beta gm1/(2 pi Cc) = 7.5 kHz} -20 1050 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RZ model=rppd w=0.5e-6 l=58e-6 m=1 b=0 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 400 970 0 0 {name=l87 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 400 1030 0 0 {name=l88 sig_type=std_logic lab=CZ}

@@ -1,4 +1,4 @@
-# ota: design note (first cut, schematic)
+# ota: design note (schematic)
 
 Topology: thick-oxide sg13_hv_pmos pair 800/1 um ng=16 a side (well at the common source TAIL),
 LV PMOS tail 4.2 uA, folded cascode (NMOS sinks 24/40 ng=6, NMOS cascodes 8/4 ng=2, PMOS mirror
@@ -10,30 +10,30 @@ load 8/20 ng=2), PMOS common-source second stage 12/20 ng=3 with NMOS sink 12/40
 ng=4 sets the follower sinks. Each size's reason is written beside its device in cells/ota.sch.
 
 Figures, bench benches/blocks/ota_ol.sp, schematic, IB = 1.0 uA ideal sink, 3.2 pF load
-(second revision: sinks 4/40, cascodes 8/4, loads 8/20):
+(second revision: sinks 4/40, cascodes 8/4, loads 8/20, IB diode 4/4, tail 16.8/4, CC 4.9 pF):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| a0_db | 99.9 | 100.7 | 94.5 |
-| f_unity_hz | 8.53e5 | 8.89e5 | 7.65e5 |
-| loop crossing, beta 1/225 (Hz) | 7366 | 7237 | 6911 |
-| pm_deg (meas) | 87.5 | 87.7 | 87.6 |
+| a0_db | 100.9 | 101.5 | 96.4 |
+| f_unity_hz | 8.59e5 | 8.95e5 | 7.75e5 |
+| loop crossing, beta 1/225 (Hz) | 7476 | 7322 | 7123 |
+| pm_deg (meas) | 87.4 | 87.6 | 87.4 |
 | out_dc_v | 0.500 | 0.500 | 0.500 |
-| vcm_v | 0.309 | 0.250 | 0.375 |
-| idd_ua (IB diode included) | 9.84 | 9.67 | 9.98 |
-| gm1_us | 51.8 | 55.8 | 45.4 |
-| Cgg one side (pF) | 1.229 | 1.197 | 1.277 |
-| vni_uvrms 1 Hz..7.5 kHz (open loop, OTA alone) | 4.28 | 4.06 | 4.75 |
+| vcm_v | 0.309 | 0.250 | 0.374 |
+| idd_ua (IB diode included) | 9.73 | 9.59 | 9.84 |
+| gm1_us | 54.5 | 58.5 | 48.2 |
+| Cgg one side (pF) | 1.231 | 1.199 | 1.279 |
+| vni_uvrms 1 Hz..7.5 kHz (open loop, OTA alone) | 4.09 | 3.91 | 4.48 |
 
-Largest input-referred contributors at tt (uVrms, per device, from noise_contrib.txt device
-totals): M1, M2 2.24 each (flicker 1.73); MSA, MSB 1.51 each (flicker 1.03); MLA, MLB 1.37 each
-(flicker 1.12); cascodes 0.09; all others < 0.07. ss_cold: pair 2.15, sinks 1.42, loads 1.26.
+Largest input-referred contributors at tt (uVrms per device, device totals in noise_contrib.txt):
+M1, M2 2.22 each (flicker 1.73); MSA, MSB 1.42 each (flicker 0.98); MLA, MLB 1.19 each (flicker
+0.96); cascodes 0.08; all others < 0.07. The pair is now the largest, as planned.
 
-ss_cold 1.08 V margins (VDS against vdsat): tail 0.227/0.195, cascodes 0.153/0.105, sinks
-0.283/0.174, loads 0.646/0.223, MN2 0.50/0.17, follower sinks 0.250/0.099 (at OUT = 0.5 V).
-tt operating point: TAIL 0.816 V, FA/FB 0.254 V, X1/O1 0.604 V, VBN 0.340 V, VCN 0.510 V;
-cascode branches 1.09 uA each, second stage 1.64 uA, followers 60 nA.
+ss_cold 1.08 V margins (VDS / vdsat, V): tail 0.226/0.159, cascodes 0.150/0.110, sinks
+0.287/0.174, loads 0.628/0.211, MP2 0.580/0.221, MN2 0.500/0.174, follower sinks 0.250/0.099
+(at OUT = 0.5 V), MPB1 0.480/0.159.
+tt operating point: TAIL 0.818 V, FA/FB 0.258 V, X1/O1 0.624 V, VBN 0.339 V, VCN 0.508 V;
+pair 2.19 uA a side, cascode branches 0.94 uA each, second stage 1.62 uA, followers 60 nA.
 
-Not met: OTA noise at ff_hot 4.75 uVrms (4.5 aimed at tt only); the tail keeps only 32 mV over
-vdsat at ss_cold 1.08 V. Not done: THD of the second stage, OUTS at the bottom of the swing (R13),
-rppd degeneration of the mirrors (not needed at tt).
+Not done: THD of the second stage, OUTS at the bottom of the swing (R13), mismatch/offset,
+rppd degeneration of the mirrors (not needed for the tt target).
