@@ -1,32 +1,39 @@
-# ota: design note (first cut, schematic)
+# ota: design note (schematic)
 
 Topology: thick-oxide sg13_hv_pmos pair 800/1 um ng=16 a side (well at the common source TAIL),
-LV PMOS tail 4.2 uA, folded cascode (NMOS sinks 24/20 ng=6, NMOS cascodes 4/1, PMOS mirror load
-4/10), PMOS common-source second stage 6/10 with NMOS sink 12/20 ng=3, Miller CC 56x56 um cap_cmim
-(4.7 pF) with RZ rppd 0.5/58 um (about 30 kohm), two LV NMOS followers 2/2 um at 50 nA (OUT->OUTS,
-VREF->REFS) with 4/2 um sinks. XN drives the mirror-diode side, XP the output side (non-inverting).
-Every current mirrors the LV PMOS diode XMIB (2/4 um) at IB. Bias: 0.5 uA into a stacked diode
-pair (MBD 4/20, MCD 1/1) gives VBN and VCN; 0.2 uA into MFD 16/2 ng=4 sets the follower sinks.
-Each size's reason is written beside its device in cells/ota.sch.
+LV PMOS tail 4.2 uA, folded cascode (NMOS sinks 24/40 ng=6, NMOS cascodes 8/4 ng=2, PMOS mirror
+load 8/20 ng=2), PMOS common-source second stage 12/20 ng=3 with NMOS sink 12/40 ng=3, Miller CC
+56x56 um cap_cmim (4.7 pF) with RZ rppd 0.5/58 um (about 30 kohm), two LV NMOS followers 2/2 um at
+50 nA (OUT->OUTS, VREF->REFS) with 4/2 um sinks. XN drives the mirror-diode side, XP the output side
+(non-inverting). Every current mirrors the LV PMOS diode XMIB (sg13_lv_pmos 2/4 um) at IB. Bias:
+0.5 uA into a stacked diode pair (MBD 4/40, MCD 64/4 ng=16) gives VBN and VCN; 0.2 uA into MFD 16/2
+ng=4 sets the follower sinks. Each size's reason is written beside its device in cells/ota.sch.
 
-Figures, bench benches/blocks/ota_ol.sp, schematic, IB = 1.0 uA ideal sink, 3.2 pF load:
+Figures, bench benches/blocks/ota_ol.sp, schematic, IB = 1.0 uA ideal sink, 3.2 pF load
+(second revision: sinks 4/40, cascodes 8/4, loads 8/20, IB diode 4/4, tail 16.8/4, CC 4.9 pF):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| a0_db | 91.4 | 85.9 | 90.8 |
-| f_unity_hz | 1.32e6 | 1.32e6 | 1.24e6 |
-| loop crossing, beta 1/225 (Hz) | 7296 | 7091 | 7079 |
-| pm_deg | 88.7 | 89.1 | 88.7 |
+| a0_db | 100.9 | 101.5 | 96.4 |
+| f_unity_hz | 8.59e5 | 8.95e5 | 7.75e5 |
+| loop crossing, beta 1/225 (Hz) | 7476 | 7322 | 7123 |
+| pm_deg (meas) | 87.4 | 87.6 | 87.4 |
 | out_dc_v | 0.500 | 0.500 | 0.500 |
-| vcm_v | 0.309 | 0.250 | 0.375 |
-| idd_ua (IB diode included) | 10.0 | 9.79 | 10.2 |
-| gm1_us | 51.8 | 55.8 | 45.4 |
-| Cgg one side (pF) | 1.229 | 1.197 | 1.277 |
-| vni_uvrms 1 Hz..7.5 kHz (open loop) | 5.69 | 5.34 | 6.38 |
+| vcm_v | 0.309 | 0.250 | 0.374 |
+| idd_ua (IB diode included) | 9.73 | 9.59 | 9.84 |
+| gm1_us | 54.5 | 58.5 | 48.2 |
+| Cgg one side (pF) | 1.231 | 1.199 | 1.279 |
+| vni_uvrms 1 Hz..7.5 kHz (open loop, OTA alone) | 4.09 | 3.91 | 4.48 |
 
-tt operating point: TAIL 0.816 V, FA/FB 0.328 V, X1/O1 0.596/0.599 V, VBN 0.292 V, VCN 0.605 V;
-pair 2.08 uA a side, cascode branches 1.16 uA each, second stage 1.68 uA, followers 60 nA.
+Largest input-referred contributors at tt (uVrms per device, device totals in noise_contrib.txt):
+M1, M2 2.22 each (flicker 1.73); MSA, MSB 1.42 each (flicker 0.98); MLA, MLB 1.19 each (flicker
+0.96); cascodes 0.08; all others < 0.07. The pair is now the largest, as planned.
 
-Not met: A0 >= 90 dB at ss_cold (85.9 dB) and the 95 dB aim at tt; OTA noise 5.7 uVrms against
-about 4.0 for its three lines together. Not done: per-device noise contributors (the bench writes
-them to noise_contrib.txt, not yet read), THD of the second stage, OUTS at the bottom of the swing.
+ss_cold 1.08 V margins (VDS / vdsat, V): tail 0.226/0.159, cascodes 0.150/0.110, sinks
+0.287/0.174, loads 0.628/0.211, MP2 0.580/0.221, MN2 0.500/0.174, follower sinks 0.250/0.099
+(at OUT = 0.5 V), MPB1 0.480/0.159.
+tt operating point: TAIL 0.818 V, FA/FB 0.258 V, X1/O1 0.624 V, VBN 0.339 V, VCN 0.508 V;
+pair 2.19 uA a side, cascode branches 0.94 uA each, second stage 1.62 uA, followers 60 nA.
+
+Not done: THD of the second stage, OUTS at the bottom of the swing (R13), mismatch/offset,
+rppd degeneration of the mirrors (not needed for the tt target).
