@@ -16,10 +16,10 @@ set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
 .include benches/include/op_check.ctl
 .control
 * Gain at mid codes (gcode = bcode = 8, ctrl 0.5) at 1 kHz; open-loop gain from the OTA's own
-* input and output nodes at 0.05 Hz, far below its dominant pole: A0 = v(out) / (v(xp) - v(xno)).
+* input and output nodes at 0.05 Hz, far below its dominant pole: A0 = v(out) / (v(xp) - v(xn)).
 ac dec 10 0.05 10k
 meas ac gain_1k_db find vdb(out) at=1e3
-let aol = mag(v(out)/(v(x1.xc.xp) - v(x1.xc.xno)))
+let aol = mag(v(out)/(v(x1.xc.xp) - v(x1.xn)))
 let a0_db = db(aol[0])
 echo "a0_db = $&a0_db"
 * The gain word: codes 0, 7, 8 and 15 at 1 kHz.
@@ -27,7 +27,7 @@ foreach g 0 7 8 15
   alterparam gcode = $g
   reset
   ac lin 1 1e3 1e3
-  let gdb = db(v(out)[0])
+  let gdb = db(v(out))
   echo "gain_code{$g}_db = $&gdb"
 end
 alterparam gcode = 8
@@ -36,7 +36,7 @@ alterparam gcode = 8
 setplot const
 let ibc = vector(16)
 let k = 0
-while k < 16
+while k lt 16
   set kk = "$&k"
   alterparam bcode = $kk
   reset

@@ -22,8 +22,9 @@ meas ac gpk max vdb(out)
 let lvl = gpk - 3
 meas ac flm when vdb(out)=$&lvl rise=1
 * up = 1 when fL rises with VCTRL
-let up = flm > $fl_at0
+let up = flm gt $fl_at0
 set fl_up = "$&up"
+
 repeat 7
   let c = ($c_lo + $c_hi)/2
   set c_mid = "$&c"
@@ -35,8 +36,8 @@ repeat 7
   let lvl = gpk - 3
   meas ac flm when vdb(out)=$&lvl rise=1
   set fl_found = "$&flm"
-  let above = flm > $fl_target
-  if above eq $fl_up
+  let above = flm gt $fl_target
+  if above = $fl_up
     set c_hi = $c_mid
   else
     set c_lo = $c_mid

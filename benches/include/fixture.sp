@@ -3,7 +3,9 @@
 * source resistance on each input (noiseless in .noise) and the 2 pF sampling load on OUT.
 * The bench adds its sources at sp and sn and instantiates the channel.
 .param gcode=8 bcode=8 ctrl=0.5
-VDD vdd 0 dc {vdd} ac 0
+* The supply is a ramp from vdd0 to vdd over tramp in transient; only the startup bench sets vdd0 = 0.
+.param tramp=1e-6 vdd0={vdd}
+VDD vdd 0 dc {vdd} ac 0 pwl(0 {vdd0} {tramp} {vdd})
 VREF vref 0 dc {vref}
 VCTRL vctrl 0 dc {ctrl*vdd}
 VGT0 gt0 0 dc {vdd*(gcode-2*floor(gcode/2))}
@@ -18,3 +20,5 @@ RSP sp inp 25k noisy=0
 RSN sn inn 25k noisy=0
 CL out 0 2p
 .include benches/include/ibpred.sp
+* The run's absolute temperature as a node voltage (K), for UT = kT/q in the benches' formulas.
+BTEMPK tempk 0 v = temper + 273.15

@@ -1,0 +1,37 @@
+* stability: the channel's loop gain by a zero-valued probe in the loop, Tian's method in
+* Middlebrook's double-injection form (specification, stability row; design review R4).
+* The loop is broken at the OTA's inverting input: VPRB (0 V) lies between the feedback network's node
+* XN (the loop's return, driver side) and the OTA's pin XNO (forward side); IPRB (0 A) injects there.
+* Every loop of the channel, the capacitive one and the pseudo-resistors' DC one, passes this pin.
+*   run 1 (voltage injection): Tv = -v(xn)/v(xno)
+*   run 2 (current injection, 1 A into xno): Ti = -i(vprb)/(1 + i(vprb))
+*   T = (Tv Ti - 1)/(Tv + Ti + 2); pm_deg = 180 + phase(T) at the last fall of |T| through 1.
+* At params gcode, bcode, ctrl (the locked row runs all eight ends). Prints ib_ratio, pm_deg, fc_hz.
+.include cells/neuramp.spice
+.include benches/include/fixture.sp
+VSP sp 0 dc {vref}
+VSN sn 0 dc {vref}
+x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn neuramp_core
+VPRB xn xno dc 0 ac 1
+IPRB 0 xno dc 0 ac 0
+.option method=gear reltol=1e-4
+.control
+set ibdev = "@n.x1.xota.xmib.nsg13_lv_pmos[ids]"
+.endc
+.include benches/include/op_check.ctl
+.control
+ac dec 20 1 10meg
+let tv = -v(xn)/v(xno)
+alter vprb acmag=0
+alter iprb acmag=1
+ac dec 20 1 10meg
+let ti = -i(vprb)/(1 + i(vprb))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc_hz when tmag=1 cross=last
+meas ac ph_c find tph at=$&fc_hz
+let pm_deg = 180 + ph_c
+echo "pm_deg = $&pm_deg"
+.endc
+.end

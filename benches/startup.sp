@@ -1,0 +1,42 @@
+* startup: the bias starts after a supply ramp of {tramp} from 0 V (the locked row runs 1 us and 1 ms)
+* and its start-up injector lets go (specification, start-up row; design review R8, R16).
+* t_start_us: from VDD at 90% to IB within 10% of its prediction at this corner, for good (the last
+* time the error falls through 10%; 0 if it never leaves the band after VDD reaches 90%). With IB
+* outside the band at the record's end the bias has not started: no time is printed.
+* ib_ratio (IB over its prediction) and inject_pct (injector's current over IB) at the record's end,
+* 400 us after the ramp.
+.include cells/neuramp.spice
+.include benches/include/fixture.sp
+.param vdd0=0
+VSP sp 0 dc {vref}
+VSN sn 0 dc {vref}
+x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
+.option method=gear reltol=1e-4
+.tran 0.1u {tramp + 400u} 0 {min(tramp/20, 2u)}
+.control
+save v(vdd) v(ibpred) @n.x1.xc.xota.xmib.nsg13_lv_pmos[ids] @n.x1.xc.xbias.xminj.nsg13_hv_nmos[ids]
+run
+let ib = abs(@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids])
+let ratio = ib/v(ibpred)
+let err = abs(ratio - 1)
+let n = length(time) - 1
+let v90 = 0.9*v(vdd)[n]
+meas tran t90 when v(vdd)=$&v90 rise=1
+let ratio_end = ratio[n]
+let inj = abs(@n.x1.xc.xbias.xminj.nsg13_hv_nmos[ids])
+let inject_pct = inj[n]/ib[n]*100
+echo "ib_ratio = $&ratio_end"
+echo "inject_pct = $&inject_pct"
+let tl = 0
+meas tran tl when err=0.1 fall=last
+if err[n] lt 0.1
+  let ts = (tl - t90)*1e6
+  if ts lt 0
+    let ts = 0
+  end
+  echo "t_start_us = $&ts"
+else
+  echo "startup: IB is $&ratio_end of its prediction at the record's end; the bias has not started"
+end
+.endc
+.end

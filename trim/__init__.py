@@ -1,0 +1,1 @@
+"""neuramp trim: the production trim procedure (neuramp_trim) and its bench driver (bench)."""
