@@ -14,6 +14,29 @@ PYTHON ?= python3
 .PHONY: all netlists typical check test signoff pending clean
 all: typical
 
+BENCHES := ac hpf noise channel stability startup psrr pseudores trim
+
+# The channel at the typical corner, one bench after another, each printing its rows (schematic).
+typical: netlists
+	@for b in $(BENCHES); do signoff sim signoff/neuramp.toml $$b --corner tt --samples 0 || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The whole sign-off; its last line is the verdict (only SIGNOFF PASS is signed off), then the
+# pending list (rows not met yet and parts not built yet).
+signoff: netlists
+	signoff run signoff/neuramp.toml
+
+pending:
+	@echo "== signoff/pending: not met, or not built yet =="
+	@cat signoff/pending
+
+check: netlists
+	$(MAKE) test
+	@status=0; signoff run signoff/neuramp.toml || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
+
 netlists: $(NETLISTS)
 
 # xschem needs a .xschem folder in HOME; start the runs one after another (make -j is not used here).

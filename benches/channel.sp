@@ -3,13 +3,13 @@
 * trim codes, a 1 kHz differential tone sized for 0.1, 0.3 and 0.5 Vpp at OUT from the AC gain.
 * Each record runs 50 ms (three time constants of the 10 Hz high-pass) and is read over its last
 * 10 ms (10 whole periods) by a discrete Fourier sum at 1..7 kHz.
-* Prints ib_ratio, ctrl_found, and for 0.5 Vpp gain_db, thd_db, power_uw and out_dc_mv (shift of
-* OUT's mean from rest); out_dc_0p1_mv, out_dc_0p3_mv, thd_0p1_db, thd_0p3_db for the smaller tones.
+* Prints ib_ratio, ctrl_found, and for 0.5 Vpp gain_db, thd_db, power_uw and out_dc_mv (the size of
+* the shift of OUT's mean from rest); out_dc_0p1_mv, out_dc_0p3_mv, thd_0p1_db, thd_0p3_db for the smaller tones.
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .param amp=1m
-VSP sp 0 dc {vref} sin({vref} {amp/2} 1k)
-VSN sn 0 dc {vref} sin({vref} {-amp/2} 1k)
+VSP sp 0 dc {vref} ac 0.5 sin({vref} {amp/2} 1k)
+VSN sn 0 dc {vref} ac 0.5 180 sin({vref} {-amp/2} 1k)
 x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
 .option method=gear reltol=1e-4
 .control
@@ -20,9 +20,6 @@ set fl_target = 10
 .include benches/include/find_ctrl.ctl
 .control
 * The AC gain at 1 kHz at the found control point sizes the tone; OUT at rest is the reference.
-alter vsp acmag=0.5
-alter vsn acmag=0.5
-alter vsn acphase=180
 ac lin 1 1e3 1e3
 let g1k = mag(v(out))
 set g1k_v = "$&g1k"
@@ -50,7 +47,7 @@ foreach vpp 0.1 0.3 0.5
   end
   let thd = 20*log10(sqrt(hsum)/a1)
   let gdb = 20*log10(a1/$amp_v)
-  let dcmv = (vm - $orest_v)*1e3
+  let dcmv = abs(vm - $orest_v)*1e3
   let pw = mean(-i(vdd)*v(vdd)*w)/nw*1e6
   echo "channel record $vpp Vpp: fundamental $&a1 V, gain $&gdb dB, THD $&thd dB, OUT mean shift $&dcmv mV, power $&pw uW"
   if $vpp = 0.5

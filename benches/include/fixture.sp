@@ -6,7 +6,8 @@
 * The supply is a ramp from vdd0 to vdd over tramp in transient; only the startup bench sets vdd0 = 0.
 .param tramp=1e-6 vdd0={vdd}
 VDD vdd 0 dc {vdd} ac 0 pwl(0 {vdd0} {tramp} {vdd})
-VREF vref 0 dc {vref}
+* VREF comes up with the supply in the same ramp (it is the bench's, from the same rail).
+VREF vref 0 dc {vref} pwl(0 {vref*vdd0/vdd} {tramp} {vref})
 VCTRL vctrl 0 dc {ctrl*vdd}
 VGT0 gt0 0 dc {vdd*(gcode-2*floor(gcode/2))}
 VGT1 gt1 0 dc {vdd*(floor(gcode/2)-2*floor(gcode/4))}
