@@ -11,12 +11,16 @@
 .include benches/include/fixture.sp
 VSP sp 0 dc {vref}
 VSN sn 0 dc {vref}
-x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn neuramp_core
+* The core sits one level down, as in neuramp, so that inner nodes keep the other benches' names.
+.subckt loopdut vdd vss inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn
+xc vdd vss inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn neuramp_core
+.ends loopdut
+x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn loopdut
 VPRB xn xno dc 0 ac 1
 IPRB 0 xno dc 0 ac 0
 .option method=gear reltol=1e-4
 .control
-set ibdev = "@n.x1.xota.xmib.nsg13_lv_pmos[ids]"
+set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
 .endc
 .include benches/include/op_check.ctl
 .control

@@ -23,3 +23,11 @@ CL out 0 2p
 .include benches/include/ibpred.sp
 * The run's absolute temperature as a node voltage (K), for UT = kT/q in the benches' formulas.
 BTEMPK tempk 0 v = temper + 273.15
+* The pseudo-resistors' isolated wells: ngspice's default gmin (1e-12 S across every junction) would
+* put pA on their middle nodes, 1000x the reverse leak, and their floating-well loop has a false
+* operating point; hence a small gmin and node sets near the working point (doc/notes/
+* pseudores-gmin-on-isolbox.md, pseudores-false-operating-point.md).
+.option gmin=1e-18
+.nodeset v(x1.xc.xrf1.m)=0.3 v(x1.xc.xrf1.g)=0.6 v(x1.xc.xrf1.n1)=1.0 v(x1.xc.xrf1.r)=0.7
+.nodeset v(x1.xc.xrf2.m)=0.3 v(x1.xc.xrf2.g)=0.6 v(x1.xc.xrf2.n1)=1.0 v(x1.xc.xrf2.r)=0.7
+.nodeset v(x1.xc.xrp.m)=0.3 v(x1.xc.xrp.g)=0.6 v(x1.xc.xrp.n1)=1.0 v(x1.xc.xrp.r)=0.7
