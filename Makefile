@@ -1,6 +1,7 @@
 # neuramp: a trimmed neural recording channel on IHP SG13G2.
 #   make            netlists, then the channel at the typical corner and its results table
-#   make netlists   xschem netlists of the leaf cells under build/netlists/ (never committed)
+#   make netlists   xschem netlists of the leaf cells under build/netlists/ and the MIM script
+#                   build/mim_r1.ngs (generated, never committed)
 #   make check      what .ci/run calls: netlists, pytest, the whole sign-off run, the pending list
 
 PDK_ROOT ?= /opt/pdk
@@ -37,7 +38,12 @@ check: netlists
 	@status=0; signoff run signoff/neuramp.toml || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/mim_r1.ngs
+
+# The operating-point recipe's script (design review R18): every MIM unit's series resistor at 1 kOhm,
+# generated from the netlists that the benches simulate; never committed.
+build/mim_r1.ngs: benches/include/mim_r1.awk cells/neuramp.spice $(NETLISTS)
+	awk -f benches/include/mim_r1.awk cells/neuramp.spice $(NETLISTS) > $@.tmp && mv $@.tmp $@
 
 # xschem needs a .xschem folder in HOME; start the runs one after another (make -j is not used here).
 build/netlists/%.spice: cells/%.sch

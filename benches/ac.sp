@@ -25,7 +25,7 @@ echo "a0_db = $&a0_db"
 * The gain word: codes 0, 7, 8 and 15 at 1 kHz.
 foreach g 0 7 8 15
   alterparam gcode = $g
-  reset
+  source $root/benches/include/op_again.ngs
   ac lin 1 1e3 1e3
   let gdb = db(v(out))
   echo "gain_code{$g}_db = $&gdb"
@@ -39,8 +39,7 @@ let k = 0
 while k lt 16
   set kk = "$&k"
   alterparam bcode = $kk
-  reset
-  op
+  source $root/benches/include/op_again.ngs
   let ibc[k] = abs($ibdev)
   let k = k + 1
 end
@@ -59,5 +58,6 @@ echo "ib_code15_ua = $&ib_code15_ua"
 echo "ib_code0_rel = $&ib_code0_rel"
 echo "ib_code15_rel = $&ib_code15_rel"
 echo "ib_step_max_pct = $&ib_step_max_pct"
+source $root/benches/include/op_final.ngs
 .endc
 .end

@@ -30,7 +30,7 @@ foreach vpp 0.1 0.3 0.5
   let a = $vpp/2/$g1k_v
   set amp_v = "$&a"
   alterparam amp = $amp_v
-  reset
+  source $root/benches/include/op_again.ngs
   tran 2u 50m 40m 5u
   linearize v(out) i(vdd) v(vdd)
   let w = time lt (50m - 1u)
@@ -65,5 +65,6 @@ foreach vpp 0.1 0.3 0.5
     echo "thd_0p3_db = $&thd"
   end
 end
+source $root/benches/include/op_final.ngs
 .endc
 .end

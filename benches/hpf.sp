@@ -20,8 +20,7 @@ set fl_hi = 0
 set dc_at_lo = 0
 foreach c 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   alterparam ctrl = $c
-  reset
-  op
+  source $root/benches/include/op_again.ngs
   let dcmv = abs(v(out) - v(vref))*1e3
   set dcmv_now = "$&dcmv"
   ac dec 10 0.01 10k
@@ -51,5 +50,6 @@ if $npts gt 0
 else
   echo "hpf: no control point gave a working channel; no lower cutoff is reported"
 end
+source $root/benches/include/op_final.ngs
 .endc
 .end

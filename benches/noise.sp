@@ -34,5 +34,6 @@ echo "vni_uvrms = $&vni_uvrms"
 let ut = 1.380649e-23*$tk_k/1.602176634e-19
 let nef = vni*sqrt(2*$itot_a/(pi*ut*4*1.380649e-23*$tk_k*(7.5e3 - 1)))
 echo "nef = $&nef"
+source $root/benches/include/op_final.ngs
 .endc
 .end

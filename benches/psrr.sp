@@ -22,5 +22,6 @@ ac lin 1 1e3 1e3
 let avdd = mag(v(out))
 let psrr_db = 20*log10($ad_v/avdd)
 echo "psrr_db = $&psrr_db"
+source $root/benches/include/op_final.ngs
 .endc
 .end

@@ -37,5 +37,6 @@ meas ac fc_hz when tmag=1 cross=last
 meas ac ph_c find tph at=$&fc_hz
 let pm_deg = 180 + ph_c
 echo "pm_deg = $&pm_deg"
+source $root/benches/include/op_final.ngs
 .endc
 .end

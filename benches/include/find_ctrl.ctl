@@ -1,13 +1,14 @@
 * VCTRL for a wanted lower cutoff, by a short AC search at the run's own corner (architecture,
 * "Trim procedure"): fL is the -3 dB point below the response's peak. The bench sets fl_target (Hz)
-* before this part; it leaves the param ctrl at the point found (circuit reset there), and the
+* before this part; it leaves the param ctrl at the point found (a true operating point found there
+* by op_again.ngs), and the
 * variables ctrl_found and fl_found. 2 + 7 AC runs: the ends tell which way fL moves, then bisection.
 * A crossing below the sweep's lowest frequency counts as fL = 0.005 Hz (flm's preset).
 .control
 set c_lo = 0
 set c_hi = 1
 alterparam ctrl = 0
-reset
+source $root/benches/include/op_again.ngs
 ac dec 10 0.01 10k
 let flm = 0.005
 meas ac gpk max vdb(out)
@@ -15,7 +16,7 @@ let lvl = gpk - 3
 meas ac flm when vdb(out)=$&lvl rise=1
 set fl_at0 = "$&flm"
 alterparam ctrl = 1
-reset
+source $root/benches/include/op_again.ngs
 ac dec 10 0.01 10k
 let flm = 0.005
 meas ac gpk max vdb(out)
@@ -29,7 +30,7 @@ repeat 7
   let c = ($c_lo + $c_hi)/2
   set c_mid = "$&c"
   alterparam ctrl = $c_mid
-  reset
+  source $root/benches/include/op_again.ngs
   ac dec 10 0.01 10k
   let flm = 0.005
   meas ac gpk max vdb(out)

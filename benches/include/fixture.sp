@@ -27,7 +27,13 @@ BTEMPK tempk 0 v = temper + 273.15
 * put pA on their middle nodes, 1000x the reverse leak, and their floating-well loop has a false
 * operating point; hence a small gmin and node sets near the working point (doc/notes/
 * pseudores-gmin-on-isolbox.md, pseudores-false-operating-point.md).
-.option gmin=1e-18
-.nodeset v(x1.xc.xrf1.m)=0.3 v(x1.xc.xrf1.g)=0.6 v(x1.xc.xrf1.n1)=1.0 v(x1.xc.xrf1.r)=0.7
-.nodeset v(x1.xc.xrf2.m)=0.3 v(x1.xc.xrf2.g)=0.6 v(x1.xc.xrf2.n1)=1.0 v(x1.xc.xrf2.r)=0.7
-.nodeset v(x1.xc.xrp.m)=0.3 v(x1.xc.xrp.g)=0.6 v(x1.xc.xrp.n1)=1.0 v(x1.xc.xrp.r)=0.7
+.option gmin=1e-18 itl1=1000
+* Node sets on every high-impedance node (design review R18): XP, XN, TAP, OUTS, REFS and each
+* pseudo-resistor's middle node M at the channel's common mode vcm (VREF less the followers' VGS,
+* 0.25 V at ss_cold to 0.37 V at ff_hot), G about 0.22 V above M (the follower's VSG at its
+* current), OUT at VREF. op_check.ctl tries vcm over the corners' range until the state is true.
+.param vcm=0.30 dg=0.22
+.nodeset v(out)={vref} v(x1.xc.xp)={vcm} v(x1.xn)={vcm} v(x1.xc.tap)={vcm} v(x1.xc.outs)={vcm} v(x1.xc.refs)={vcm}
+.nodeset v(x1.xc.xrf1.m)={vcm} v(x1.xc.xrf1.g)={vcm+dg}
+.nodeset v(x1.xc.xrf2.m)={vcm} v(x1.xc.xrf2.g)={vcm+dg}
+.nodeset v(x1.xc.xrp.m)={vcm} v(x1.xc.xrp.g)={vcm+dg}
