@@ -5,6 +5,7 @@
 * ib_code8_ua, ib_code15_ua, ib_code0_rel, ib_code15_rel and ib_step_max_pct.
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
+.nodeset v(x1.xn)={vcm}
 * Differential 1 V AC at the electrode (INP +0.5, INN -0.5) around VREF.
 VSP sp 0 dc {vref} ac 0.5
 VSN sn 0 dc {vref} ac 0.5 180

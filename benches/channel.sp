@@ -7,6 +7,7 @@
 * the shift of OUT's mean from rest); out_dc_0p1_mv, out_dc_0p3_mv, thd_0p1_db, thd_0p3_db for the smaller tones.
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
+.nodeset v(x1.xn)={vcm}
 .param amp=1m
 VSP sp 0 dc {vref} ac 0.5 sin({vref} {amp/2} 1k)
 VSN sn 0 dc {vref} ac 0.5 180 sin({vref} {-amp/2} 1k)

@@ -5,6 +5,7 @@
 * integration band (7.5 kHz - 1 Hz). Prints ib_ratio, ctrl_found, vni_uvrms, gmid_db and nef.
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
+.nodeset v(x1.xn)={vcm}
 VSP sp 0 dc {vref} ac 0.5
 VSN sn 0 dc {vref} ac 0.5 180
 x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp

@@ -18,6 +18,7 @@ xc vdd vss inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn neuramp
 x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn loopdut
 VPRB xn xno dc 0 ac 1
 IPRB 0 xno dc 0 ac 0
+.nodeset v(xn)={vcm} v(xno)={vcm}
 .option method=gear reltol=1e-4
 .control
 set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
@@ -26,11 +27,12 @@ set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
 .control
 ac dec 20 1 10meg
 let tv = -v(xn)/v(xno)
+set tvplot = $curplot
 alter vprb acmag=0
 alter iprb acmag=1
 ac dec 20 1 10meg
 let ti = -i(vprb)/(1 + i(vprb))
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac fc_hz when tmag=1 cross=last

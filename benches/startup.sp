@@ -7,6 +7,7 @@
 * 400 us after the ramp.
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
+.nodeset v(x1.xn)={vcm}
 .param vdd0=0
 VSP sp 0 dc {vref}
 VSN sn 0 dc {vref}

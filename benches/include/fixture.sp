@@ -32,8 +32,9 @@ BTEMPK tempk 0 v = temper + 273.15
 * pseudo-resistor's middle node M at the channel's common mode vcm (VREF less the followers' VGS,
 * 0.25 V at ss_cold to 0.37 V at ff_hot), G about 0.22 V above M (the follower's VSG at its
 * current), OUT at VREF. op_check.ctl tries vcm over the corners' range until the state is true.
+* XN's node set is the bench's own (x1.xn in the channel, xn and xno where the loop is broken).
 .param vcm=0.30 dg=0.22
-.nodeset v(out)={vref} v(x1.xc.xp)={vcm} v(x1.xn)={vcm} v(x1.xc.tap)={vcm} v(x1.xc.outs)={vcm} v(x1.xc.refs)={vcm}
+.nodeset v(out)={vref} v(x1.xc.xp)={vcm} v(x1.xc.tap)={vcm} v(x1.xc.outs)={vcm} v(x1.xc.refs)={vcm}
 .nodeset v(x1.xc.xrf1.m)={vcm} v(x1.xc.xrf1.g)={vcm+dg}
 .nodeset v(x1.xc.xrf2.m)={vcm} v(x1.xc.xrf2.g)={vcm+dg}
 .nodeset v(x1.xc.xrp.m)={vcm} v(x1.xc.xrp.g)={vcm+dg}
