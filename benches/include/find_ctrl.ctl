@@ -4,6 +4,9 @@
 * by op_again.ngs), and the
 * variables ctrl_found and fl_found. 2 + 7 AC runs: the ends tell which way fL moves, then bisection.
 * A crossing below the sweep's lowest frequency counts as fL = 0.005 Hz (flm's preset).
+* Also leaves ctrl_fast, the end of the pin (0 or 1, as ctrl) with the higher fL, and fl_fast, its fL:
+* the power-up and settling end (architecture, "Power-up"), found here so that a bench follows the
+* cell whichever way its control acts.
 .control
 set c_lo = 0
 set c_hi = 1
@@ -25,6 +28,14 @@ meas ac flm when vdb(out)=$&lvl rise=1
 * up = 1 when fL rises with VCTRL
 let up = flm gt $fl_at0
 set fl_up = "$&up"
+set fl_at1 = "$&flm"
+if $fl_up = 1
+  set ctrl_fast = 1
+  set fl_fast = $fl_at1
+else
+  set ctrl_fast = 0
+  set fl_fast = $fl_at0
+end
 
 repeat 7
   let c = ($c_lo + $c_hi)/2
