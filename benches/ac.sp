@@ -1,28 +1,58 @@
 * ac: the channel's small-signal gain at mid codes, the gain word's ends and middle, the open-loop
-* gain and the bias word's range (specification, gain and gain sigma rows; design review R5, R9, R17).
+* gain, the passband's flatness and the bias word's range (specification, gain and gain sigma rows;
+* design review R5, R9, R17, R21, R25, R29).
 * Prints gain_1k_db (the locked gain_sigma row runs it with 30 fixed-seed mismatch samples),
 * gain_code0_db, gain_code7_db, gain_code8_db, gain_code15_db, a0_db, ib_ratio, ib_code0_ua,
-* ib_code8_ua, ib_code15_ua, ib_code0_rel, ib_code15_rel and ib_step_max_pct.
+* ib_code8_ua, ib_code15_ua, ib_code0_rel, ib_code15_rel, ib_step_max_pct, ctrl_found and
+* peak_minus_1k_db.
+* The channel sits in a wrapper that keeps the OTA's inverting input (XNO) apart from the feedback
+* network's node (XN), as in the stability bench, with a zero-valued probe between them: VPRB (0 V,
+* AC 0) closes the loop exactly as the one net of neuramp does, and carries the injection for A0 only.
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
-.nodeset v(x1.xn)={vcm}
 * Differential 1 V AC at the electrode (INP +0.5, INN -0.5) around VREF.
 VSP sp 0 dc {vref} ac 0.5
 VSN sn 0 dc {vref} ac 0.5 180
-x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
+* The core one level down, as in neuramp, so that inner nodes keep the other benches' names.
+.subckt loopdut vdd vss inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn
+xc vdd vss inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn neuramp_core
+.ends loopdut
+x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn loopdut
+VPRB xn xno dc 0 ac 0
+.nodeset v(xn)={vcm} v(xno)={vcm}
 .option method=gear reltol=1e-4
 .control
 set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
 .endc
 .include benches/include/op_check.ctl
 .control
-* Gain at mid codes (gcode = bcode = 8, ctrl 0.5) at 1 kHz; open-loop gain from the OTA's own
-* input and output nodes at 0.05 Hz, far below its dominant pole: A0 = v(out) / (v(xp) - v(xn)).
-ac dec 10 0.05 10k
-meas ac gain_1k_db find vdb(out) at=1e3
-let aol = mag(v(out)/(v(x1.xc.xp) - v(x1.xn)))
-let a0_db = db(aol[0])
+* Gain at mid codes (gcode = bcode = 8, ctrl 0.5) at 1 kHz.
+ac lin 1 1e3 1e3
+let gain_1k_db = db(v(out))
+echo "gain_1k_db = $&gain_1k_db"
+* Open-loop gain A0 as the loop gain over beta at low frequency (R25): the electrode's sources off,
+* 1 V injected by VPRB between XN and XNO. In that one run the loop gain is Tv = -v(xn)/v(xno) and
+* the feedback network's transfer is beta = v(xn)/v(out), both with XNO's own load (the input pair's
+* gate) driven by the probe, so Tv/beta is the OTA's gain from its pin with its real load, and holds
+* no common mode: XP stays at AC ground (printed). Read at 0.05 Hz, far below the OTA's dominant
+* pole (about 17 Hz: A0 1e5 into a 1.7 MHz product), where the loop's DC path (pseudo-resistors) changes
+* beta but not the ratio.
+alter vsp acmag=0
+alter vsn acmag=0
+alter vprb acmag=1
+ac lin 1 0.05 0.05
+let tv = -v(xn)/v(xno)
+let beta = v(xn)/v(out)
+let xpr = v(x1.xc.xp)/v(xno)
+let a0_db = db(tv/beta)
+let tv_db = db(tv)
+let beta_db = db(beta)
+let xp_rel = mag(xpr)
+echo "ac: at 0.05 Hz, loop gain $&tv_db dB, beta $&beta_db dB, XP over XNO $&xp_rel"
 echo "a0_db = $&a0_db"
+alter vprb acmag=0
+alter vsp acmag=0.5
+alter vsn acmag=0.5
 * The gain word: codes 0, 7, 8 and 15 at 1 kHz.
 foreach g 0 7 8 15
   alterparam gcode = $g
@@ -59,6 +89,39 @@ echo "ib_code15_ua = $&ib_code15_ua"
 echo "ib_code0_rel = $&ib_code0_rel"
 echo "ib_code15_rel = $&ib_code15_rel"
 echo "ib_step_max_pct = $&ib_step_max_pct"
+alterparam bcode = 8
+.endc
+* The passband's flatness (R21, R29): the response's peak minus the gain at 1 kHz at fL = 10 Hz, mid
+* codes. VCTRL for 10 Hz from the short AC search at this corner.
+.control
+set fl_target = 10
+.endc
+.include benches/include/find_ctrl.ctl
+.control
+* A sweep at 20 points a decade finds the peak's neighbourhood, a second sweep of 21 points between
+* the neighbours of the highest point reads it (steps under 0.6%, where the top is flat).
+ac dec 20 1 10k
+meas ac g1k_db find vdb(out) at=1e3
+set g1k_v = "$&g1k_db"
+let gsw = vdb(out)
+let fsw = frequency
+let imax = 0
+let i = 0
+while i lt length(gsw)
+  if gsw[i] gt gsw[imax]
+    let imax = i
+  end
+  let i = i + 1
+end
+let fa = real(fsw[imax])/10^(1/20)
+let fb = real(fsw[imax])*10^(1/20)
+set fa_v = "$&fa"
+set fb_v = "$&fb"
+ac lin 21 $fa_v $fb_v
+meas ac gpk_db max vdb(out)
+let peak_minus_1k_db = gpk_db - $g1k_v
+echo "ac: at ctrl $ctrl_found (fL $fl_found Hz), peak $&gpk_db dB, 1 kHz $g1k_v dB"
+echo "peak_minus_1k_db = $&peak_minus_1k_db"
 source $root/benches/include/op_final.ngs
 .endc
 .end
