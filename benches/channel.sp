@@ -69,9 +69,17 @@ foreach vpp 0.1 0.3 0.5
   let k = 0
   let done = 0
   let dmvp = 0
+  let short = 0
   let nchk = $nchk_v
-  while (k lt nchk) & (done eq 0)
+  while (k lt nchk) & (done eq 0) & (short eq 0)
     let n = length(time)
+    * A transient that stopped short of the check (the solver gave up) gives no figure.
+    if time[n-1] lt tc
+      let short = 1
+      let tcms = tc*1e3
+      echo "channel record $vpp Vpp: the transient stopped short of $&tcms ms (see the solver's message above): no figure for this amplitude"
+      break
+    end
     let ts0 = time[0,n-2]
     let ts1 = time[1,n-1]
     let vo = v(out)
@@ -96,7 +104,7 @@ foreach vpp 0.1 0.3 0.5
       let done = 1
       * What is left of the approach, if it is one exponential: the ratio q of the last two moves
       * (20 ms apart) gives the remainder, dmv/(q^-2.5 - 1). Information only, never a figure.
-      if (k gt 0) & (abs(dmvp) gt abs(dmv))
+      if (k gt 0) & (abs(dmvp) gt abs(dmv)) & (dmv*dmvp gt 0)
         let q = dmv/dmvp
         let rest = dmv/(q^(-2.5) - 1)
         let tau = -20/ln(q)
@@ -152,7 +160,8 @@ foreach vpp 0.1 0.3 0.5
       echo "out_dc_0p3_mv = $&dcmv"
       echo "thd_0p3_db = $&thd"
     end
-  else
+  end
+  if (done eq 0) & (short eq 0)
     echo "channel record $vpp Vpp: OUT's mean still moved $&dmv mV over 50 ms at $&tcms ms (limit 2 mV): not in steady state, no figure for this amplitude"
   end
   delete all
