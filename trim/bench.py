@@ -1,8 +1,8 @@
 """trim bench: ngspice plays the wafer-probe tester, the trim procedure picks the words.
 
 Run by signoff as a command bench (signoff/neuramp.toml, bench "trim"), once per corner, from the
-project's root, with SIGNOFF_HEADER (models and corner), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR,
-SIGNOFF_VDD and SIGNOFF_TEMP set (architecture, "Trim procedure"):
+project's root, with SIGNOFF_HEADER (models and corner), SIGNOFF_NETLIST (the four leaf cells),
+SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set (architecture, "Trim procedure"):
 
 1. Tester conditions: the corner's process and passives at 27 C and 1.2 V. VCTRL for fL near 10 Hz
    by the benches' AC search; then two-tone transients (1 kHz and 7.5 kHz, each 70 mV at OUT, summed
@@ -11,9 +11,16 @@ SIGNOFF_VDD and SIGNOFF_TEMP set (architecture, "Trim procedure"):
 2. The corner's own supply and temperature, at the picked words, VCTRL found again for fL = 10 Hz:
    AC gives gain_1k_db, gain_peak_db and fh_hz (the -3 dB point above the peak); gcode and bcode.
 
-Every figure is printed as "name = value"; the log shows the tester's temperature and supply. The
-command exits non-zero when any simulation fails or a record is refused.
+Every deck uses the channel's operating-point recipe (design review R18): the MIM script generated
+here from the very netlist simulated (benches/include/mim_r1.awk over cells/neuramp.spice and
+SIGNOFF_NETLIST), the fixture's node sets, and the shared guard (op_check.ctl, op_find.ngs,
+op_guard.ngs, op_again.ngs, op_final.ngs) reading the deck's own log, which ngspice writes with -o
+while it runs. A deck whose operating point is false stops with an error.
+
+Every figure is printed as "name = value"; the log lines carry no such pair. The command exits
+non-zero when any simulation fails, an operating point is false or a record is refused.
 """
+import math
 import os
 import re
 import subprocess
@@ -22,7 +29,7 @@ from pathlib import Path
 
 from trim.neuramp_trim import RecordError, fit_two_tones, read_record, trim
 
-ROOT = Path.cwd()
+ROOT = Path.cwd().resolve()
 TESTER_TEMP_C = 27.0
 TESTER_VDD_V = 1.2
 VREF_V = 0.5
@@ -30,6 +37,12 @@ A_NOM = 200.0                # channel gain used only to size the tones
 TONE_OUT_V = 0.07            # each tone's amplitude at OUT
 T_SETTLE_S = 2e-3
 T_RECORD_S = 4e-3
+FL_TARGET_HZ = 10.0
+FL_TOL = 0.2              # the VCTRL search must land within 20% of the target fL
+# The OTA's IB diode, whose current the shared guard compares with its prediction (ib_ratio).
+IBDEV = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
+# A run that reports any of these failed, whatever ngspice's exit status.
+FAILED = re.compile(r"(?im)^\s*error\b|fatal|timestep too small|simulation\(s\) aborted")
 
 
 class SimError(RuntimeError):
@@ -44,6 +57,18 @@ def spiceinit(folder: Path) -> None:
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def mim_script(folder: Path) -> Path:
+    """Every MIM unit's series resistor at 1 kOhm, for the netlist this run simulates (R18)."""
+    out = folder / "mim_r1.ngs"
+    p = subprocess.run(["awk", "-f", str(ROOT / "benches/include/mim_r1.awk"),
+                        str(ROOT / "cells/neuramp.spice"), os.environ["SIGNOFF_NETLIST"]],
+                       capture_output=True, text=True)
+    if p.returncode != 0 or "alter " not in p.stdout:
+        raise SimError(f"mim_r1.awk on {os.environ['SIGNOFF_NETLIST']} failed: {p.stderr.strip()}")
+    out.write_text(p.stdout)
+    return out
+
+
 def header(temp_c: float, vdd_v: float) -> str:
     """The corner's header with its temperature and supply replaced by the given ones."""
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -54,15 +79,31 @@ def header(temp_c: float, vdd_v: float) -> str:
     return text
 
 
+def op_check(folder: Path, name: str) -> str:
+    """The channel benches' operating-point part (benches/include/op_check.ctl) with its paths set
+    for this run: the project's root, this deck's own log and the MIM script made for this run."""
+    text = (ROOT / "benches/include/op_check.ctl").read_text()
+    for old, new in ((r'(?m)^set root = .*$', f'set root = "{ROOT}"'),
+                     (r'(?m)^set oplog = .*$', f'set oplog = "{folder / (name + ".log")}"'),
+                     (r'(?m)^set mimscript = .*$', f'set mimscript = "{folder / "mim_r1.ngs"}"')):
+        text, n = re.subn(old, new.replace("\\", "\\\\"), text)
+        if n != 1:
+            raise SimError(f"op_check.ctl: expected one line matching {old!r}")
+    return text
+
+
 def run_deck(folder: Path, name: str, text: str) -> str:
     deck = folder / f"{name}.sp"
+    logf = folder / f"{name}.log"
     deck.write_text(text)
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                       timeout=1800)
-    log = p.stdout + p.stderr
-    (folder / f"{name}.log").write_text(log)
-    if p.returncode != 0 or re.search(r"(?m)^Error|fatal|singular matrix|Timestep too small", log, re.I):
-        raise SimError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    if logf.exists():
+        logf.unlink()
+    # -o: the log is on disk while ngspice runs, for the guard's count of transient fallbacks.
+    p = subprocess.run(["ngspice", "-b", "-o", logf.name, deck.name], cwd=folder,
+                       capture_output=True, text=True, timeout=3600)
+    log = (logf.read_text(errors="replace") if logf.exists() else "") + p.stdout + p.stderr
+    if p.returncode != 0 or not logf.exists() or FAILED.search(log):
+        raise SimError(f"{name}: ngspice failed (exit {p.returncode}), see {logf}")
     return log
 
 
@@ -73,28 +114,111 @@ def figure(log: str, name: str) -> float:
     return float(m[-1])
 
 
-def deck_head(hdr: str, gcode: int, bcode: int, sources: str) -> str:
+def deck(folder: Path, name: str, hdr: str, gcode: int, bcode: int, ctrl: float, sources: str,
+         body: list) -> str:
+    """A channel deck: the corner's header, the leaf cells, the level above, the fixture and its node
+    sets, the operating point by the shared recipe, then the body, then the closing guard."""
     return "\n".join([
-        "* trim bench deck, written by trim/bench.py",
+        f"* trim bench deck {name}, written by trim/bench.py",
         hdr,
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".include cells/neuramp.spice",
-        ".include benches/include/fixture.sp",
-        f".param gcode={gcode} bcode={bcode}",
+        f".include {ROOT / 'cells/neuramp.spice'}",
+        f".include {ROOT / 'benches/include/fixture.sp'}",
+        ".nodeset v(x1.xn)={vcm}",
+        f".param gcode={gcode} bcode={bcode} ctrl={ctrl:.6g}",
         sources,
         "x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp",
         ".option method=gear reltol=1e-4",
+        ".control",
+        f'set ibdev = "{IBDEV}"',
+        ".endc",
+        op_check(folder, name),
+        ".control",
+        *body,
+        "source $root/benches/include/op_final.ngs",
+        ".endc",
+        ".end",
+        "",
     ])
 
 
 AC_SOURCES = "VSP sp 0 dc {vref} ac 0.5\nVSN sn 0 dc {vref} ac 0.5 180"
 
 
+NO_OP = "Error: no true operating point"
+
+
+def fl_at(folder: Path, hdr: str, gcode: int, bcode: int, ctrl: float, tag: str):
+    """fL (Hz) at one VCTRL: the -3 dB point below the response's peak, as in find_ctrl.ctl (a
+    crossing below the sweep's lowest frequency counts as 0.005 Hz); None when the shared guard
+    finds no true operating point there (the deck then prints no figure)."""
+    name = f"fl_{tag}_{ctrl:.6f}"
+    body = ["ac dec 10 0.01 10k",
+            "let flm = 0.005",
+            "meas ac gpk max vdb(out)",
+            "let lvl = gpk - 3",
+            "meas ac flm when vdb(out)=$&lvl rise=1",
+            'echo "fl_probe = $&flm"']
+    try:
+        log = run_deck(folder, name, deck(folder, name, hdr, gcode, bcode, ctrl, AC_SOURCES, body))
+    except SimError:
+        logf = folder / f"{name}.log"
+        if logf.exists() and NO_OP in logf.read_text(errors="replace"):
+            return None
+        raise
+    return figure(log, "fl_probe")
+
+
 def find_ctrl(folder: Path, hdr: str, gcode: int, bcode: int, tag: str) -> float:
-    text = deck_head(hdr, gcode, bcode, AC_SOURCES) + "\n" + "\n".join([
-        ".control", "set fl_target = 10", ".endc",
-        ".include benches/include/find_ctrl.ctl", ".end", ""])
-    return figure(run_deck(folder, f"ctrl_{tag}", text), "ctrl_found")
+    """VCTRL (as a share of VDD) for fL near FL_TARGET_HZ by bisection, the benches' search
+    (benches/include/find_ctrl.ctl) with two differences. The direction is read from two inner
+    points, 0.25 and 0.5 x VDD, never from the ends; and a point where the channel has no true
+    operating point counts as outside the control's working range, so the bracket shrinks away
+    from it. At ff_hot (70 C, 1.32 V) there is none from VCTRL = 0.7 VDD up
+    (doc/notes/trim-ctrl-ends.md). No figure comes from such a point. Every point is a deck of its
+    own from a true operating point; fL must move one way over the points that have one, and the
+    point kept must lie within FL_TOL of the target, or the search fails."""
+    probes = {}
+    for c in (0.25, 0.5):
+        probes[c] = fl_at(folder, hdr, gcode, bcode, c, tag)
+        if probes[c] is None:
+            raise SimError(f"VCTRL search: no true operating point at {c:g} x VDD")
+    if probes[0.25] == probes[0.5]:
+        raise SimError(f"VCTRL search: fL does not move between 0.25 and 0.5 x VDD ({probes[0.5]:g} Hz)")
+    up = probes[0.5] > probes[0.25]          # fL rises with VCTRL
+    # The bracket that holds the target, on the side the two points show.
+    if (probes[0.25] > FL_TARGET_HZ) != (probes[0.5] > FL_TARGET_HZ):
+        lo, hi = 0.25, 0.5
+    elif (probes[0.5] > FL_TARGET_HZ) != up:
+        lo, hi = 0.5, 1.0
+    else:
+        lo, hi = 0.0, 0.25
+    for _ in range(6):
+        c = 0.5 * (lo + hi)
+        probes[c] = fl_at(folder, hdr, gcode, bcode, c, tag)
+        if probes[c] is None:
+            # Outside the working range: step back toward the points that work.
+            if c > 0.5:
+                hi = c
+            else:
+                lo = c
+        elif (probes[c] > FL_TARGET_HZ) == up:
+            hi = c
+        else:
+            lo = c
+    good = sorted(c for c in probes if probes[c] is not None)
+    text = ", ".join(f"{c:g}: " + ("no op" if probes[c] is None else f"{probes[c]:.3g}")
+                     for c in sorted(probes))
+    steps = [probes[b] - probes[a] for a, b in zip(good, good[1:])]
+    if any((d > 0) != up for d in steps if d != 0):
+        raise SimError(f"VCTRL search ({tag}): fL is not monotonic in VCTRL: {text}")
+    best = min(good, key=lambda c: abs(math.log(probes[c] / FL_TARGET_HZ)))
+    print(f"trim: VCTRL search ({tag}) kept {best:g} x VDD, fL {probes[best]:.3g} Hz; "
+          f"points (x VDD: Hz) {text}")
+    if abs(math.log(probes[best] / FL_TARGET_HZ)) > math.log(1 + FL_TOL):
+        raise SimError(f"VCTRL search ({tag}): fL {FL_TARGET_HZ:g} Hz not reached "
+                       f"(nearest {probes[best]:.3g} Hz at {best:g} x VDD)")
+    return best
 
 
 def record(folder: Path, hdr: str, ctrl: float, gcode: int, bcode: int) -> Path:
@@ -106,46 +230,51 @@ def record(folder: Path, hdr: str, ctrl: float, gcode: int, bcode: int) -> Path:
            f"VSN2 sn sn1 dc 0 sin(0 {-a / 2:.6e} 7.5k)")
     name = f"rec_g{gcode}_b{bcode}"
     out = folder / f"{name}.dat"
-    text = deck_head(hdr, gcode, bcode, src) + "\n" + "\n".join([
-        f".param ctrl={ctrl:g}",
-        ".control",
-        f"tran 1u {T_SETTLE_S + T_RECORD_S:g} {T_SETTLE_S:g} 1u",
-        "linearize v(out)",
-        f"wrdata {out.name} v(out)",
-        ".endc", ".end", ""])
-    run_deck(folder, name, text)
+    if out.exists():
+        out.unlink()
+    body = [f"tran 1u {T_SETTLE_S + T_RECORD_S:g} {T_SETTLE_S:g} 1u",
+            "linearize v(out)",
+            f"wrdata {out.name} v(out)"]
+    run_deck(folder, name, deck(folder, name, hdr, gcode, bcode, ctrl, src, body))
+    if not out.exists():
+        raise SimError(f"{name}: no record written")
     return out
 
 
 def final_ac(folder: Path, hdr: str, gcode: int, bcode: int) -> dict:
     ctrl = find_ctrl(folder, hdr, gcode, bcode, "final")
-    text = deck_head(hdr, gcode, bcode, AC_SOURCES) + "\n" + "\n".join([
-        f".param ctrl={ctrl:g}",
-        ".control",
-        "ac dec 50 1 100k",
-        "meas ac gain_1k_db find vdb(out) at=1e3",
-        "meas ac gain_peak_db max vdb(out)",
-        "let lvl = gain_peak_db - 3",
-        "meas ac fh_hz when vdb(out)=$&lvl fall=last",
-        "echo \"gain_1k_db = $&gain_1k_db\"",
-        "echo \"gain_peak_db = $&gain_peak_db\"",
-        "echo \"fh_hz = $&fh_hz\"",
-        ".endc", ".end", ""])
-    log = run_deck(folder, "final_ac", text)
-    return {k: figure(log, k) for k in ("gain_1k_db", "gain_peak_db", "fh_hz")}
+    name = "final_ac"
+    body = ["ac dec 50 1 100k",
+            "meas ac gain_1k_db find vdb(out) at=1e3",
+            "meas ac gain_peak_db max vdb(out)",
+            "let lvl = gain_peak_db - 3",
+            "meas ac fh_hz when vdb(out)=$&lvl fall=last",
+            "meas ac fl_hz when vdb(out)=$&lvl rise=1",
+            "meas ac g75_db find vdb(out) at=7.5e3",
+            "let r75 = 10^((g75_db - gain_1k_db)/20)",
+            "let fh1 = sqrt((7.5e3^2*r75^2 - 1e6)/(1 - r75^2))",
+            'echo "gain_1k_db = $&gain_1k_db"',
+            'echo "gain_peak_db = $&gain_peak_db"',
+            'echo "fh_hz = $&fh_hz"',
+            'echo "fl_hz = $&fl_hz"',
+            'echo "fh_first_order_hz = $&fh1"']
+    log = run_deck(folder, name, deck(folder, name, hdr, gcode, bcode, ctrl, AC_SOURCES, body))
+    figs = {k: figure(log, k) for k in ("gain_1k_db", "gain_peak_db", "fh_hz", "fh_first_order_hz", "fl_hz", "ib_ratio")}
+    figs["ctrl"] = ctrl
+    return figs
 
 
 def main() -> int:
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    spiceinit(folder)
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    tester = header(TESTER_TEMP_C, TESTER_VDD_V)
     print(f"trim: tester at {TESTER_TEMP_C:g} C and {TESTER_VDD_V:g} V on corner "
           f"{os.environ.get('SIGNOFF_CORNER', '?')}'s process and passives")
     try:
+        spiceinit(folder)
+        mim_script(folder)
+        tester = header(TESTER_TEMP_C, TESTER_VDD_V)
         ctrl = find_ctrl(folder, tester, 8, 8, "tester")
-        print(f"trim: tester VCTRL = {ctrl:g} x VDD for fL near 10 Hz")
         vin = TONE_OUT_V / A_NOM
 
         def measure(g: int, b: int):
@@ -154,14 +283,14 @@ def main() -> int:
         res = trim(measure, vin, vin)
         for line in res.log:
             print("trim: " + line)
-        print(f"trim: {res.records} records; words gcode {res.gcode}, bcode {res.bcode}")
+        print(f"trim: {res.records} records, words gcode {res.gcode} and bcode {res.bcode}")
         print(f"trim: check at the corner's own {corner_temp:g} C and {corner_vdd:g} V")
         figs = final_ac(folder, header(corner_temp, corner_vdd), res.gcode, res.bcode)
-    except (SimError, RecordError, ValueError, subprocess.TimeoutExpired) as e:
+    except (SimError, RecordError, ValueError, OSError, KeyError, subprocess.TimeoutExpired) as e:
         print(f"trim: failed: {e}", file=sys.stderr)
         return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
+    for k in ("gain_1k_db", "gain_peak_db", "fh_hz", "fh_first_order_hz", "fl_hz", "ib_ratio"):
+        print(f"{k} = {figs[k]:.6g}")
     print(f"gcode = {res.gcode}")
     print(f"bcode = {res.bcode}")
     return 0
