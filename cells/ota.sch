@@ -160,10 +160,10 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l82 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l83 sig_type=std_logic lab=REFS}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {MFR 2/2 ng=1: VREF follower, matched to MFO: REFS = VREF - Vgs} 2380 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC model=cap_cmim w=56.2e-6 l=56.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l85 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l86 sig_type=std_logic lab=OUT}
-T {CC 57x57 um MIM = 4.9 pF: gm1 54.5 uS, loop crosses at beta gm1/(2 pi Cc) = 7.5 kHz} -20 1050 0 0 0.15 0.15 {}
+T {CC 56.2x56.2 um MIM = 4.74 pF: with gm1 54.5 uS the +-20% spread of fH (rppd, MIM) trims to bias codes 2..13 at ss and ff, tt to 7 (trim-fh-centre.md)} -20 1050 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RZ model=rppd w=0.5e-6 l=58e-6 m=1 b=0 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 400 970 0 0 {name=l87 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 400 1030 0 0 {name=l88 sig_type=std_logic lab=CZ}

@@ -3,7 +3,7 @@
 Topology: thick-oxide sg13_hv_pmos pair 800/1 um ng=16 a side (well at the common source TAIL),
 LV PMOS tail 4.2 uA, folded cascode (NMOS sinks 24/40 ng=6, NMOS cascodes 8/4 ng=2, PMOS mirror
 load 8/20 ng=2), PMOS common-source second stage 12/20 ng=3 with NMOS sink 12/40 ng=3, Miller CC
-56x56 um cap_cmim (4.7 pF) with RZ rppd 0.5/58 um (about 30 kohm), two LV NMOS followers 2/2 um at
+56.2x56.2 um cap_cmim (4.74 pF, trim-fh-centre.md) with RZ rppd 0.5/58 um (about 30 kohm), two LV NMOS followers 2/2 um at
 50 nA (OUT->OUTS, VREF->REFS) with 4/2 um sinks. XN drives the mirror-diode side, XP the output side
 (non-inverting). Every current mirrors the LV PMOS diode XMIB (sg13_lv_pmos 2/4 um) at IB. Bias:
 0.5 uA into a stacked diode pair (MBD 4/40, MCD 64/4 ng=16) gives VBN and VCN; 0.2 uA into MFD 16/2
@@ -37,3 +37,8 @@ pair 2.19 uA a side, cascode branches 0.94 uA each, second stage 1.62 uA, follow
 
 Not done: THD of the second stage, OUTS at the bottom of the swing (R13), mismatch/offset,
 rppd degeneration of the mirrors (not needed for the tt target).
+
+Third revision: CC 56.2 x 56.2 um (4.74 pF) so that the corners' fH spread trims inside bias codes
+2..13 (doc/notes/trim-fh-centre.md). ota_ol at tt after it: a0_db 100.86, f_unity_hz 8.62e5, loop
+crossing at beta 1/225 7686 Hz, pm_deg 87.4, vni_uvrms 4.09 (schematic). The table above is the
+second revision (CC 57 x 57 um).
