@@ -5,11 +5,13 @@ project's root, with SIGNOFF_HEADER (models and corner), SIGNOFF_NETLIST (the fo
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set (architecture, "Trim procedure"):
 
 1. Tester conditions: the corner's process and passives at 27 C and 1.2 V. VCTRL for fL near 10 Hz
-   by the benches' AC search; then two-tone transients (1 kHz and 7.5 kHz, each 70 mV at OUT, summed
+   by an AC bisection like the benches' (find_ctrl below); then two-tone transients (1 kHz and 7.5 kHz, each 70 mV at OUT, summed
    peak under 0.15 V), each recorded for 4 ms after 2 ms of settling; the trim procedure fits each
    record, picks the gain word on A_inf, then the bias word on fH (at most seven records).
 2. The corner's own supply and temperature, at the picked words, VCTRL found again for fL = 10 Hz:
    AC gives gain_1k_db, gain_peak_db and fh_hz (the -3 dB point above the peak); gcode and bcode.
+   Also printed, judged by no row: fh_first_order_hz (the first-order cutoff fitted to the 1 kHz and
+   7.5 kHz gains, as the trim procedure reads it), fl_hz and ib_ratio of that final run.
 
 Every deck uses the channel's operating-point recipe (design review R18): the MIM script generated
 here from the very netlist simulated (benches/include/mim_r1.awk over cells/neuramp.spice and
@@ -92,7 +94,9 @@ def op_check(folder: Path, name: str) -> str:
     return text
 
 
-def run_deck(folder: Path, name: str, text: str) -> str:
+def run_deck(folder: Path, name: str, text: str, may_fail: tuple = ()) -> str:
+    """Runs one deck; any ngspice error voids it, except a failed measure named in may_fail (a
+    search's measure that keeps its preset, as in the benches' may_fail)."""
     deck = folder / f"{name}.sp"
     logf = folder / f"{name}.log"
     deck.write_text(text)
@@ -100,9 +104,12 @@ def run_deck(folder: Path, name: str, text: str) -> str:
         logf.unlink()
     # -o: the log is on disk while ngspice runs, for the guard's count of transient fallbacks.
     p = subprocess.run(["ngspice", "-b", "-o", logf.name, deck.name], cwd=folder,
-                       capture_output=True, text=True, timeout=3600)
+                       capture_output=True, text=True)
     log = (logf.read_text(errors="replace") if logf.exists() else "") + p.stdout + p.stderr
-    if p.returncode != 0 or not logf.exists() or FAILED.search(log):
+    judged = log
+    for m in may_fail:
+        judged = re.sub(rf"(?m)^Error: measure\s+{m}\s.*$", "", judged)
+    if p.returncode != 0 or not logf.exists() or FAILED.search(judged):
         raise SimError(f"{name}: ngspice failed (exit {p.returncode}), see {logf}")
     return log
 
@@ -160,7 +167,8 @@ def fl_at(folder: Path, hdr: str, gcode: int, bcode: int, ctrl: float, tag: str)
             "meas ac flm when vdb(out)=$&lvl rise=1",
             'echo "fl_probe = $&flm"']
     try:
-        log = run_deck(folder, name, deck(folder, name, hdr, gcode, bcode, ctrl, AC_SOURCES, body))
+        log = run_deck(folder, name, deck(folder, name, hdr, gcode, bcode, ctrl, AC_SOURCES, body),
+                       may_fail=("flm",))
     except SimError:
         logf = folder / f"{name}.log"
         if logf.exists() and NO_OP in logf.read_text(errors="replace"):
@@ -286,7 +294,7 @@ def main() -> int:
         print(f"trim: {res.records} records, words gcode {res.gcode} and bcode {res.bcode}")
         print(f"trim: check at the corner's own {corner_temp:g} C and {corner_vdd:g} V")
         figs = final_ac(folder, header(corner_temp, corner_vdd), res.gcode, res.bcode)
-    except (SimError, RecordError, ValueError, OSError, KeyError, subprocess.TimeoutExpired) as e:
+    except (SimError, RecordError, ValueError, OSError, KeyError) as e:
         print(f"trim: failed: {e}", file=sys.stderr)
         return 1
     for k in ("gain_1k_db", "gain_peak_db", "fh_hz", "fh_first_order_hz", "fl_hz", "ib_ratio"):
