@@ -9,65 +9,162 @@ C {devices/iopin.sym} -600 -760 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} -600 -720 0 0 {name=p3 lab=VCTRL}
 C {devices/iopin.sym} -600 -680 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -600 -640 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=M}
-T {M1, M2 0.3/4 um, body at M: the cell spans 0.61 pS .. 1.38 nS (tt); L 4 um (not 0.45) cuts G 9x so the top end needs only 17 nA in MF} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M2 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+T {M1 0.3/40 um, body at M (isolbox): A half of the pseudo-resistor; long so that G - M sits near 0.33 V at 19 pS (1 pA equivalent), where the follower MF still carries 0.1 nA or more} 60 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M2 l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l6 sig_type=std_logic lab=M}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l7 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=M}
-T {M2 as M1 (balanced: A and B swap roles with the signal's sign)} 60 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 0 460 0 0 {name=D1 model=isolbox l=10u w=10u spiceprefix=X}
-C {devices/lab_pin.sym} 0 400 0 0 {name=l9 sig_type=std_logic lab=M}
-C {devices/lab_pin.sym} 0 460 0 0 {name=l10 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 0 520 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {D1 isolbox 10 x 10 um: the p-well of M1, M2 on M, n-ring at VDD, sub at VSS (fA reverse leak on M)} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MF l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X ad=4p as=6p pd=21u ps=32u
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l5 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l6 sig_type=std_logic lab=M}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l7 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l8 sig_type=std_logic lab=M}
+T {M2 as M1 (balanced: A and B swap roles with the signal's sign)} 960 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MF l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=8p as=8p pd=40.8u ps=40.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l12 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=M}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l15 sig_type=std_logic lab=G}
-T {MF 20/0.45 um, 4 fingers, well at G: source follower G = V(M) + VSG; wide: its VSG at 40 pA .. 17 nA is the whole drive range of M1, M2} 660 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MC l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l9 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l11 sig_type=std_logic lab=M}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l12 sig_type=std_logic lab=G}
+T {MF 20/2 um, well at G: follower G = M + VSG(IF); wide so that IF is large enough for G to follow M at 1 kHz (99.7% at 19 pS), drain overlap on M only a few fF} 1860 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=PF l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 620 170 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l17 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l18 sig_type=std_logic lab=VCTRL}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l19 sig_type=std_logic lab=VDD}
-T {MC 0.3/50 um: VCTRL sets the follower's current; long so it spreads over VCTRL 0..0.7 V and, with ML, caps it} 660 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=ML l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {devices/lab_pin.sym} 2720 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 30 0 0 {name=l14 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l15 sig_type=std_logic lab=E}
+C {devices/lab_pin.sym} 2720 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
+T {PF 1/10 um: IF into G, a copy of PFR's current (long: output resistance, VDD does not move IF)} 2760 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=PFR l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l20 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 620 430 0 0 {name=l21 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l23 sig_type=std_logic lab=N1}
-T {ML 0.3/50 um, gate at VSS: with MC a 100 um long channel, caps the current near 17 nA at VCTRL 0 (top bound of G)} 660 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MRD l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X ad=4p as=6p pd=21u ps=32u
+C {devices/lab_pin.sym} 20 220 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l18 sig_type=std_logic lab=GR}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l19 sig_type=std_logic lab=E}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {PFR 1/10 um: IF into the replica follower MFR} 60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MFR l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=8p as=8p pd=40.8u ps=40.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l25 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l27 sig_type=std_logic lab=VDD}
-T {MRD 20/0.45 um, 4 fingers: reference diode of the floor mirror, wide: the 1:1000 ratio to MFL is W/L} 1260 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MRS l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {devices/lab_pin.sym} 920 220 0 0 {name=l21 sig_type=std_logic lab=GR}
+C {devices/lab_pin.sym} 920 280 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 250 0 0 {name=l24 sig_type=std_logic lab=GR}
+T {MFR as MF, gate at VSS: GR = VSG(IF), the drive that MF adds to M} 960 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 250 0 0 {name=MR l=4u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=3.6p as=3.6p pd=18.8u ps=18.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l28 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {MRS 0.3/100 um, gate at VDD: strong-inversion reference, about 40 nA, set by L (as ML sets the top end)} 1260 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MFL l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {devices/lab_pin.sym} 1820 220 0 0 {name=l25 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 1820 280 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l27 sig_type=std_logic lab=GR}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {MR 9/4 um = 300 x M1 in W/L: replica; at VGS = GR it must pass ICTL, so M1 passes about ICTL/300 and a half conducts about ICTL/(300 UT) (0.63 nA for 19 pS at tt: L 4 against 40 um, so not exactly)} 1860 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 250 0 0 {name=MX l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l33 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l34 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l35 sig_type=std_logic lab=VDD}
-T {MFL 0.3/10 um: 1/1000 of the reference into G, the floor current (about 40 pA): bottom bound of G at VCTRL = VDD} 1260 360 0 0 0.2 0.2 {}
-T {pseudores: balanced tunable pseudo-resistor A-M-B; gates at G = V(M) + VSG(MF), MF's current from VCTRL (high G at VCTRL = 0)} -600 -900 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 2720 220 0 0 {name=l29 sig_type=std_logic lab=E}
+C {devices/lab_pin.sym} 2720 280 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2680 250 0 0 {name=l31 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 2720 250 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {MX 0.3/10 um: servo gain stage, D up -> more IF -> GR up -> MR takes more -> D down} 2760 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=PD l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l34 sig_type=std_logic lab=E}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l35 sig_type=std_logic lab=E}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {PD 1/10 um: diode of the IF mirror (E low impedance: one dominant pole, at D)} 60 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=N0 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=4p as=4p pd=20.8u ps=20.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 920 470 0 0 {name=l37 sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} 920 530 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 500 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 500 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {N0 10/10 um LV NMOS at VGS = 0: I0 about 2 nA, a current of the cell's own (long: no DIBL, VDD does not move it)} 960 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 500 0 0 {name=PP l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 1820 470 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 530 0 0 {name=l42 sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l43 sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} 1820 500 0 0 {name=l44 sig_type=std_logic lab=VDD}
+T {PP 1/10 um: diode of the I0 mirror} 1860 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 500 0 0 {name=PL l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 2720 470 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 530 0 0 {name=l46 sig_type=std_logic lab=L}
+C {devices/lab_pin.sym} 2680 500 0 0 {name=l47 sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} 2720 500 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {PL 1/10 um: I0 into NL} 2760 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=NL l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.6p as=1.6p pd=8.8u ps=8.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l49 sig_type=std_logic lab=L}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l51 sig_type=std_logic lab=L}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {NL 4/4 um HV diode at I0: VL = VT(hv) - VT(lv) + n UT ln(ratio), about 0.41 V at tt, moves under 25 mV over 0..70 C (the control's internal level)} 60 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=NY l=150u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.06p as=0.06p pd=1.1u ps=1.1u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 920 720 0 0 {name=l53 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 920 780 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 750 0 0 {name=l55 sig_type=std_logic lab=L}
+C {devices/lab_pin.sym} 920 750 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {NY 0.15/150 um LV NMOS, gate at VL: IY about 13 nA at tt, at its zero-temperature-coefficient point (VGS near 0.45 V)} 960 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 750 0 0 {name=MFV l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 1820 720 0 0 {name=l57 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1820 780 0 0 {name=l58 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1780 750 0 0 {name=l59 sig_type=std_logic lab=L}
+C {devices/lab_pin.sym} 1820 750 0 0 {name=l60 sig_type=std_logic lab=T}
+T {MFV 1/1 um, well at T: flipped follower, carries IY, T = VL + VSG(IY); LV: T stays under 0.75 V for headroom at 1.08 V} 1860 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 750 0 0 {name=MS l=30u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.24p as=0.24p pd=2u ps=2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 2720 720 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2720 780 0 0 {name=l62 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 2680 750 0 0 {name=l63 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2720 750 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {MS 0.6/30 um: the follower's shunt; weak, so X = VDD - VSG(MS) stays 0.17 V below T at ff, 1.32 V, 70 C (0.3/10 let MFV leave saturation there), and 0.16 V above VSS at ss, 1.08 V, 0 C} 2760 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=PO l=11u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l65 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l66 sig_type=std_logic lab=U}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l67 sig_type=std_logic lab=VCTRL}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l68 sig_type=std_logic lab=T}
+T {PO 0.3/11 um (MFV/37): ICTL = IY/37 exp((VL - VCTRL)/(n UT)), 0.63 nA (19 pS) near VCTRL = VL; high G at VCTRL = 0} 60 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=PLIM l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 920 970 0 0 {name=l69 sig_type=std_logic lab=U}
+C {devices/lab_pin.sym} 920 1030 0 0 {name=l70 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l72 sig_type=std_logic lab=U}
+T {PLIM 0.3/8 um, gate at VSS: caps ICTL near 25 nA at VCTRL = 0 (top end about 1 nS, fL about 550 Hz at tt)} 960 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=PFL l=420u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 1820 970 0 0 {name=l73 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 1820 1030 0 0 {name=l74 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l75 sig_type=std_logic lab=L}
+C {devices/lab_pin.sym} 1820 1000 0 0 {name=l76 sig_type=std_logic lab=T}
+T {PFL 0.3/420 um (PO/38), gate at VL: floor current whatever VCTRL, about 5 pA at tt (fL about 0.16 Hz; 0.3/300 gave 0.52 Hz at ff_hot, 0.3/360 0.46 Hz), 20x above the leakage on D at ff 70 C (0.3/5000 lets the servo rail, G to VSS); 0.3/170 gave fL 1.0 Hz at ff_hot} 1860 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 0 1400 0 0 {name=D1 model=isolbox l=5u w=10u spiceprefix=X}
+C {devices/lab_pin.sym} 0 1340 0 0 {name=l77 sig_type=std_logic lab=M}
+C {devices/lab_pin.sym} 0 1400 0 0 {name=l78 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 0 1460 0 0 {name=l79 sig_type=std_logic lab=VSS}
+T {D1 isolbox 5 x 10 um: p-well of M1, M2 on M; its n-ring on G, which follows M (bootstrapped: the well's 60 fF is not on M, R19), reverse biased by VSG(MF)} 60 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=CA1 model=cap_cmim w=7.02e-6 l=7.015e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1370 0 0 {name=l80 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 900 1430 0 0 {name=l81 sig_type=std_logic lab=M}
+T {CA1, CA2: two cap_cmim units of the caparray's size (7.02 x 7.015 um, 73.9 fF), each its own instance, A to M: M follows the mean of A and B at 1 kHz (R19)} 960 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=CA2 model=cap_cmim w=7.02e-6 l=7.015e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1370 0 0 {name=l82 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1800 1430 0 0 {name=l83 sig_type=std_logic lab=M}
+T {CA2 as CA1} 1860 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 1400 0 0 {name=CB1 model=cap_cmim w=7.02e-6 l=7.015e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 1370 0 0 {name=l84 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 2700 1430 0 0 {name=l85 sig_type=std_logic lab=M}
+T {CB1, CB2 as CA1, CA2 (B to M, equal: M at the ends' mean). CA and CB in series: 73.9 fF, one caparray unit between A and B: in C2 (RF1, RP) and in k (RF2), under 8% of k Ctot (R30)} 2760 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1650 0 0 {name=CB2 model=cap_cmim w=7.02e-6 l=7.015e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1620 0 0 {name=l86 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 900 1680 0 0 {name=l87 sig_type=std_logic lab=M}
+T {CB2 as CB1} 960 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1650 0 0 {name=CD model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1620 0 0 {name=l88 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 1800 1680 0 0 {name=l89 sig_type=std_logic lab=VSS}
+T {CD 10 x 10 um: servo compensation, dominant pole at D} 1860 1610 0 0 0.2 0.2 {}
+T {pseudores: balanced pseudo-resistor A-M1-M-M2-B, gates at G = M + VSG(MF). A replica servo (MFR, MR, MX) sets IF so that MR (300 x M1) passes ICTL at the same VGS: G of the cell proportional to ICTL/UT in weak inversion, whatever the thresholds. ICTL = IY/37 exp((VL - VCTRL)/(n UT)) from a flipped follower on VL; IY and VL come from the cell's own reference (N0, NL, NY), not from VDD (R20). Top capped by PLIM, floor by PFL.} -600 -950 0 0 0.3 0.3 {}

@@ -1,4 +1,6 @@
 # Failure: false operating point of pseudores (M at -6 V)
+(First cut. The second cut finds its operating point with no node set at tt, ss_cold and ff_hot;
+N1 and R no longer exist, doc/notes/pseudores.md.)
 
 Seen: the cell's first DC sweep gave G = 58 mS, mA from VDD and V(M) near -6 V at every VCTRL.
 Cause: M is held only by the two subthreshold channels and junctions (Tohm); the gate node G by a

@@ -1,4 +1,6 @@
 # Failure: the low-conductance end of pseudores moved by 10^4 over the corners
+(First cut: MRS, MRD, MFL and the three stacked diodes no longer exist; the second cut takes its floor
+from PFL, doc/notes/pseudores-floor-servo.md.)
 
 Seen (pseudores_dc, schematic, first floor): g_min_ns (VCTRL = VDD, Vc = 0.3 V) = 0.00066 nS at tt,
 7.8e-6 nS at ss_cold (fL 0.4 mHz: effectively off, R4's "no DC loop") and 0.068 nS at ff_hot (fL
