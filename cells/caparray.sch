@@ -25,22 +25,22 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1N[159:0] model=cap_cmim w=7.02e-6 l
 C {devices/lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=INN}
 T {C1n 12.00 pF: 160 big units, mirror of C1p; top plate on XN} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C2P[3:0] model=cap_cmim w=7.02e-6 l=7.015e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C2P[2:0] model=cap_cmim w=7.02e-6 l=7.015e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l5 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l6 sig_type=std_logic lab=VREF}
-T {C2p 0.300 pF: 4 big units; top plate on XP} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C2N[3:0] model=cap_cmim w=7.02e-6 l=7.015e-6 m=1 spiceprefix=X}
+T {C2p 0.225 pF: 3 big units; top plate on XP. RP's two series pairs of the same unit (pseudores, 74 fF from XP to REFS) make the fourth: C2 is 4 units} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C2N[2:0] model=cap_cmim w=7.02e-6 l=7.015e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l7 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l8 sig_type=std_logic lab=TAP}
-T {C2n 0.300 pF: 4 big units; top on XN like C2p (XP/XN alike); bottom-plate parasitic lands on TAP, counted in k} 40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C3[635:0] model=cap_cmim w=2.105e-6 l=2.11e-6 m=1 spiceprefix=X}
+T {C2n 0.225 pF: 3 big units; RF1's series pairs (pseudores, 74 fF from TAP to XN) make the fourth; top on XN like C2p (XP/XN alike); bottom-plate parasitic lands on TAP, counted in k} 40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C3[633:0] model=cap_cmim w=2.105e-6 l=2.11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l9 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l10 sig_type=std_logic lab=VREF}
-T {C3 4.452 pF: 636 small units (7.0 fF); 636 not 635 so that k(code 0) = 0.19123 and Ctot = 6.005 pF} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C4[163:0] model=cap_cmim w=2.105e-6 l=2.11e-6 m=1 spiceprefix=X}
+T {C3 4.438 pF: 634 small units (7.0 fF); two units out for RF2's 74 fF on TAP less the 63 fF taken from C4, so Ctot stays 6.00 pF} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C4[154:0] model=cap_cmim w=2.105e-6 l=2.11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l11 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l12 sig_type=std_logic lab=OUT}
-T {C4 1.148 pF: 164 small units; k(0) = C4/Ctot} 40 980 0 0 0.2 0.2 {}
+T {C4 1.085 pF: 155 small units; with RF2's 74 fF from OUTS (OUT follower's gain 0.86: 64 fF) C4eff = 1.149 pF; k(0) = C4eff/Ctot} 40 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CB0 model=cap_cmim w=2.105e-6 l=2.11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l13 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l14 sig_type=std_logic lab=B0}

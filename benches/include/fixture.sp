@@ -35,6 +35,10 @@ BTEMPK tempk 0 v = temper + 273.15
 * XN's node set is the bench's own (x1.xn in the channel, xn and xno where the loop is broken).
 .param vcm=0.30 dg=0.22
 .nodeset v(out)={vref} v(x1.xc.xp)={vcm} v(x1.xc.tap)={vcm} v(x1.xc.outs)={vcm} v(x1.xc.refs)={vcm}
-.nodeset v(x1.xc.xrf1.m)={vcm} v(x1.xc.xrf1.g)={vcm+dg}
-.nodeset v(x1.xc.xrf2.m)={vcm} v(x1.xc.xrf2.g)={vcm+dg}
-.nodeset v(x1.xc.xrp.m)={vcm} v(x1.xc.xrp.g)={vcm+dg}
+* Inside each pseudores cell, its servo's nodes (cells/pseudores.sch; doc/notes/pseudores.md, "For the
+* channel"): D and U at nsdu (0.28..0.68 V with VCTRL), T at nst (0.60..0.76 V), X at VDD less nsxo
+* (0.04..0.52 V); op_find.ngs tries two sets of these with each vcm.
+.param nsdu=0.5 nst=0.72 nsxo=0.85
+.nodeset v(x1.xc.xrf1.m)={vcm} v(x1.xc.xrf1.g)={vcm+dg} v(x1.xc.xrf1.d)={nsdu} v(x1.xc.xrf1.u)={nsdu} v(x1.xc.xrf1.t)={nst} v(x1.xc.xrf1.x)={vdd-nsxo}
+.nodeset v(x1.xc.xrf2.m)={vcm} v(x1.xc.xrf2.g)={vcm+dg} v(x1.xc.xrf2.d)={nsdu} v(x1.xc.xrf2.u)={nsdu} v(x1.xc.xrf2.t)={nst} v(x1.xc.xrf2.x)={vdd-nsxo}
+.nodeset v(x1.xc.xrp.m)={vcm} v(x1.xc.xrp.g)={vcm+dg} v(x1.xc.xrp.d)={nsdu} v(x1.xc.xrp.u)={nsdu} v(x1.xc.xrp.t)={nst} v(x1.xc.xrp.x)={vdd-nsxo}

@@ -16,6 +16,7 @@ set root = "$ROOT"
 set oplog = "run.log"
 set mimscript = "$ROOT/build/mim_r1.ngs"
 set vcm_found = 0.30
+set ds_found = 1
 source $root/benches/include/op_find.ngs
 if $opdone = 0
   echo "Error: no true operating point at any node-set level (op_guard above): no figure from this run"
