@@ -55,3 +55,15 @@ absorbs all three; the real OTA's A0 (>= 90 dB) costs more than the ideal 1e5.
 ## Not done
 Dummies (a ring of unit MIMs with both plates on VREF) belong in the layout; no mismatch run yet
 (sigma per unit: 1%/sqrt(49.2) = 0.14% big, 0.47% small). No layout.
+
+## Second cut: the pseudores cells' series capacitors counted (design review R19, R30)
+The pseudores cell's second cut ties its middle node M to each end by two MIM units of the big size
+(cells/pseudores.sch): 74 fF between its ends, one big unit in series terms, on each instance. RP's
+lies from XP to REFS (the VREF follower's output) and RF1's from TAP to XN, so each makes the fourth
+unit of C2p and C2n: C2P[2:0] and C2N[2:0], 3 units each, C1/C2 still 40 units over 4 of one kind.
+RF2's lies from OUTS to TAP: it adds 74 fF to Ctot and alpha x 74 fF = 64 fF (the OUT follower's gain
+0.86) to C4eff, so C4 loses 9 small units (155, 1.085 pF) and C3 two (634, 4.438 pF): C4eff 1.149 pF,
+Ctot about 6.00 pF, k(0) within 0.2% of the first cut's. The follower's gain then enters k as 5.6% of
+C4eff (R30's bound is 8% of k Ctot). The caparray_ac block bench keeps its ideal amplifier and has no
+pseudores cell, so its figures above are of the first cut's counts; the channel's ac bench reads
+the second cut: gain_1k_db 46.074 at code 8, peak_minus_1k_db 0.051 (ac, tt, schematic).
