@@ -6,8 +6,11 @@
 * 0 V at t = 0, so every node starts discharged. The supply ramps from vdd0 = 0 to VDD over tramp;
 * VREF and the electrode's DC (both the bench's, from the same rail) ramp with it; the trim pins
 * (logic pins of the SoC) follow the supply; the control pin rises with the supply to its fast end
-* and is held there (the SoC's rule) until OUT has stayed within 20 mV of VREF for a whole 1 ms, read
-* at 1 ms steps. The pin then ramps to the 10 Hz point over tcr, and the record runs on for 400 ms
+* and is held there (the SoC's rule) until OUT has stayed within 20 mV of VREF for a whole 10 ms, read
+* at 1 ms steps. A shorter window is fooled: from discharged nodes XP and XN start near 0.5 V (C1
+* couples the electrodes' rise) and OUT swings through VREF on its way to a rail (about 25 mV/ms at tt)
+* before the pseudo-resistors, saturated at a few tens of pA, bring the inputs down (about 80 ms at tt).
+* The DC loop's own time constant at the fast end is under 1 ms, so 10 ms in the band is a settled channel. The pin then ramps to the 10 Hz point over tcr, and the record runs on for 400 ms
 * (twice the row's limit).
 * Two transients, each in one piece (a transient stopped and resumed while OUT sits at a rail lost
 * its time step at tt): the first holds the fast end for 250 ms and gives the moment t1 at which the
@@ -59,12 +62,12 @@ if tendr lt 250m
   quit 1
 end
 * The SoC's rule, read at 1 ms steps: the first tc at which OUT has stayed within 20 mV of VREF over
-* the whole millisecond before it.
+* the whole 10 ms before it.
 let dev = abs(v(out) - v(vref))
-let tc = 1m
+let tc = 10m
 let held = 0
 while (tc lt 250m) & (held eq 0)
-  let win = (time gt (tc - 1m)) & (time le tc)
+  let win = (time gt (tc - 10m)) & (time le tc)
   if vecmax(dev*win) lt 20m
     let held = 1
   else
@@ -72,7 +75,7 @@ while (tc lt 250m) & (held eq 0)
   end
 end
 if held eq 0
-  echo "settle: OUT did not stay within 20 mV of VREF for 1 ms within 250 ms at the fast end: no time is printed"
+  echo "settle: OUT did not stay within 20 mV of VREF for 10 ms within 250 ms at the fast end: no time is printed"
   quit 1
 end
 let t_fast_ms = tc*1e3
@@ -94,7 +97,7 @@ if tendr lt $tend_v
 end
 let dev = abs(v(out) - v(vref))
 * The hold's last millisecond again (the same start gives the same record).
-let win = (time gt ($t1_v - 1m)) & (time le $t1_v)
+let win = (time gt ($t1_v - 10m)) & (time le $t1_v)
 let devh = vecmax(dev*win)*1e3
 let after = time gt $t1_v
 let outside = (dev gt 20m)*after
@@ -104,7 +107,7 @@ let devend = dev[n-1]*1e3
 let w1 = time gt (tendr - 50m)
 let devw = vecmax(dev*w1)*1e3
 let devpk = vecmax(dev*after)*1e3
-echo "settle: hold ends at $t1_v s (OUT within $&devh mV of VREF over its last ms), OUT at most $&devpk mV from VREF after it, $&devend mV at the end, at most $&devw mV over the last 50 ms"
+echo "settle: hold ends at $t1_v s (OUT within $&devh mV of VREF over its last 10 ms), OUT at most $&devpk mV from VREF after it, $&devend mV at the end, at most $&devw mV over the last 50 ms"
 if devend lt 20
   let t_settle_ms = (tlast - $t1_v)*1e3
   if tlast eq 0
