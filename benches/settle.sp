@@ -15,8 +15,10 @@
 * Two transients, each in one piece (a transient stopped and resumed while OUT sits at a rail lost
 * its time step at tt): the first holds the fast end for 250 ms and gives the moment t1 at which the
 * SoC's rule lets go; the second, the same start, moves the pin at t1 and runs on.
-* t_settle_ms: from the start of that ramp to the last time OUT enters the 20 mV band about VREF
-* (0 if it never leaves it). With OUT outside the band at the record's end no time is printed.
+* t_settle_ms: the tester's wait, from the start of the supply ramp until OUT is for good within 20 mV
+* of VREF at the 10 Hz point: the later of the pin's arrival there (hold plus its ramp) and the last
+* time OUT enters the band after the hold. With OUT outside the band at the record's end no time is
+* printed.
 * t_fast_ms: from the start of the supply ramp to the end of the fast-end hold.
 * Prints ib_ratio, ctrl_found, t_fast_ms, t_settle_ms.
 .include cells/neuramp.spice
@@ -109,9 +111,10 @@ let devw = vecmax(dev*w1)*1e3
 let devpk = vecmax(dev*after)*1e3
 echo "settle: hold ends at $t1_v s (OUT within $&devh mV of VREF over its last 10 ms), OUT at most $&devpk mV from VREF after it, $&devend mV at the end, at most $&devw mV over the last 50 ms"
 if devend lt 20
-  let t_settle_ms = (tlast - $t1_v)*1e3
-  if tlast eq 0
-    let t_settle_ms = 0
+  let tarr = $t1_v + 1m
+  let t_settle_ms = tarr*1e3
+  if tlast gt tarr
+    let t_settle_ms = tlast*1e3
   end
   echo "t_settle_ms = $&t_settle_ms"
 else
