@@ -1,9 +1,8 @@
 * ac: the channel's small-signal gain at mid codes, the gain word's ends and middle, the open-loop
-* gain, the passband's flatness and the bias word's range (specification, gain and gain sigma rows;
-* design review R5, R9, R17, R21, R25, R29).
+* gain and the passband's flatness (specification, gain and gain sigma rows; design review R5, R17,
+* R21, R25, R29). The bias word's range is the biasword bench's.
 * Prints gain_1k_db (the locked gain_sigma row runs it with 30 fixed-seed mismatch samples),
-* gain_code0_db, gain_code7_db, gain_code8_db, gain_code15_db, a0_db, ib_ratio, ib_code0_ua,
-* ib_code8_ua, ib_code15_ua, ib_code0_rel, ib_code15_rel, ib_step_max_pct, ctrl_found and
+* gain_code0_db, gain_code7_db, gain_code8_db, gain_code15_db, a0_db, ib_ratio, ctrl_found and
 * peak_minus_1k_db.
 * The channel sits in a wrapper that keeps the OTA's inverting input (XNO) apart from the feedback
 * network's node (XN), as in the stability bench, with a zero-valued probe between them: VPRB (0 V,
@@ -62,34 +61,6 @@ foreach g 0 7 8 15
   echo "gain_code{$g}_db = $&gdb"
 end
 alterparam gcode = 8
-* The bias word: IB at all 16 codes; nominal IB = IB(8)/factor(8), factor(code) = (20.5 + code)/27.7.
-* The codes' currents collect in the const plot, which every later analysis still sees.
-setplot const
-let ibc = vector(16)
-let k = 0
-while k lt 16
-  set kk = "$&k"
-  alterparam bcode = $kk
-  source $root/benches/include/op_again.ngs
-  let ibc[k] = abs($ibdev)
-  let k = k + 1
-end
-let ibnom = ibc[8]/(28.5/27.7)
-let ib_code0_ua = ibc[0]*1e6
-let ib_code8_ua = ibc[8]*1e6
-let ib_code15_ua = ibc[15]*1e6
-let ib_code0_rel = ibc[0]/ibnom
-let ib_code15_rel = ibc[15]/ibnom
-* Largest step between neighbouring codes, over the lower code's IB.
-let steps = abs(ibc[1,15] - ibc[0,14])/ibc[0,14]*100
-let ib_step_max_pct = vecmax(steps)
-echo "ib_code0_ua = $&ib_code0_ua"
-echo "ib_code8_ua = $&ib_code8_ua"
-echo "ib_code15_ua = $&ib_code15_ua"
-echo "ib_code0_rel = $&ib_code0_rel"
-echo "ib_code15_rel = $&ib_code15_rel"
-echo "ib_step_max_pct = $&ib_step_max_pct"
-alterparam bcode = 8
 .endc
 * The passband's flatness (R21, R29): the response's peak minus the gain at 1 kHz at fL = 10 Hz, mid
 * codes. VCTRL for 10 Hz from the short AC search at this corner.
