@@ -1,0 +1,27 @@
+# Some channel points find no true operating point (open)
+
+Seen (signoff sim, schematic): with the recipe of channel-operating-point.md and the pseudores
+cell's second cut, most points converge, but not all:
+- mismatch, ac at tt, 30 fixed-seed samples: 12 found no true operating point at some point of the
+  deck (samples 1, 9, 11 and 15 already at the first one: every try of the ladder fell back to a
+  transient operating point or ended with a pseudo-resistor's G below its M);
+- ss_cold: points of find_ctrl's VCTRL search near ctrl 0.35 (fL about 10 Hz), in the channel and
+  settle benches; the ac bench at ss_cold needed 27 rejected tries over its run.
+The guard refuses every such state, so no figure comes from one; the rows are on signoff/pending.
+
+Tried on mismatch sample 1 (plain ngspice on the run's own deck, tt), each alone, none enough:
+- node sets near the solution found by a DC sweep of VCTRL from 0 (where dynamic gmin stepping
+  converges) to 0.6 V: XP 0.3104 V, G - M 0.2234 V, the old cell's N1 and R: Newton still fails;
+- every MIM's series resistor at 1 MOhm instead of 1 kOhm (Cc's kept at 1 kOhm): converges at ctrl
+  0.5 with two of three node-set levels, still not at ctrl 1;
+- gmin 1e-15 or 1e-14, gminsteps 100, abstol 1e-15, reltol 1e-3, vntol 1e-4, KLU, rshunt 1e17 to
+  1e19: no change; rshunt 1e15 converges but moves XP by 6 mV and OUT by 57 mV (0.3 fA on each of the
+  1130 MIM inner nodes), a wrong state;
+- an `op` after `alter` of VCTRL without a reset starts afresh, not from the last solution.
+Cause: not found. The DC loop through the pseudo-resistors (tens of pS) is stiff, and a point that
+converges by dynamic gmin stepping at high conductance (VCTRL at its fast end) does not at 10 pS.
+What helps now: the ladder (op_find.ngs) tries the level found last first, then 14 more; find_ctrl
+moves a failing bisection point by 0.004 once.
+Next: a homotopy the analyses can use (each AC or noise analysis solves its own operating point
+afresh, so a DC sweep's end state is not kept), or node sets on every inner node of the pseudores
+cells taken from a converged neighbour; then the mismatch and ss_cold rows.
