@@ -39,3 +39,19 @@ pm_deg 80.1 deg worst (bcode 0, ctrl 0, gcode 0; was 79.8).
 Open: R21 (the pseudores cells' passband slope) fails gain_peak (46.45 to 46.52 dB) and f_upper
 (6589 to 6717 Hz, -3 dB below the peak) at every corner, while gain_1k (45.97 to 45.99 dB) and the
 first-order cutoff after trim (7258 to 7503 Hz) sit where they should.
+
+## After the pseudores cell's second cut and the caparray's new counts (trim bench, schematic)
+The passband shelf is gone (doc/notes/channel-passband-shelf.md), so gain_peak and f_upper are met at
+every corner, but the words moved: with the cells' series capacitors in C2 and k, fH at a given code
+rose about 2% (tt trims to code 6, code 8 then reads about +6.5% over 7.5 kHz). Words picked
+tt / ss_cold / ff_hot, each a trim bench run per corner:
+- Cc 56.2 um (kept): bcode 6 / 12 / 1; fh_hz 7425 / 7264 / 7345; gain_1k_db 45.946 / 45.945 / 45.985.
+  R33 missed at ff_hot (code 1).
+- Cc 57.2 um: bcode - / 14 / 2 (tt not run); fh_hz 7424 (ss_cold), 7461 (ff_hot). R33 missed at ss_cold.
+- Cc 56.7 um: bcode 7 / 13 / 1; fh_hz 7561 / 7346 / 7257. R33 missed at ff_hot; code 8 at tt about
+  +4.5% (R22 missed).
+Every locked row (gain_1k, gain_peak, f_upper) is met in all three. The corners' spread in words is
+about 12 codes (ss_cold's position minus ff_hot's), and codes 2..13 hold 11: with this bias word (step
+at most 5%, R9) R33 cannot hold at both extremes, and R22 with it even less. Cc stays at 56.2 um, the
+state every other bench was run in; R22 and R33 stay on signoff/pending (fh-centre-R22). A wider word
+(more bits, or a larger step at the high end only) is the way out; not tried.
