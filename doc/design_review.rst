@@ -19,20 +19,20 @@ R1   blocker   RF2 rectifies the swing / a balanced cell whose  channel out_dc_m
                drive follows its own middle node                Vpp, thd_db                        see R19
 R2   blocker   thin-oxide gate current on high-Z nodes /        hpf out_dc_mv at the lowest fL;    met at tt 0.24 mV, ff_hot 19.8 mV (hpf)
                thick oxide only on XP, XN, TAP, M               thick-oxide devices (netlists)
-R3   blocker   headroom at ss 0 C 1.08 V / NMOS followers,      function row at ss_cold            see signoff/pending for ss_cold
+R3   blocker   headroom at ss 0 C 1.08 V / NMOS followers,      function row at ss_cold            met at ss_cold 45.87 dB (channel)
                HV pair VSG budget
 R4   major     VCTRL's ends / a bounded conductance range,      pseudores g_min_ns, g_max_ns;      met at tt (pseudores: 0.21 to 531 Hz;
                every VCTRL a working channel                    stability at ctrl 0 and 1; hpf     stability 82.1 to 88.5 deg at all 8 ends)
 R5   major     gain bank outside the attenuator / moved in      ac gain_code0/7/8/15_db            at tt 46.48 / 46.12 / 46.07 / 45.73 dB (ac)
 R6   major     trim accepts a clipped record / refusals         tests/test_trim.py                 19 tests pass (pytest); R27 repairs: issue 8
-R7   major     constant gm with the HV pair                     trim fh_hz at every corner         met at tt 7425 Hz (trim); corners: pending
+R7   major     constant gm with the HV pair                     trim fh_hz at every corner         met: 7425 / 7264 / 7345 Hz tt / ss_cold / ff_hot (trim)
 R8   major     an injector that never lets go passes /          startup inject_pct; planted fault  met at tt 1.0e-6 % (startup); fault in
                inject_pct and a fault without the release       no_startup_release                 neuramp.toml, run in CI
 R9   minor     noise and bias-step budgets                      noise row; ac ib_step_max_pct      met at tt 6.22 uVrms (noise), 4.88 % (ac)
 R10  major     model fH ignores the gain word                   model bench                        not built (issue on the model)
 R11  major     THD budget                                       channel thd_db                     met at tt -66.7 dB (channel)
-R12  major     gain window after trim / A-infinity search       trim bench; tests/test_trim.py     met at tt: gain_1k 45.946, peak 46.008 dB
-R13  major     OUT follower at the swing's bottom               channel out_dc_mv, thd_db at       see signoff/pending for ss_cold
+R12  major     gain window after trim / A-infinity search       trim bench; tests/test_trim.py     met at three corners: gain_1k 45.945..45.985, peak 46.007..46.050 dB (trim)
+R13  major     OUT follower at the swing's bottom               channel out_dc_mv, thd_db at       met at ss_cold 9.7 mV, -66.4 dB (channel)
                                                                 ss_cold
 R14  blocker   PMOS pseudo-resistor cannot reach 200 Hz /       pseudores g_cm_ratio; hpf          met at tt: 1.024 (pseudores), fl_highest
                HV NMOS in an isolbox with a tracking drive      fl_highest_hz                      502.9 Hz (hpf)
@@ -41,7 +41,7 @@ R16  blocker   fixed IB design value / ib_ratio against the     ib_ratio of ever
                run's own prediction
 R17  major     0.01 dB gain window / C3, C4 doubled             trim bench; ac a0_db               met at tt (trim); a0 see R25
 R18  blocker   the channel's operating point never converged:   every channel bench (op_guard,     met: true operating points at tt, ss_cold,
-               the kit's MIM series resistor / 1 kOhm from a    op_final refuse a fallback)        ff_hot in ac; mismatch samples: pending
+               the kit's MIM series resistor / 1 kOhm from a    op_final refuse a fallback)        ff_hot; some mismatch samples and ss_cold points: pending
                generated script, node sets, guard
 R19  blocker   the built cell rectifies / M follows the ends'   pseudores offset_rf2_mv,           met at tt 3.97 / 0.43 mV (pseudores);
                mean through capacitors, M's own C cut           offset_rf1_mv; channel out_dc_mv   channel as R1
@@ -65,12 +65,12 @@ R28  minor     configuration and status lines                   trim's cell list
                                                                                                    runs at tt (trim); statuses name runs
 R29  major     no room in the gain stack / peak <= 0.075 dB,    ac peak_minus_1k_db, a0_db         as R21 and R25
                A0 >= 96 dB
-R30  major     capacitors on RF2's M put the follower in k /    channel thd_db at ss_cold; trim    cell's capacitors 74 fF between ends, 5.6%
-               under 8% of k Ctot                                                                  of C4eff; thd at ss_cold: see pending
+R30  major     capacitors on RF2's M put the follower in k /    channel thd_db at ss_cold; trim    met: 74 fF between the ends (5.6% of C4eff); thd -66.4 dB at ss_cold
+               under 8% of k Ctot
 R31  major     ends driven in antiphase hide rectification /    pseudores offset rows              met: ends driven in phase (pseudores, tt)
                the channel's own amplitude and phase
 R32  major     mains pickup biases the gain                     tests/test_trim.py                 not built (issue on the model and trim)
-R33  minor     a +-3% trimmed-fH row is tighter than its parts  trim bcode at every corner 2..13   met at tt bcode 6 (trim); corners pending
+R33  minor     a +-3% trimmed-fH row is tighter than its parts  trim bcode at every corner 2..13   open: bcode 6 / 12 / 1 (trim); ff_hot at 1 (pending)
 ==== ========= ================================================ ================================== ===========================================
 
 Cases of the second review of the plan
