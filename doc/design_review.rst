@@ -47,17 +47,17 @@ R19  blocker   the built cell rectifies / M follows the ends'   pseudores offset
                mean through capacitors, M's own C cut           offset_rf1_mv; channel out_dc_mv   channel as R1
 R20  major     the control acts on VDD - VCTRL / a drive from   pseudores g_held_ratio             met at tt 1.42 (pseudores)
                the cell's own reference against its own level
-R21  major     passband shelf / a cell that is a conductance    ac peak_minus_1k_db                met at tt 0.051 dB (ac)
+R21  major     passband shelf / a cell that is a conductance    ac peak_minus_1k_db                met at tt 0.051 dB (ac); ss_cold 0.083 at bcode 8 (pending)
                over the band
-R22  major     fH 9% low / gm1 over Cc                          trim fh_hz; code 8 within 3% at tt open: code 8 reads +4.3 % at tt with Cc
-                                                                                                   56.2 um, chosen for R33 (pending)
+R22  major     fH 9% low / gm1 over Cc                          trim fh_hz; code 8 at tt, 3%       open: code 8 reads about +6.5% at tt with Cc
+                                                                                                   56.2 um; Cc 56.7 and 57.2 um tried (pending)
 R23  major     the channel bench reads half the DC shift /      channel: two windows 50 ms apart   met: every channel figure from periodic
                periodic steady state                            within 2 mV, else no figure        steady state (channel, tt)
-R24  major     hpf's ends decided by its grid / bisection,      hpf fl_lowest_hz, fl_highest_hz    met at tt 0.177 / 502.9 Hz (hpf)
+R24  major     hpf's ends decided by its grid / bisection,      hpf fl_lowest_hz, fl_highest_hz    met: 0.177 / 502.9, 0.079 / 369.0, 0.490 / 452.4 Hz (hpf, tt / ss_cold / ff_hot)
                gate against the channel's own midband
 R25  minor     a0_db was the closed-loop CMRR reading / loop    ac a0_db (row >= 96)               met at tt 96.96 dB; ff_hot 93.9 dB
                gain over beta                                                                      (pending)
-R26  major     railed for seconds after power-up / the fast-end settle t_settle_ms; the datasheet's  met at tt 79 ms (settle); the hold needs
+R26  major     railed for seconds after power-up / the fast-end settle t_settle_ms; datasheet's   met at tt 79, ff_hot 64 ms (settle); ss_cold pending; the hold needs
                hold, a settle bench from discharged nodes       power-up sequence (issue 8)        10 ms in the band (notes)
 R27  major     the trim procedure refuses every real record     tests/test_trim.py; trim bench     not built: the trim repairs are the issue
                                                                                                    on the model and trim (pending)
