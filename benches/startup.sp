@@ -13,7 +13,9 @@ VSP sp 0 dc {vref}
 VSN sn 0 dc {vref}
 x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
 .option method=gear reltol=1e-4
-.tran 0.1u {tramp + 400u} 0 {min(tramp/20, 2u)}
+* The record starts from every node discharged (uic: no operating point at t = 0, where the supply is
+* 0 V and the MIM-loaded nodes would leave ngspice a singular matrix and its transient fallback).
+.tran 0.1u {tramp + 400u} 0 {min(tramp/20, 2u)} uic
 .control
 save v(vdd) v(ibpred) @n.x1.xc.xota.xmib.nsg13_lv_pmos[ids] @n.x1.xc.xbias.xminj.nsg13_hv_nmos[ids]
 run
