@@ -3,8 +3,9 @@
 * before this part; it leaves the param ctrl at the point found (a true operating point found there
 * by op_again.ngs), and the
 * variables ctrl_found and fl_found. 2 + 7 AC runs: the ends tell which way fL moves, then bisection.
-* A bisection point where no true operating point is found (op_find.ngs) is moved by 0.004 (about 5 mV
-* of VCTRL, within the search's last step) and tried once more; then the run stops with an error.
+* A bisection point where no true operating point is found (op_find.ngs) is moved by +0.004 and then
+* -0.004 (about 5 mV of VCTRL, within the search's last step); if neither gives one, the run stops
+* with an error.
 * A crossing below the sweep's lowest frequency counts as fL = 0.005 Hz (flm's preset).
 * Also leaves ctrl_fast, the end of the pin (0 or 1, as ctrl) with the higher fL, and fl_fast, its fL:
 * the power-up and settling end (architecture, "Power-up"), found here so that a bench follows the
@@ -48,6 +49,13 @@ repeat 7
     let c = c + 0.004
     set c_mid = "$&c"
     echo "find_ctrl: no true operating point at this point; trying ctrl $c_mid instead"
+    alterparam ctrl = $c_mid
+    source $root/benches/include/op_find.ngs
+  end
+  if $opdone = 0
+    let c = c - 0.008
+    set c_mid = "$&c"
+    echo "find_ctrl: no true operating point there either; trying ctrl $c_mid instead"
     alterparam ctrl = $c_mid
     source $root/benches/include/op_again.ngs
   end

@@ -29,3 +29,10 @@ eight ends of the words and of VCTRL (pm_deg 79.8 to 88.5); noise at tt 5.00 uVr
 (1.54 us); psrr at tt 63.3 dB. At tt some ladder tries fall back (rejected) before one converges: the
 ladder, not one fixed level, is what makes the corners converge (vcm 0.30 V failed at ss_cold until
 0.25 V was tried, by a plain deck).
+
+signoff's report notes, for each bench that runs this ladder (ac, hpf, noise, channel, psrr, settle),
+"an operating point converged only by ngspice's transient fallback": it reads the run's log, which
+holds the rejected tries' "Transient op started" lines. Every state that a figure comes from passed
+op_guard.ngs, whose count of those lines did not grow over its try, and op_final.ngs checks the
+whole run after its last analysis. The startup bench, which had the same note from the operating
+point at zero supply, now starts its record from discharged nodes (uic).
