@@ -35,6 +35,14 @@ BTEMPK tempk 0 v = temper + 273.15
 * XN's node set is the bench's own (x1.xn in the channel, xn and xno where the loop is broken).
 .param vcm=0.30 dg=0.22
 .nodeset v(out)={vref} v(x1.xc.xp)={vcm} v(x1.xc.tap)={vcm} v(x1.xc.outs)={vcm} v(x1.xc.refs)={vcm}
+* Inside the OTA (cells/ota.sch), the high-gain nodes of its folded cascode: the first stage's output
+* O1 and the nulling resistor's end CZ at VDD less the second stage's VSG (0.58..0.60 V), the mirror's
+* X1 at VDD less 0.57 V, the tail at vcm plus the pair's VSG (0.40..0.51 V), the folding nodes FA, FB
+* at 0.256 V (run: DC sweeps of VCTRL from 0 at tt and ff_hot, plain ngspice on the ac bench's deck).
+* Without them some mismatch samples found no operating point (doc/notes/channel-operating-point-misses.md).
+.param nso=0.59 nsx1=0.57 nstail=0.48 nsfa=0.256
+.nodeset v(x1.xc.xota.o1)={vdd-nso} v(x1.xc.xota.cz)={vdd-nso} v(x1.xc.xota.x1)={vdd-nsx1}
+.nodeset v(x1.xc.xota.tail)={vcm+nstail} v(x1.xc.xota.fa)={nsfa} v(x1.xc.xota.fb)={nsfa}
 * Inside each pseudores cell, its servo's nodes (cells/pseudores.sch; doc/notes/pseudores.md, "For the
 * channel"): D and U at nsdu (0.28..0.68 V with VCTRL), T at nst (0.60..0.76 V), X at VDD less nsxo
 * (0.04..0.52 V); op_find.ngs tries two sets of these with each vcm.
