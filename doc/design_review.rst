@@ -41,7 +41,7 @@ R16  blocker   fixed IB design value / ib_ratio against the     ib_ratio of ever
                run's own prediction
 R17  major     0.01 dB gain window / C3, C4 doubled             trim bench; ac a0_db               met at tt (trim); a0 see R25
 R18  blocker   the channel's operating point never converged:   every channel bench (op_guard,     met: true operating points at tt, ss_cold,
-               the kit's MIM series resistor / 1 kOhm from a    op_final refuse a fallback)        ff_hot; some mismatch samples and ss_cold points: pending
+               the kit's MIM series resistor / 1 kOhm from a    op_final refuse a fallback)        ff_hot and in all 30 mismatch samples (gain_sigma 0.0089 dB); some ss_cold points: pending
                generated script, node sets, guard
 R19  blocker   the built cell rectifies / M follows the ends'   pseudores offset_rf2_mv,           met at tt 3.97 / 0.43 mV (pseudores);
                mean through capacitors, M's own C cut           offset_rf1_mv; channel out_dc_mv   channel as R1

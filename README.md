@@ -50,8 +50,8 @@ prints it); not yet drawn: no figure here is extracted.
 | pseudores held conductance ratio (<= 3) | 1.42 | 1.30 | 1.63 | pseudores |
 | bias word ends, IB over nominal; largest step | 0.740 / 1.282; 4.88 % | same | same | biasword |
 
-Mismatch (gain_sigma, 30 samples of ac at tt) is not yet a result: some samples find no true operating
-point (signoff/pending). Design review status: doc/design_review.rst; design notes and each failure met,
+Mismatch: gain_sigma 0.0089 dB (row 0.3 dB), ac at tt with 30 fixed-seed samples, every sample from a
+true operating point (schematic). Design review status: doc/design_review.rst; design notes and each failure met,
 with its cause and fix: doc/notes/.
 
 ## Setting up and running

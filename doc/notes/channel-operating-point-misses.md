@@ -1,4 +1,4 @@
-# Some channel points find no true operating point (open)
+# Some channel points found no true operating point (mismatch fixed; ss_cold open)
 
 Seen (signoff sim, schematic): with the recipe of channel-operating-point.md and the pseudores
 cell's second cut, most points converge, but not all:
@@ -25,3 +25,13 @@ moves a failing bisection point by 0.004 once.
 Next: a homotopy the analyses can use (each AC or noise analysis solves its own operating point
 afresh, so a DC sweep's end state is not kept), or node sets on every inner node of the pseudores
 cells taken from a converged neighbour; then the mismatch and ss_cold rows.
+
+## Fix for the mismatch samples
+A DC sweep of VCTRL from 0 on mismatch sample 1 gave the OTA's inner nodes at 10 Hz: O1 and CZ
+0.609 V, X1 0.625 V, tail 0.819 V, folding nodes 0.256 V. With node sets on those nodes alone (the
+rest as before), the plain operating point converged at once with O1 set anywhere in 0.60..0.62 V: the
+OTA's first-stage output, whose gain is about 1e5, was the node that Newton could not find from the
+defaults. fixture.sp now sets them (O1 and CZ at VDD - 0.59 V, X1 at VDD - 0.57 V, the tail at vcm +
+0.48 V, FA and FB at 0.256 V). ac at tt with 30 fixed-seed mismatch samples then found a true
+operating point in every sample: gain_sigma 0.0089 dB (row 0.3), 1 min 50 s for the 30 runs (signoff
+sim, schematic), against 12 samples lost and 10 min before.
