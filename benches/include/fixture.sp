@@ -30,8 +30,8 @@ BTEMPK tempk 0 v = temper + 273.15
 .option gmin=1e-18 itl1=1000
 * Node sets on every high-impedance node (design review R18): XP, XN, TAP, OUTS, REFS and each
 * pseudo-resistor's middle node M at the channel's common mode vcm (VREF less the followers' VGS,
-* 0.25 V at ss_cold to 0.37 V at ff_hot), G about 0.22 V above M (the follower's VSG at its
-* current), OUT at VREF. op_check.ctl tries vcm over the corners' range until the state is true.
+* 0.25 V at ss_cold to 0.37 V at ff_hot), G above M by dg (the follower's VSG at its current: 0.07 V
+* at ff_hot to 0.38 V at ss_cold), OUT at VREF. op_find.ngs tries vcm and dg until the state is true.
 * XN's node set is the bench's own (x1.xn in the channel, xn and xno where the loop is broken).
 .param vcm=0.30 dg=0.22
 .nodeset v(out)={vref} v(x1.xc.xp)={vcm} v(x1.xc.tap)={vcm} v(x1.xc.outs)={vcm} v(x1.xc.refs)={vcm}
@@ -45,7 +45,8 @@ BTEMPK tempk 0 v = temper + 273.15
 .nodeset v(x1.xc.xota.tail)={vcm+nstail} v(x1.xc.xota.fa)={nsfa} v(x1.xc.xota.fb)={nsfa}
 * Inside each pseudores cell, its servo's nodes (cells/pseudores.sch; doc/notes/pseudores.md, "For the
 * channel"): D and U at nsdu (0.28..0.68 V with VCTRL), T at nst (0.60..0.76 V), X at VDD less nsxo
-* (0.04..0.52 V); op_find.ngs tries two sets of these with each vcm.
+* (0.04..0.52 V). The values here are family 1 of op_try.ngs, which sets four families (tt, the
+* servo's top end, ss_cold, ff_hot) that op_find.ngs tries in turn.
 .param nsdu=0.5 nst=0.72 nsxo=0.85
 .nodeset v(x1.xc.xrf1.m)={vcm} v(x1.xc.xrf1.g)={vcm+dg} v(x1.xc.xrf1.d)={nsdu} v(x1.xc.xrf1.u)={nsdu} v(x1.xc.xrf1.t)={nst} v(x1.xc.xrf1.x)={vdd-nsxo}
 .nodeset v(x1.xc.xrf2.m)={vcm} v(x1.xc.xrf2.g)={vcm+dg} v(x1.xc.xrf2.d)={nsdu} v(x1.xc.xrf2.u)={nsdu} v(x1.xc.xrf2.t)={nst} v(x1.xc.xrf2.x)={vdd-nsxo}
