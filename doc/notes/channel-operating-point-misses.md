@@ -1,4 +1,4 @@
-# Some channel points found no true operating point (mismatch fixed; ss_cold open)
+# Some channel points found no true operating point (fixed by node sets on the inner nodes)
 
 Seen (signoff sim, schematic): with the recipe of channel-operating-point.md and the pseudores
 cell's second cut, most points converge, but not all:
@@ -35,3 +35,12 @@ defaults. fixture.sp now sets them (O1 and CZ at VDD - 0.59 V, X1 at VDD - 0.57 
 0.48 V, FA and FB at 0.256 V). ac at tt with 30 fixed-seed mismatch samples then found a true
 operating point in every sample: gain_sigma 0.0089 dB (row 0.3), 1 min 50 s for the 30 runs (signoff
 sim, schematic), against 12 samples lost and 10 min before.
+
+## Fix for ss_cold
+The same sweeps at ss_cold (VCTRL to 0.45 V and to 0.372 V) and ff_hot (to 0.6 V) showed how far the
+inner nodes move over the corners: G above M 0.07 V at ff_hot, 0.20 at tt, 0.38 to 0.46 V at ss_cold;
+O1 at VDD - 0.62 V at ss_cold; the pseudores servo's D and U 0.28 to 0.58 V. op_try.ngs now holds five
+families of node sets (tt, the servo's top end, ss_cold, ss_cold where the servo's limiter takes over
+near VCTRL 0.37 V, ff_hot), and op_find.ngs tries the corner families right after the pair found last.
+ac at ss_cold then needed 3 rejected tries over its whole run (56 and no result before); settle at
+ss_cold printed t_settle_ms 120 (signoff sim, schematic).
