@@ -57,7 +57,7 @@ R24  major     hpf's ends decided by its grid / bisection,      hpf fl_lowest_hz
                gate against the channel's own midband
 R25  minor     a0_db was the closed-loop CMRR reading / loop    ac a0_db (row >= 96)               met at tt 96.96 dB; ff_hot 93.9 dB
                gain over beta                                                                      (pending)
-R26  major     railed for seconds after power-up / the fast-end settle t_settle_ms; the            met at tt 79, ff_hot 64 ms (settle); ss_cold pending; the hold needs
+R26  major     railed for seconds after power-up / the fast-end settle t_settle_ms; the            met at tt 79, ff_hot 64 ms (settle); ss_cold: the record stops (pending); the hold needs
                hold, a settle bench from discharged nodes       datasheet's power-up sequence      10 ms in the band (notes)
 R27  major     the trim procedure refuses every real record     tests/test_trim.py; trim bench     not built: the trim repairs are the issue
                                                                                                    on the model and trim (pending)

@@ -36,15 +36,15 @@ prints it); not yet drawn: no figure here is extracted.
 | peak minus 1 kHz at fL 10 Hz, dB (<= 0.075) | 0.051 | 0.083 (pending) | | ac |
 | A0, loop gain over beta, dB (>= 96) | 96.96 | 97.31 | 93.91 (pending) | ac |
 | lowest / highest fL, Hz (<= 1 / >= 200) | 0.177 / 502.9 | 0.079 / 369.0 | 0.490 / 452.4 | hpf |
-| OUT at rest minus VREF at the lowest fL, mV (<= 20) | 0.24 | 0.23 | 19.83 | hpf |
+| OUT at rest minus VREF at the lowest fL, mV (<= 20) | 0.24 | 0.39 | 19.83 | hpf |
 | input noise 1 Hz..7.5 kHz, uVrms (<= 7) | 6.22 | 6.36 | 6.96 | noise |
-| whole channel, transient gain, dB (45.5..46.5 tt; 45..47) | 45.906 | 45.873 | 45.917 | channel |
+| whole channel, transient gain, dB (45.5..46.5 tt; 45..47) | 45.906 | 45.872 | 45.917 | channel |
 | THD at 0.5 Vpp, dB (<= -46) | -66.7 | -66.4 | -64.9 | channel |
-| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp, mV (<= 20) | 10.1 / 10.8 / 12.7 | 3.1 / 7.6 / 9.7 | 2.3 / 9.8 / 12.1 | channel |
+| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp, mV (<= 20) | 10.1 / 10.8 / 12.7 | 2.9 / 8.4 / 9.3 | 2.3 / 9.8 / 12.1 | channel |
 | supply power, uW (<= 24, tt) | 13.35 | 9.53 | 19.5 | channel |
 | phase margin, worst of 8 word and pin ends, deg (>= 60) | 82.1 | 82.5 | 83.8 | stability |
 | bias start-up, us (<= 200) | 1.40 | 2.00 | 1.19 | startup |
-| power-up to settled at 10 Hz, ms (<= 200) | 79 | no operating point (pending) | 64 | settle |
+| power-up to settled at 10 Hz, ms (<= 200) | 79 | transient stops (pending) | 64 | settle |
 | PSRR at 1 kHz, dB (stretch, >= 60) | 63.8 | 62.1 | 65.6 | psrr |
 | pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 3.97 / 0.43 | 4.69 / 0.56 | 3.93 / 0.52 | pseudores |
 | pseudores held conductance ratio (<= 3) | 1.42 | 1.30 | 1.63 | pseudores |

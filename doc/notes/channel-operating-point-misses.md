@@ -42,5 +42,7 @@ inner nodes move over the corners: G above M 0.07 V at ff_hot, 0.20 at tt, 0.38 
 O1 at VDD - 0.62 V at ss_cold; the pseudores servo's D and U 0.28 to 0.58 V. op_try.ngs now holds five
 families of node sets (tt, the servo's top end, ss_cold, ss_cold where the servo's limiter takes over
 near VCTRL 0.37 V, ff_hot), and op_find.ngs tries the corner families right after the pair found last.
-ac at ss_cold then needed 3 rejected tries over its whole run (56 and no result before); settle at
-ss_cold printed t_settle_ms 120 (signoff sim, schematic).
+ac at ss_cold then needed 3 rejected tries over its whole run (56 and no result before). settle at
+ss_cold found its operating points too, but its power-up transient from discharged nodes stops
+during the supply ramp ('Timestep too small' at 62 us in RF1's isolbox diode): open, on the pending
+list (one run with the scripts changed halfway got through and read 120 ms).
