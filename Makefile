@@ -12,7 +12,7 @@ CELLS := ota caparray pseudores bias
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists typical check test signoff pending clean
+.PHONY: all netlists layout typical check test signoff pending clean
 all: typical
 
 BENCHES := ac biasword hpf noise channel stability startup settle psrr pseudores trim
@@ -51,6 +51,18 @@ build/netlists/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) \
 	  -o $(CURDIR)/build/netlists $< > build/netlists/$*.log 2>&1 || { cat build/netlists/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlists/$*.log; exit 1; }
+
+# Layouts of the core (architecture, "Layout"): each layout/CELL.tcl is a Magic script that places the
+# kit's device generators and writes build/layout/CELL.gds (generated, never committed).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
+	  || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
 
 clean:
 	rm -rf build
