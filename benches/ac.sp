@@ -2,8 +2,9 @@
 * gain and the passband's flatness (specification, gain and gain sigma rows; design review R5, R17,
 * R21, R25, R29). The bias word's range is the biasword bench's.
 * Prints gain_1k_db (the locked gain_sigma row runs it with 30 fixed-seed mismatch samples),
-* gain_code0_db, gain_code7_db, gain_code8_db, gain_code15_db, a0_db, ib_ratio, ctrl_found and
-* peak_minus_1k_db.
+* gain_code0_db, gain_code7_db, gain_code8_db, gain_code15_db, a0_db, ib_ratio, ctrl_found,
+* peak_minus_1k_db (with bcode_flat and fh_flat_hz, the bias word it is read at) and out_dc_mv (OUT
+* at rest; also over the 30 samples).
 * The channel sits in a wrapper that keeps the OTA's inverting input (XNO) apart from the feedback
 * network's node (XN), as in the stability bench, with a zero-valued probe between them: VPRB (0 V,
 * AC 0) closes the loop exactly as the one net of neuramp does, and carries the injection for A0 only.
@@ -25,33 +26,14 @@ set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
 .endc
 .include benches/include/op_check.ctl
 .control
+* OUT at rest minus VREF at mid codes (ctrl 0.5), in mV: over the mismatch samples it reads the
+* input pair's and the followers' offsets (issue on corners and mismatch, part 2).
+let out_dc_mv = 1000*abs(v(out)-v(vref))
+echo "out_dc_mv = $&out_dc_mv"
 * Gain at mid codes (gcode = bcode = 8, ctrl 0.5) at 1 kHz.
 ac lin 1 1e3 1e3
 let gain_1k_db = db(v(out))
 echo "gain_1k_db = $&gain_1k_db"
-* Open-loop gain A0 as the loop gain over beta at low frequency (R25): the electrode's sources off,
-* 1 V injected by VPRB between XN and XNO. In that one run the loop gain is Tv = -v(xn)/v(xno) and
-* the feedback network's transfer is beta = v(xn)/v(out), both with XNO's own load (the input pair's
-* gate) driven by the probe, so Tv/beta is the OTA's gain from its pin with its real load, and holds
-* no common mode: XP stays at AC ground (printed). Read at 0.05 Hz, far below the OTA's dominant
-* pole (about 17 Hz: A0 1e5 into a 1.7 MHz product), where the loop's DC path (pseudo-resistors) changes
-* beta but not the ratio.
-alter vsp acmag=0
-alter vsn acmag=0
-alter vprb acmag=1
-ac lin 1 0.05 0.05
-let tv = -v(xn)/v(xno)
-let beta = v(xn)/v(out)
-let xpr = v(x1.xc.xp)/v(xno)
-let a0_db = db(tv/beta)
-let tv_db = db(tv)
-let beta_db = db(beta)
-let xp_rel = mag(xpr)
-echo "ac: at 0.05 Hz, loop gain $&tv_db dB, beta $&beta_db dB, XP over XNO $&xp_rel"
-echo "a0_db = $&a0_db"
-alter vprb acmag=0
-alter vsp acmag=0.5
-alter vsn acmag=0.5
 * The gain word: codes 0, 7, 8 and 15 at 1 kHz.
 foreach g 0 7 8 15
   alterparam gcode = $g
@@ -62,13 +44,75 @@ foreach g 0 7 8 15
 end
 alterparam gcode = 8
 .endc
-* The passband's flatness (R21, R29): the response's peak minus the gain at 1 kHz at fL = 10 Hz, mid
-* codes. VCTRL for 10 Hz from the short AC search at this corner.
+* The passband's flatness (R21, R29): the response's peak minus the gain at 1 kHz at fL = 10 Hz, gain
+* code 8, at the bias word for fH nearest 7.5 kHz. VCTRL for 10 Hz from the short AC search at this
+* corner.
 .control
 set fl_target = 10
 .endc
 .include benches/include/find_ctrl.ctl
 .control
+* Read at the bias word that puts fH nearest 7.5 kHz at this corner, as every die is trimmed at probe
+* (the budget of R29 takes fH = 7.5 kHz; at bcode 8, fH is 6.2..6.7 kHz at ss_cold before trim):
+* bisection over 0..15 on fH (the -3 dB point above the peak rises with the bias word), then the
+* nearer of the last two words in log frequency. Printed: bcode_flat, fh_flat_hz.
+* The search's state lives in the const plot, which each AC analysis leaves as it is.
+setplot const
+let blo = 0
+let bhi = 15
+let bsel = -1
+let dsel = 1e99
+let fsel = 0
+let bmid = 0
+let bb = 0
+while bhi - blo gt 1
+  setplot const
+  let bmid = floor((blo + bhi)/2)
+  set b_v = "$&bmid"
+  alterparam bcode = $b_v
+  source $root/benches/include/op_again.ngs
+  ac dec 20 100 100k
+  let fhm = 0
+  meas ac gpk max vdb(out)
+  let lvl = gpk - 3
+  meas ac fhm when vdb(out)=$&lvl fall=last
+  set fh_v = "$&fhm"
+  setplot const
+  if $fh_v lt 7500
+    let blo = bmid
+  else
+    let bhi = bmid
+  end
+end
+set blo_v = "$&blo"
+set bhi_v = "$&bhi"
+foreach bb_v $blo_v $bhi_v
+  alterparam bcode = $bb_v
+  source $root/benches/include/op_again.ngs
+  ac dec 20 100 100k
+  let fhm = 0
+  meas ac gpk max vdb(out)
+  let lvl = gpk - 3
+  meas ac fhm when vdb(out)=$&lvl fall=last
+  set fh_v = "$&fhm"
+  setplot const
+  if $fh_v le 0
+    echo "ac: no upper cutoff measured at bcode $bb_v"
+    source $root/benches/include/op_final.ngs
+    quit 1
+  end
+  let dd = abs(log($fh_v/7500))
+  if dd lt dsel
+    let dsel = dd
+    let bsel = $bb_v
+    let fsel = $fh_v
+  end
+end
+set bsel_v = "$&bsel"
+alterparam bcode = $bsel_v
+source $root/benches/include/op_again.ngs
+echo "bcode_flat = $&bsel"
+echo "fh_flat_hz = $&fsel"
 * A sweep at 20 points a decade finds the peak's neighbourhood, a second sweep of 21 points between
 * the neighbours of the highest point reads it (steps under 0.6%, where the top is flat).
 ac dec 20 1 10k
@@ -93,6 +137,29 @@ meas ac gpk_db max vdb(out)
 let peak_minus_1k_db = gpk_db - $g1k_v
 echo "ac: at ctrl $ctrl_found (fL $fl_found Hz), peak $&gpk_db dB, 1 kHz $g1k_v dB"
 echo "peak_minus_1k_db = $&peak_minus_1k_db"
+* Open-loop gain A0 as the loop gain over beta at low frequency (R25): the electrode's sources off,
+* 1 V injected by VPRB between XN and XNO. In that one run the loop gain is Tv = -v(xn)/v(xno) and
+* the feedback network's transfer is beta = v(xn)/v(out), both with XNO's own load (the input pair's
+* gate) driven by the probe, so Tv/beta is the OTA's gain from its pin with its real load, and holds
+* no common mode. Read at 0.05 Hz, far below the OTA's dominant pole (about 17 Hz: A0 1e5 into a
+* 1.7 MHz product), where the loop's DC path (pseudo-resistors) changes beta but not the ratio, and
+* with VCTRL set for fL = 10 Hz, as every gain row is read (R12). XP's share of XNO is printed: where
+* XP is held only by its capacitors (from RP's corner, about fL/50, up to about 100 Hz) it follows the
+* folding node FB through M2's gate-drain overlap and the reading falls by up to 3 dB
+* (doc/notes/ota-a0-ff-hot.md).
+alter vsp acmag=0
+alter vsn acmag=0
+alter vprb acmag=1
+ac lin 1 0.05 0.05
+let tv = -v(xn)/v(xno)
+let beta = v(xn)/v(out)
+let xpr = v(x1.xc.xp)/v(xno)
+let a0_db = db(tv/beta)
+let tv_db = db(tv)
+let beta_db = db(beta)
+let xp_rel = mag(xpr)
+echo "ac: at 0.05 Hz, loop gain $&tv_db dB, beta $&beta_db dB, XP over XNO $&xp_rel"
+echo "a0_db = $&a0_db"
 source $root/benches/include/op_final.ngs
 .endc
 .end

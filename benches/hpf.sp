@@ -11,7 +11,9 @@
 * counted point and the next one, which did not count. A point whose fL or fH falls outside the sweep
 * (0.01 Hz to 100 kHz) is not measured and does not count.
 * Prints ib_ratio, hpf_points (grid points counted), fl_lowest_hz, fl_highest_hz, out_dc_mv (|OUT - VREF|
-* at the lowest fL), and says at which ctrl each end lies.
+* at rest, the worst over all eleven grid points of the pin, counted or not: a point that did not count
+* because OUT sat over 20 mV off must still show in the out_dc_rest row; R2), and says at which ctrl
+* each end lies. |OUT - VREF| at the lowest fL is printed too, as text.
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}
@@ -200,7 +202,20 @@ foreach e 0 1
 end
 echo "fl_lowest_hz = $fl_lo"
 echo "fl_highest_hz = $fl_hi"
-echo "out_dc_mv = $dc_lo"
+* OUT at rest, the worst over the pin's whole range (grid points, counted or not).
+setplot const
+let kw = 0
+let k = 0
+while k lt 11
+  if gdc[k] gt gdc[kw]
+    let kw = k
+  end
+  let k = k + 1
+end
+let dcw = gdc[kw]
+let cw = gc[kw]
+echo "hpf: OUT - VREF at the lowest fL $dc_lo mV, the worst over the pin $&dcw mV at ctrl $&cw"
+echo "out_dc_mv = $&dcw"
 source $root/benches/include/op_final.ngs
 .endc
 .end

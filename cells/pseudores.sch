@@ -135,13 +135,13 @@ C {devices/lab_pin.sym} 920 1030 0 0 {name=l70 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l72 sig_type=std_logic lab=U}
 T {PLIM 0.3/8 um, gate at VSS: caps ICTL near 25 nA at VCTRL = 0 (top end about 1 nS, fL about 550 Hz at tt)} 960 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=PFL l=420u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=PFL l=340u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1820 970 0 0 {name=l73 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 1820 1030 0 0 {name=l74 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l75 sig_type=std_logic lab=L}
 C {devices/lab_pin.sym} 1820 1000 0 0 {name=l76 sig_type=std_logic lab=T}
-T {PFL 0.3/420 um (PO/38), gate at VL: floor current whatever VCTRL, about 5 pA at tt (fL about 0.16 Hz; 0.3/300 gave 0.52 Hz at ff_hot, 0.3/360 0.46 Hz), 20x above the leakage on D at ff 70 C (0.3/5000 lets the servo rail, G to VSS); 0.3/170 gave fL 1.0 Hz at ff_hot} 1860 960 0 0 0.2 0.2 {}
+T {PFL 0.3/340 um, gate at VL: floor current whatever VCTRL, about 6 pA at tt; sets g_min at ff_hot between two rows: OUT at rest (leakage into the ends over g_min: 23.5 mV with 0.3/420, 16.6 mV with 0.3/300) and g_min <= 0.95 pS (1.03 pS with 0.3/300, 0.956 pS with 0.3/330; doc/notes/out-dc-rest-ff-hot.md), 20x above the leakage on D at ff 70 C (0.3/5000 lets the servo rail, G to VSS); 0.3/170 gave fL 1.0 Hz at ff_hot} 1860 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 0 1400 0 0 {name=D1 model=isolbox l=5u w=10u spiceprefix=X}
 C {devices/lab_pin.sym} 0 1340 0 0 {name=l77 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 0 1400 0 0 {name=l78 sig_type=std_logic lab=G}
