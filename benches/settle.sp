@@ -44,7 +44,9 @@ EBT3 b3 0 vdd 0 {floor(bcode/8)-2*floor(bcode/16)}
 * rises with the supply to the fast end, is held there to t1 and then ramps to the 10 Hz point.
 VCT ctl 0 dc {ctrl*vdd} pwl(0 0 {tramp} {cfast*vdd} {t1} {cfast*vdd} {t1+tcr} {ctrl*vdd})
 x1 vdd 0 inp inn vref ctl g0 g1 g2 g3 b0 b1 b2 b3 out neuramp
-.option method=gear reltol=1e-4
+* Gear at order 2 at most: at ss_cold the power-up record from discharged nodes stopped with
+* "Timestep too small" in a pseudo-resistor's isolbox diode (doc/notes/settle-ss-cold-timestep.md).
+.option method=gear maxord=2 reltol=1e-4
 .control
 set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
 set fl_target = 10
