@@ -160,27 +160,13 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l82 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l83 sig_type=std_logic lab=REFS}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {MFR 2/2 ng=1: VREF follower, matched to MFO: REFS = VREF - Vgs} 2380 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC model=cap_cmim w=56.2e-6 l=56.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC[3:0] model=cap_cmim w=28.07e-6 l=28.07e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l85 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l86 sig_type=std_logic lab=OUT}
-T {CC 56.2x56.2 um MIM = 4.74 pF: with gm1 54.5 uS the +-20% spread of fH (rppd, MIM) trims to bias codes 2..13 at ss and ff, tt to 7 (trim-fh-centre.md)} -20 1050 0 0 0.15 0.15 {}
+T {CC[3:0] 4 x 28.07x28.07 um MIM = 4.745 pF, the 56.2 um plate of trim-fh-centre.md split in four (Magic draws at most 30x30 um):
+kit model C = 1.5 fF/um2 x l w + 0.04 fF/um x 2(l + w); 56.2 um: 4737.66 + 8.99 = 4746.65 fF;
+4 x 28.07 um: 4 x (1181.89 + 4.49) = 4745.52 fF, -0.024%. Not m=4: copies made with m= share one mismatch draw} -20 1050 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RZ model=rppd w=0.5e-6 l=58e-6 m=1 b=0 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 400 970 0 0 {name=l87 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 400 1030 0 0 {name=l88 sig_type=std_logic lab=CZ}
 T {RZ 0.5/58 um rppd, about 30 kohm = 1/gm2 x 1.3: zero into the LHP} 380 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=CW0 model=cparasitic C=5f m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 970 0 0 {name=l89 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 1000 0 0 {name=CW1 model=cparasitic C=5f m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 970 0 0 {name=l91 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1000 1030 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 1000 0 0 {name=CW2 model=cparasitic C=10f m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=l93 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 1000 0 0 {name=CW3 model=cparasitic C=10f m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 970 0 0 {name=l95 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 1400 1030 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=CW4 model=cparasitic C=10f m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 970 0 0 {name=l97 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 1600 1030 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {CW*: estimated wire loads on XP, XN, OUT and the compensation nodes O1, CZ} 780 1050 0 0 0.15 0.15 {}

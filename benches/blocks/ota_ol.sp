@@ -1,3 +1,4 @@
+ota_ol: open-loop gain of the ota alone
 * ota_ol: open-loop gain, unity-gain frequency, phase margin at beta = 1/225, DC state, supply
 * current and input-referred noise of the ota alone. Bench elements only here are ideal:
 * IB sink 1.0 uA, VREF source, 3.2 pF load, and a DC servo (1 GH from OUTS to XN, 1 F from XN
@@ -24,23 +25,22 @@ echo "outs_v = $&v(outs)"
 echo "refs_v = $&v(refs)"
 echo "idd_ua = $&idd" 
 print v(xdut.tail) v(xdut.fa) v(xdut.fb) v(xdut.x1) v(xdut.o1) v(xdut.vbn) v(xdut.vcn) v(xdut.vbf)
-print @n.xdut.xm1.nsg13_hv_pmos[ids] @n.xdut.xm2.nsg13_hv_pmos[ids] @n.xdut.xm1.nsg13_hv_pmos[gm] @n.xdut.xm1.nsg13_hv_pmos[cgg]
-print @n.xdut.xmp2.nsg13_lv_pmos[ids] @n.xdut.xmfo.nsg13_lv_nmos[ids] @n.xdut.xmib.nsg13_lv_pmos[ids] @n.xdut.xmca.nsg13_lv_nmos[ids]
-print @n.xdut.xmsa.nsg13_lv_nmos[vds] @n.xdut.xmca.nsg13_lv_nmos[vds] @n.xdut.xmn2.nsg13_lv_nmos[vds] @n.xdut.xmt.nsg13_lv_pmos[vds]
-let gm1v = @n.xdut.xm1.nsg13_hv_pmos[gm]
-let cggv = @n.xdut.xm1.nsg13_hv_pmos[cgg]
-echo "gm1_us = $&gm1v"
-echo "cgg1_f = $&cggv"
+* device probes (@n.xdut.xm1...) exist only in the schematic netlist: read them with --schematic from a
+* copy of this deck; the extracted netlist renumbers the devices (signoff help spec).
 ac dec 20 0.1 100meg
 let a = v(out)
 let adb = db(a)
 let aph = 180/pi*cph(a)
-meas ac a0_db find adb at=0.1
-meas ac f_unity_hz when adb=0 fall=1
+meas ac a0m find adb at=0.1
+meas ac fum when adb=0 fall=1
 let tdb = adb - 20*log10(225)
-meas ac f_loop_hz when tdb=0 fall=1
+meas ac flm when tdb=0 fall=1
 let pmv = 180 + aph
-meas ac pm_deg find pmv when tdb=0 fall=1
+meas ac pmm find pmv when tdb=0 fall=1
+echo "a0_db = $&a0m"
+echo "f_unity_hz = $&fum"
+echo "f_loop_hz = $&flm"
+echo "pm_deg = $&pmm"
 noise v(out) vac dec 20 1 7.5k 1
 setplot noise2
 let vni = inoise_total*1e6
