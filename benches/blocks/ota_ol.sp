@@ -17,7 +17,7 @@ CSV xn 0 1
 CL out 0 3.2p
 .control
 op
-let idd = -i(vdd)
+let idd = -i(vdd)*1e6
 echo "out_dc_v = $&v(out)"
 echo "vcm_v = $&v(xp)"
 echo "xn_v = $&v(xn)"
