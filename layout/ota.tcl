@@ -19,8 +19,9 @@
 #   NL4   MCA, MCB (8/4, two 4/4 fingers) side by side between dummy rows, then MCD (eight rows of 8/4).
 #   PL20  the 4/20 PMOS units: MLA MLB MLB MLA between dummies, then MP2 (three rows) and MPB2.
 #   RZ    rppd 0.5/58, beside the second stage, then CC: four cap_cmim of 28.07 um in a 2 x 2 array.
-#   PL4   MT, MIB, MPB1 (IB mirror), NL2 the 4/2 NMOS units (MFSO, MFSR side by side, MFD), FOL the two
-#         followers MFO/MFR side by side sharing their drain (VDD).
+#   SM    stacked: MT, MIB, MPB1 (the IB mirror; MT between dummies), the 4/2 NMOS units (MFSO, MFSR
+#         side by side over a dummy, MFD), and the two followers MFO/MFR side by side sharing their
+#         drain (VDD), between dummies tied to the source beside them.
 
 units microns
 snap internal
@@ -120,6 +121,20 @@ proc tie {col bus inst} {
     lappend BUSY($col,$bus) $y
 }
 
+# dummy finger f of a multi-finger cell: its gate's top contact joined to source/drain strip s (the
+# strips sit at D0 + s x pitch) by a Metal2 jog; the jog covers the generator's gate pad up to its
+# centre and runs down the strip to the row's centre
+proc djog {inst f s} {
+    set xs0 [px $inst D0]
+    set xsd [expr {$xs0 + $s*([px $inst S1]-$xs0)}]
+    set yc [py $inst D0]
+    set xg [px $inst G$f]
+    set ygt [py $inst G$f]
+    if {$xsd < $xg} { set xa [expr {$xsd-0.15}] } else { set xa [expr {$xsd+0.15}] }
+    rect m2 $xa [expr {$ygt-0.2}] $xg [expr {$ygt+0.2}]
+    rect m2 [expr {$xsd-0.15}] $yc [expr {$xsd+0.15}] [expr {$ygt+0.2}]
+}
+
 # ---- placement table: columns, their buses (left to right) --------------------------------------------
 # A bus name is a net, or NET.k for a second bus of the same net in the column (the VSS shields).
 set COLS {
@@ -130,9 +145,7 @@ set COLS {
     PL20 {VDD X1 O1 OUT VBF IB}
     RZ   {VSS O1 CZ}
     CC   {OUT CZ}
-    PL4  {VDD IB TAIL VCN}
-    NL2  {VSS VBF OUTS REFS}
-    FOL  {VSS VDD OUT VREF OUTS REFS}
+    SM   {VSS VDD IB TAIL VCN VBF OUTS REFS OUT VREF}
 }
 # channel tracks, from the row down; XP and XN have none (they stay in the PAIR column)
 set TRACKS {O1 CZ OUT X1 FA FB TAIL VBN VCN VBF IB VREF OUTS REFS VDD VSS}
@@ -189,8 +202,10 @@ foreach h {PA PB} {
     stub PAIR FA $lastA $yfa
     stub PAIR FB $lastB $yfb
     # gates: XN strap over the top contacts of the A fingers, XP strap under the bottom contacts of the
-    # B fingers; the straps have the same length (both end on the last finger pair, k = 15)
+    # B fingers; the straps have the same length: XN's ends on the last finger pair (k = 15), XP's as
+    # much further right as its bus is (over the dummy finger 33, which it does not touch)
     set xend [expr {[px $h G32]}]
+    set xendp [expr {$xend + $BUSX(PAIR,XP) - $BUSX(PAIR,XN)}]
     for {set k 0} {$k < 16} {incr k} {
         foreach f [list [expr {2*$k+1}] [expr {2*$k+2}]] {
             set xg [px $h G$f]
@@ -200,17 +215,12 @@ foreach h {PA PB} {
     hwire m3 $BUSX(PAIR,XN) $xend $ygt
     via 3 $BUSX(PAIR,XN) $ygt
     lappend BUSY(PAIR,XN) $ygt
-    hwire m3 $BUSX(PAIR,XP) $xend $ygb
+    hwire m3 $BUSX(PAIR,XP) $xendp $ygb
     via 3 $BUSX(PAIR,XP) $ygb
     lappend BUSY(PAIR,XP) $ygb
-    # dummy fingers 0 and 33: gate to the outer strip (TAIL) by a Metal2 jog at the top contact
-    foreach {f s} {0 0 33 34} {
-        set xg [px $h G$f]
-        set xsd [expr {$xs0+$s*$sp}]
-        if {$xsd < $xg} { set xa [expr {$xsd-0.15}] } else { set xa [expr {$xsd+0.15}] }
-        rect m2 $xa [expr {$ygt-0.2}] $xg [expr {$ygt+0.2}]
-        rect m2 [expr {$xsd-0.15}] [expr {$yc}] [expr {$xsd+0.15}] [expr {$ygt+0.2}]
-    }
+    # dummy fingers 0 and 33: gate to the outer strip (TAIL)
+    djog $h 0 0
+    djog $h 33 34
     tie PAIR TAIL $h
 }
 close_column PA PB
@@ -321,59 +331,61 @@ via 4 $bx $yo
 lappend BUSY(CC,OUT) $yo
 close_column XCC
 
-# ---- PL4: MT (8 fingers 2.1/4), MIB (4/4), MPB1 (2/4), gates IB, sources VDD ------------------------
-set x0 [column PL4]
-place XMT sg13_lv_pmos $x0 0 {w 2.1 l 4 nf 8 m 1 guard 1 conn_gates 0}
+# ---- SM: the IB mirror (MT, MIB, MPB1), the 4/2 NMOS units and the followers, stacked ------------------
+set x0 [column SM]
+# MT: 8 fingers of 2.1/4 between two dummies; strips 1 3 5 7 9 sources (VDD), 2 4 6 8 drains (TAIL),
+# the outer strips 0 and 10 and the dummies' gates at VDD; the active gates on a strap over the top
+# contacts
+place XMT sg13_lv_pmos $x0 0 {w 2.1 l 4 nf 10 m 1 guard 1 conn_gates 0}
+set xs0 [px XMT D0]; set sp [expr {[px XMT S1]-$xs0}]; set yc [py XMT D0]
+foreach t {2 4 6} { pvia [expr {$xs0+$t*$sp}] [expr {$yc+0.5}] }
+stub SM TAIL [expr {$xs0+8*$sp}] [expr {$yc+0.5}]
+foreach t {0 1 3 5 7 9} { pvia [expr {$xs0+$t*$sp}] [expr {$yc-0.5}] }
+stub SM VDD [expr {$xs0+10*$sp}] [expr {$yc-0.5}]
+set ygt [py XMT G0]
+for {set f 1} {$f < 8} {incr f} { pvia [px XMT G$f] $ygt }
+stub SM IB [px XMT G8] $ygt
+djog XMT 0 0
+djog XMT 9 10
+tie SM VDD XMT
 place XMIB sg13_lv_pmos $x0 [expr {[bb XMT 3]+1.0}] {w 4 l 4 nf 1 m 1 guard 1}
 place XMPB1 sg13_lv_pmos $x0 [expr {[bb XMIB 3]+1.0}] {w 2 l 4 nf 1 m 1 guard 1}
-# MT: strips 0..8, even drains (TAIL), odd sources (VDD); all gates on a strap over the top contacts
-set xs0 [px XMT D0]; set sp [expr {[px XMT S1]-$xs0}]; set yc [py XMT D0]
-for {set s 0} {$s <= 8} {incr s} {
-    if {$s % 2 == 0} { pvia [expr {$xs0+$s*$sp}] [expr {$yc+0.5}] } else { pvia [expr {$xs0+$s*$sp}] [expr {$yc-0.5}] }
-}
-stub PL4 TAIL [expr {$xs0+8*$sp}] [expr {$yc+0.5}]
-stub PL4 VDD [expr {$xs0+7*$sp}] [expr {$yc-0.5}]
-set ygt [py XMT G0]
-for {set f 0} {$f < 8} {incr f} { pvia [px XMT G$f] $ygt }
-stub PL4 IB [px XMT G7] $ygt
-tie PL4 VDD XMT
 foreach {inst dn} {XMIB IB XMPB1 VCN} {
     set yc [py $inst D]
-    stub PL4 $dn [px $inst D] [expr {$yc+0.5}]
-    stub PL4 VDD [px $inst S] [expr {$yc-0.5}]
-    stub PL4 IB [px $inst G] [py $inst G]
-    tie PL4 VDD $inst
+    stub SM $dn [px $inst D] [expr {$yc+0.5}]
+    stub SM VDD [px $inst S] [expr {$yc-0.5}]
+    stub SM IB [px $inst G] [py $inst G]
+    tie SM VDD $inst
 }
-close_column XMT XMIB XMPB1
-
-# ---- NL2: 4/2 NMOS units, gate VBF, sources VSS -------------------------------------------------------
+# 4/2 NMOS units (gate VBF, sources VSS): MFSO and MFSR side by side above a dummy, then MFD (4 rows)
 set NL2ROWS {VSS OUTS REFS VBF VBF VBF VBF VSS}
-set x0 [column NL2]
-place XNL2 sg13_lv_nmos $x0 0 [list w 4 l 2 nf 1 m [llength $NL2ROWS] guard 1 poverlap 0]
+place XNL2 sg13_lv_nmos $x0 [expr {[bb XMPB1 3]+1.0}] [list w 4 l 2 nf 1 m [llength $NL2ROWS] guard 1 poverlap 0]
 set r 0
 foreach dn $NL2ROWS {
     set yc [py XNL2 D$r]
-    stub NL2 $dn [px XNL2 D$r] [expr {$yc+0.9}]
-    stub NL2 VSS [px XNL2 S$r] [expr {$yc-0.9}]
+    stub SM $dn [px XNL2 D$r] [expr {$yc+0.9}]
+    stub SM VSS [px XNL2 S$r] [expr {$yc-0.9}]
     if {$dn eq "VSS"} { set gn VSS } else { set gn VBF }
-    stub NL2 $gn [px XNL2 G$r] [py XNL2 G$r]
+    stub SM $gn [px XNL2 G$r] [py XNL2 G$r]
     incr r
 }
-tie NL2 VSS XNL2
-close_column XNL2
-
-# ---- FOL: MFO, MFR 2/2 side by side; strips OUTS | VDD | REFS -------------------------------------------
-set x0 [column FOL]
-place XFOL sg13_lv_nmos $x0 0 {w 2 l 2 nf 2 m 1 guard 1 conn_gates 0}
-set xs0 [px XFOL D0]; set xs1 [px XFOL S1]; set xs2 [expr {2*$xs1-$xs0}]; set yc [py XFOL D0]
-stub FOL OUTS $xs0 [expr {$yc+0.6}]
-stub FOL VDD $xs1 $yc
-stub FOL REFS $xs2 [expr {$yc-0.6}]
+tie SM VSS XNL2
+# followers MFO, MFR 2/2 side by side, sharing their drain (VDD), between two dummies tied to the
+# source beside them: strips OUTS OUTS | VDD | REFS REFS; gates OUTS, OUT (MFO), VREF (MFR), REFS
+place XFOL sg13_lv_nmos $x0 [expr {[bb XNL2 3]+1.0}] {w 2 l 2 nf 4 m 1 guard 1 conn_gates 0}
+set xs0 [px XFOL D0]; set sp [expr {[px XFOL S1]-$xs0}]; set yc [py XFOL D0]
+pvia $xs0 [expr {$yc+0.6}]
+stub SM OUTS [expr {$xs0+$sp}] [expr {$yc+0.6}]
+stub SM VDD [expr {$xs0+2*$sp}] $yc
+pvia [expr {$xs0+3*$sp}] [expr {$yc-0.6}]
+stub SM REFS [expr {$xs0+4*$sp}] [expr {$yc-0.6}]
 set ygt [py XFOL G0]
-stub FOL OUT [px XFOL G0] $ygt
-stub FOL VREF [px XFOL G1] [expr {2*$yc-$ygt}]
-tie FOL VSS XFOL
-close_column XFOL
+stub SM OUT [px XFOL G1] $ygt
+stub SM VREF [px XFOL G2] [expr {2*$yc-$ygt}]
+djog XFOL 0 0
+djog XFOL 3 4
+tie SM VSS XFOL
+close_column XMT XMIB XMPB1 XNL2 XFOL
 
 # ---- buses and the channel ------------------------------------------------------------------------------
 set ytrack 0
