@@ -163,7 +163,8 @@ T {MFR 2/2 ng=1: VREF follower, matched to MFO: REFS = VREF - Vgs} 2380 650 0 0 
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CC[3:0] model=cap_cmim w=28.07e-6 l=28.07e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l85 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l86 sig_type=std_logic lab=OUT}
-T {CC[3:0] 4 x 28.07x28.07 um MIM = 4.745 pF, the 56.2 um plate of trim-fh-centre.md split in four (Magic draws at most 30x30 um):
+T {CC[3:0] 4 x 28.07x28.07 um MIM = 4.745 pF: the 56.2 um plate with which the +-20% spread of fH (rppd, MIM) trims to bias codes 2..13
+(trim-fh-centre.md), split in four as Magic draws at most 30x30 um:
 kit model C = 1.5 fF/um2 x l w + 0.04 fF/um x 2(l + w); 56.2 um: 4737.66 + 8.99 = 4746.65 fF;
 4 x 28.07 um: 4 x (1181.89 + 4.49) = 4745.52 fF, -0.024%. Not m=4: copies made with m= share one mismatch draw} -20 1050 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RZ model=rppd w=0.5e-6 l=58e-6 m=1 b=0 body=VSS spiceprefix=X}
