@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 2420 -30 0 0 {name=l25 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l27 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {MCA 8/4 ng=2: NMOS cascode 1.2 uA: 4 um long for gm ro (A0); W/L 2, 9x the density of MCD, puts FA at 0.25 V (tt) and keeps 0.15 V VDS at ss_cold 1.08 V} 2380 50 0 0 0.15 0.15 {}
+T {MCA 8/4 ng=2: NMOS cascode 1.2 uA: 4 um long for gm ro (A0); W/L 2, 3.4x the density of MCD, puts FA at 0.29 V (tt) and keeps 0.149 V VDS at ss_cold 1.08 V} 2380 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MCB l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.6e-12 as=2.4e-12 pd=4.8e-06 ps=7.2e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l29 sig_type=std_logic lab=O1}
@@ -104,13 +104,13 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l50 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {MPB1 2/4 ng=1: 0.5 uA for the NMOS bias stack (half of MIB)} 1980 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MCD l=4u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X ad=4.8e-12 as=5.1e-12 pd=1.84e-05 ps=1.955e-05
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MCD l=4u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X ad=4.8e-12 as=5.6e-12 pd=1.44e-05 ps=1.68e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l53 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l54 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l55 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {MCD 24/4 ng=16: cascode bias diode 0.5 uA, L of MCA; 3.4x the density of MCA/MCB so FA/FB sit about 30..40 mV over the sinks' vdsat at ff_hot while the cascodes keep 35 mV at ss_cold (doc/notes/ota-a0-ff-hot.md)} 2380 350 0 0 0.15 0.15 {}
+T {MCD 24/4 ng=6 (the 4/4 finger of MCA/MCB, three rows in the layout): cascode bias diode 0.5 uA, L of MCA; 3.4x the density of MCA/MCB so FA/FB sit about 30..40 mV over the sinks' vdsat at ff_hot while the cascodes keep 35 mV at ss_cold (doc/notes/ota-a0-ff-hot.md)} 2380 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MBD l=40u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.6e-12 as=1.6e-12 pd=4.8e-06 ps=4.8e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l57 sig_type=std_logic lab=VBN}

@@ -16,7 +16,7 @@
 #   NS1, NS2  the 4/40 NMOS units of MSA, MSB, MN2, MBD (gate VBN): two stacks of ten, MSA/MSB in a
 #         checkerboard (A B A B A B / B A B A B A: common centroid), MN2 and MBD above, a dummy row at
 #         both ends of each stack.
-#   NL4   MCA, MCB (8/4, two 4/4 fingers) side by side between dummy rows, then MCD (eight rows of 8/4).
+#   NL4   MCA, MCB (8/4, two 4/4 fingers) side by side between dummy rows, then MCD (three rows of 8/4).
 #   PL20  the 4/20 PMOS units: MLA MLB MLB MLA between dummies, then MP2 (three rows) and MPB2.
 #   RZ    rppd 0.5/58, beside the second stage, then CC: four cap_cmim of 28.07 um in a 2 x 2 array.
 #   SM    stacked: MT, MIB, MPB1 (the IB mirror; MT between dummies), the 4/2 NMOS units (MFSO, MFSR
@@ -252,7 +252,7 @@ foreach col {NS1 NS2} {
 # row: drain net, source net
 set NL4ROWS {
     {VSS VSS} {X1 FA} {O1 FB} {VSS VSS}
-    {VCN VBN} {VCN VBN} {VCN VBN} {VCN VBN} {VCN VBN} {VCN VBN} {VCN VBN} {VCN VBN}
+    {VCN VBN} {VCN VBN} {VCN VBN}
     {VSS VSS}
 }
 set x0 [column NL4]
