@@ -21,9 +21,6 @@ x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn loopdut
 VPRB xn xno dc 0 ac 0
 .nodeset v(xn)={vcm} v(xno)={vcm}
 .option method=gear reltol=1e-4
-.control
-set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
-.endc
 .include benches/include/op_check.ctl
 .control
 * OUT at rest minus VREF at mid codes (ctrl 0.5), in mV: over the mismatch samples it reads the

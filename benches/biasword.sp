@@ -2,7 +2,7 @@
 * (architecture, "Budgets", bias trim; design review R9, R16): IB at all 16 codes of BT3..BT0.
 * The OTA is closed as a unity-gain buffer with XP held at 0.3 V (its input common mode in the
 * channel), so that every node has a DC path of its own and each code's operating point is plain;
-* IB is read at the OTA's IB diode, as in the channel benches. The channel's own pS nodes play no
+* IB is the bias cell's output current (benches/include/ib_sum.ctl), as in the channel benches. The channel's own pS nodes play no
 * part in IB. Prints ib_ratio (code 8, IB over its prediction at this corner), ib_code0_ua,
 * ib_code8_ua, ib_code15_ua, ib_code0_rel, ib_code15_rel (IB over nominal, nominal = IB(8)/factor(8),
 * factor(code) = (20.5 + code)/27.7) and ib_step_max_pct (largest step over the lower code's IB).
@@ -20,9 +20,10 @@ xota vdd 0 xp out out ib vref outs refs ota
 CL out 0 2p
 .option method=gear reltol=1e-4
 .control
-set ibdev = "@n.xota.xmib.nsg13_lv_pmos[ids]"
+* IB: the bias cell's output mirror, its five branches (as benches/include/ib_sum.ctl, bias cell xbias).
+set ibsum = "@n.xbias.xms0.nsg13_hv_nmos[ids] + @n.xbias.xms1.nsg13_hv_nmos[ids] + @n.xbias.xms2.nsg13_hv_nmos[ids] + @n.xbias.xms3.nsg13_hv_nmos[ids] + @n.xbias.xms4.nsg13_hv_nmos[ids]"
 op
-let ib_ratio = abs($ibdev)/v(ibpred)
+let ib_ratio = abs($ibsum)/v(ibpred)
 echo "ib_ratio = $&ib_ratio"
 * The codes' currents collect in the const plot, which every later analysis still sees.
 setplot const
@@ -33,7 +34,7 @@ while k lt 16
   alterparam bcode = $kk
   reset
   op
-  let ibc[k] = abs($ibdev)
+  let ibc[k] = abs($ibsum)
   let k = k + 1
 end
 let ibnom = ibc[8]/(28.5/27.7)

@@ -33,7 +33,6 @@ VCT ctl 0 dc {ctrl*vdd} pwl(0 {cfast*vdd} {tsw} {cfast*vdd} {tsw+tcr} {ctrl*vdd}
 x1 vdd 0 inp inn vref ctl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
 .option method=gear reltol=1e-4
 .control
-set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
 set fl_target = 10
 .endc
 .include benches/include/op_check.ctl

@@ -8,9 +8,6 @@ VSP sp 0 dc {vref} ac 0.5
 VSN sn 0 dc {vref} ac 0.5 180
 x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
 .option method=gear reltol=1e-4
-.control
-set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
-.endc
 .include benches/include/op_check.ctl
 .control
 ac lin 1 1e3 1e3

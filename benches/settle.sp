@@ -48,7 +48,6 @@ x1 vdd 0 inp inn vref ctl g0 g1 g2 g3 b0 b1 b2 b3 out neuramp
 * "Timestep too small" in a pseudo-resistor's isolbox diode (doc/notes/settle-ss-cold-timestep.md).
 .option method=gear maxord=2 reltol=1e-4
 .control
-set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
 set fl_target = 10
 .endc
 .include benches/include/op_check.ctl

@@ -20,9 +20,6 @@ VPRB xn xno dc 0 ac 1
 IPRB 0 xno dc 0 ac 0
 .nodeset v(xn)={vcm} v(xno)={vcm}
 .option method=gear reltol=1e-4
-.control
-set ibdev = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
-.endc
 .include benches/include/op_check.ctl
 .control
 ac dec 20 1 10meg

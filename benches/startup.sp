@@ -16,10 +16,15 @@ x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
 * The record starts from every node discharged (uic: no operating point at t = 0, where the supply is
 * 0 V and the MIM-loaded nodes would leave ngspice a singular matrix and its transient fallback).
 .tran 0.1u {tramp + 400u} 0 {min(tramp/20, 2u)} uic
+.include benches/include/ib_sum.ctl
 .control
-save v(vdd) v(ibpred) @n.x1.xc.xota.xmib.nsg13_lv_pmos[ids] @n.x1.xc.xbias.xminj.nsg13_hv_nmos[ids]
+* IB: the bias cell's output mirror, its five branches (ib_sum.ctl).
+save v(vdd) v(ibpred) @n.x1.xc.xbias.xminj.nsg13_hv_nmos[ids]
+save @n.x1.xc.xbias.xms0.nsg13_hv_nmos[ids] @n.x1.xc.xbias.xms1.nsg13_hv_nmos[ids]
+save @n.x1.xc.xbias.xms2.nsg13_hv_nmos[ids] @n.x1.xc.xbias.xms3.nsg13_hv_nmos[ids]
+save @n.x1.xc.xbias.xms4.nsg13_hv_nmos[ids]
 run
-let ib = abs(@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids])
+let ib = abs($ibsum)
 let ratio = ib/v(ibpred)
 let err = abs(ratio - 1)
 let n = length(time) - 1

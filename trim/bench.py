@@ -41,8 +41,6 @@ T_SETTLE_S = 2e-3
 T_RECORD_S = 4e-3
 FL_TARGET_HZ = 10.0
 FL_TOL = 0.2              # the VCTRL search must land within 20% of the target fL
-# The OTA's IB diode, whose current the shared guard compares with its prediction (ib_ratio).
-IBDEV = "@n.x1.xc.xota.xmib.nsg13_lv_pmos[ids]"
 # A run that reports any of these failed, whatever ngspice's exit status.
 FAILED = re.compile(r"(?im)^\s*error\b|fatal|timestep too small|simulation\(s\) aborted")
 
@@ -136,9 +134,6 @@ def deck(folder: Path, name: str, hdr: str, gcode: int, bcode: int, ctrl: float,
         sources,
         "x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp",
         ".option method=gear reltol=1e-4",
-        ".control",
-        f'set ibdev = "{IBDEV}"',
-        ".endc",
         op_check(folder, name),
         ".control",
         *body,

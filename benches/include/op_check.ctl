@@ -8,9 +8,9 @@
 * 0.20..0.40 V until one gives a true operating point (op_guard.ngs). If none does, the run stops
 * with an error and prints no figure. After any alterparam a bench sources op_again.ngs in place of
 * `reset`, and each bench ends with op_final.ngs.
-* Prints ib_ratio, IB over its prediction at this corner. IB is the current of the OTA's IB diode;
-* the bench sets ibdev to that device's probe. Leaves out_rest (OUT at rest, V) and idd_rest
-* (supply current, A) as variables.
+* Prints ib_ratio, IB over its prediction at this corner; IB is the bias cell's output current
+* (ib_sum.ctl). Leaves out_rest (OUT at rest, V) and idd_rest (supply current, A) as variables.
+.include benches/include/ib_sum.ctl
 .control
 set root = "$ROOT"
 set oplog = "run.log"
@@ -23,7 +23,7 @@ if $opdone = 0
   quit 1
 end
 echo "op: a true operating point, node sets at vcm $vcm_found V"
-let ib_meas = abs($ibdev)
+let ib_meas = abs($ibsum)
 let ib_ratio = ib_meas/v(ibpred)
 echo "ib_ratio = $&ib_ratio"
 let out_op = v(out)
