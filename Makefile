@@ -52,6 +52,32 @@ build/netlists/%.spice: cells/%.sch
 	  -o $(CURDIR)/build/netlists $< > build/netlists/$*.log 2>&1 || { cat build/netlists/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlists/$*.log; exit 1; }
 
+# Crossings of the specification's ranges, outside CI (doc/crossings.md; corners in
+# benches/crossings.toml): each block's shortest bench once at each crossing, schematic, no mismatch.
+# bias: biasword (4.6 s at tt, against startup's 18.7 s); ota: stability; pseudores: pseudores; the
+# channel with caparray: ac, and hpf for the lower cutoff's range. At most CROSS_JOBS simulations at
+# once (the machine is shared), each on one core and in its own folder build/crossings/CORNER/BENCH
+# (signoff's --out), with its output in build/crossings/CORNER/BENCH.log; never committed. A failed
+# run does not stop the others: build/crossings/status.txt has each run's exit status and seconds, and
+# the target fails at the end if any run did.
+CROSS_CONFIG := benches/crossings.toml
+CROSS_CORNERS := x_ss_0c_108 x_ff_70c_108 x_ff_0c_132 x_ss_70c_132 x_ff_passives_wcs x_ss_passives_bcs
+CROSS_BENCHES := biasword stability pseudores ac hpf
+CROSS_JOBS := 2
+
+.PHONY: crossings
+crossings: netlists
+	@mkdir -p build/crossings && rm -f build/crossings/status.txt
+	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do echo "$$c $$b"; done; done | \
+	  xargs -L 1 -P $(CROSS_JOBS) sh -c 'mkdir -p build/crossings/$$0; t0=$$(date +%s); \
+	    signoff sim -j 1 --out build/crossings/$$0/$$1 $(CROSS_CONFIG) $$1 --corner $$0 --samples 0 \
+	      > build/crossings/$$0/$$1.log 2>&1; r=$$?; \
+	    echo "$$0 $$1 exit $$r $$(( $$(date +%s) - t0 )) s" | tee -a build/crossings/status.txt'
+	@echo "== crossings: rows missed and errors (build/crossings/CORNER/BENCH.log) =="
+	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	  grep -H -i -E "^row .*missed|error" build/crossings/$$c/$$b.log; done; done || true
+	@! grep -v " exit 0 " build/crossings/status.txt
+
 # Layouts of the core (architecture, "Layout"): each layout/CELL.tcl is a Magic script that places the
 # kit's device generators and writes build/layout/CELL.gds (generated, never committed).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
