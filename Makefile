@@ -55,28 +55,36 @@ build/netlists/%.spice: cells/%.sch
 # Crossings of the specification's ranges, outside CI (doc/crossings.md; corners in
 # benches/crossings.toml): each block's shortest bench once at each crossing, schematic, no mismatch.
 # bias: biasword (4.6 s at tt, against startup's 18.7 s); ota: stability; pseudores: pseudores; the
-# channel with caparray: ac, and hpf for the lower cutoff's range. At most CROSS_JOBS simulations at
-# once (the machine is shared), each on one core and in its own folder build/crossings/CORNER/BENCH
-# (signoff's --out), with its output in build/crossings/CORNER/BENCH.log; never committed. A failed
-# run does not stop the others: build/crossings/status.txt has each run's exit status and seconds, and
-# the target fails at the end if any run did.
+# channel with caparray: ac, and hpf for the lower cutoff's range. The last three corners and hpf at
+# ff_hot complete the pairs for fL at a held VCTRL over 0..70 C (design review R12).
+# At most CROSS_JOBS simulations at once (the machine is shared), each on one core and in its own
+# folder build/crossings/CORNER/BENCH (signoff's --out), its output in build/crossings/CORNER/BENCH.log;
+# never committed. A run that fails does not stop the others. build/crossings/status.txt gives each
+# run's exit status, "met" (every row met), "missed" (rows printed, one or more missed) or "FAILED"
+# (an error, or no row printed), and its seconds; the target fails at the end unless all are met.
 CROSS_CONFIG := benches/crossings.toml
-CROSS_CORNERS := x_ss_0c_108 x_ff_70c_108 x_ff_0c_132 x_ss_70c_132 x_ff_passives_wcs x_ss_passives_bcs
+CROSS_CORNERS := x_ss_0c_108 x_ff_70c_108 x_ff_0c_132 x_ss_70c_132 x_ff_passives_wcs x_ss_passives_bcs \
+  x_ss_70c_108 x_ss_0c_132 x_ff_0c_108
 CROSS_BENCHES := biasword stability pseudores ac hpf
+CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(c):$(b))) ff_hot:hpf
 CROSS_JOBS := 2
 
 .PHONY: crossings
 crossings: netlists
 	@mkdir -p build/crossings && rm -f build/crossings/status.txt
-	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do echo "$$c $$b"; done; done | \
-	  xargs -L 1 -P $(CROSS_JOBS) sh -c 'mkdir -p build/crossings/$$0; t0=$$(date +%s); \
+	@for r in $(CROSS_RUNS); do echo "$${r%%:*} $${r##*:}"; done | \
+	  xargs -L 1 -P $(CROSS_JOBS) sh -c 'mkdir -p build/crossings/$$0; log=build/crossings/$$0/$$1.log; \
+	    t0=$$(date +%s); \
 	    signoff sim -j 1 --out build/crossings/$$0/$$1 $(CROSS_CONFIG) $$1 --corner $$0 --samples 0 \
-	      > build/crossings/$$0/$$1.log 2>&1; r=$$?; \
-	    echo "$$0 $$1 exit $$r $$(( $$(date +%s) - t0 )) s" | tee -a build/crossings/status.txt'
-	@echo "== crossings: rows missed and errors (build/crossings/CORNER/BENCH.log) =="
-	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
-	  grep -H -i -E "^row .*missed|error" build/crossings/$$c/$$b.log; done; done || true
-	@! grep -v " exit 0 " build/crossings/status.txt
+	      > $$log 2>&1; r=$$?; \
+	    if [ $$r -eq 0 ] && grep -q "^row " $$log; then v=met; \
+	    elif grep -q "^row .*missed" $$log && ! grep -i -q "error\|fail" $$log; then v=missed; \
+	    else v=FAILED; fi; \
+	    echo "$$0 $$1 exit $$r $$v $$(( $$(date +%s) - t0 )) s" | tee -a build/crossings/status.txt'
+	@echo "== crossings: rows missed and failures (build/crossings/CORNER/BENCH.log) =="
+	@grep -v " met " build/crossings/status.txt | while read c b rest; do echo "$$c $$b: $$rest"; \
+	  grep -i -E "^row .*missed|error|fail" build/crossings/$$c/$$b.log | sed 's/^/  /'; done
+	@! grep -q -v " met " build/crossings/status.txt
 
 # Layouts of the core (architecture, "Layout"): each layout/CELL.tcl is a Magic script that places the
 # kit's device generators and writes build/layout/CELL.gds (generated, never committed).
