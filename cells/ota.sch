@@ -83,13 +83,13 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l38 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {MLB 8/20 ng=2: PMOS mirror load 1 uA, matched to MLA} 780 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP2 l=20u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.4e-12 as=3.2e-12 pd=6.8e-06 ps=9.6e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP2 l=20u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X ad=7.2e-12 as=8.0e-12 pd=2.04e-05 ps=2.4e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l41 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {MP2 12/20 ng=3: second stage 1.5 uA: 1.5x MLB density match for zero systematic offset} 1180 350 0 0 0.15 0.15 {}
+T {MP2 36/20 ng=9: second stage 1.7 uA; wide, so that O1 = VDD - VSG(MP2) leaves the NMOS cascode MCB room at 1.08 V and 70 C (crossing ss 70 C 1.08 V: O1 0.434 -> 0.566 V, a0 93.5 -> 99.1 dB at ctrl 0.5; 12/20 before, doc/notes/crossings-a0-hot-low-supply.md); O1 then sits about 0.11 V under X1, a systematic offset of that over the first stage's gain (about 50 uV)} 1180 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MN2 l=40u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X ad=4.8e-12 as=4.8e-12 pd=1.44e-05 ps=1.44e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l45 sig_type=std_logic lab=OUT}

@@ -17,7 +17,7 @@
 #         checkerboard (A B A B A B / B A B A B A: common centroid), MN2 and MBD above, a dummy row at
 #         both ends of each stack.
 #   NL4   MCA, MCB (8/4, two 4/4 fingers) side by side between dummy rows, then MCD (three rows of 8/4).
-#   PL20  the 4/20 PMOS units: MLA MLB MLB MLA between dummies, then MP2 (three rows) and MPB2.
+#   PL20  the 4/20 PMOS units: MLA MLB MLB MLA between dummies, then MP2 (nine rows) and MPB2.
 #   RZ    rppd 0.5/58, beside the second stage, then CC: four cap_cmim of 28.07 um in a 2 x 2 array.
 #   SM    stacked: MT, MIB, MPB1 (the IB mirror; MT between dummies), the 4/2 NMOS units (MFSO, MFSR
 #         side by side over a dummy, MFD), and the two followers MFO/MFR side by side sharing their
@@ -280,7 +280,8 @@ close_column XNL4
 # row: gate net, drain net (sources VDD)
 set PL20ROWS {
     {VDD VDD} {X1 X1} {X1 O1} {X1 O1} {X1 X1} {VDD VDD}
-    {O1 OUT} {O1 OUT} {O1 OUT} {IB VBF} {VDD VDD}
+    {O1 OUT} {O1 OUT} {O1 OUT} {O1 OUT} {O1 OUT} {O1 OUT} {O1 OUT} {O1 OUT} {O1 OUT}
+    {IB VBF} {VDD VDD}
 }
 set x0 [column PL20]
 place XPL20 sg13_lv_pmos $x0 0 [list w 4 l 20 nf 1 m [llength $PL20ROWS] guard 1 poverlap 0]

@@ -36,3 +36,13 @@ gain, against the 5.9 dB measured between the two runs.
 Not done here (no circuit is mended in this work): the sinks' headroom (FA) at 70 C, or the sinks'
 saturation voltage (W/L or current), would be the place to mend. ss at 70 C and 1.08 V (94.78) was
 not taken apart; its pattern is the same.
+
+## Mends (main session, after this run)
+1. MCD 64/4 -> 24/4 (doc/notes/ota-a0-ff-hot.md): FA/FB up about 38 mV, the sinks keep about 57 mV
+   over vdss at ff_hot. With the ac bench reading a0 at fL = 10 Hz (same note), x_ff_70c_108 read
+   96.01 dB (met, no margin), but x_ss_70c_108 fell to 90.84 dB: there the cascode MCB sat at VDS
+   0.140 V against vdss 0.137 V, O1 at 0.434 V (ac and a probe of its deck, schematic).
+2. MP2 12/20 -> 36/20 (cells/ota.sch, layout/ota.tcl: nine 4/20 rows): MP2's VSG falls, O1 rises to
+   0.566 V at x_ss_70c_108 and the cascode keeps 0.267 V against 0.136 V; a0 at ctrl 0.5 93.5 -> 99.1
+   dB there. Phase margin unchanged (stability, tt / ss_cold / ff_hot 82.1 / 82.5 / 83.9 deg).
+   The crossings were run again after this (doc/crossings.md).
