@@ -1,8 +1,10 @@
 # neuramp: a trimmed neural recording channel on IHP SG13G2.
 #   make            netlists, then the channel at the typical corner and its results table
-#   make netlists   xschem netlists of the leaf cells under build/netlists/ and the MIM script
+#   make netlists   xschem netlists of the leaf cells under build/netlists/, the drawn cells' layouts
+#                   and extractions (build/layout/, build/extracted/), and the MIM script
 #                   build/mim_r1.ngs (generated, never committed)
-#   make check      what .ci/run calls: netlists, pytest, the whole sign-off run, the pending list
+#   make check      what .ci/run calls: netlists, layouts, pytest, the sign-off runs of each drawn cell
+#                   (signoff/CELL.toml) and of the channel (signoff/neuramp.toml), the pending list
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -35,15 +37,29 @@ pending:
 
 check: netlists
 	$(MAKE) test
-	@status=0; signoff run signoff/neuramp.toml || status=$$?; \
+	@status=0; for c in $(DRAWN); do signoff run signoff/$$c.toml || status=$$?; done; \
+	  signoff run signoff/neuramp.toml || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 netlists: $(NETLISTS) build/mim_r1.ngs
 
+# Cells drawn so far: signoff/neuramp.toml gives each its layout, and every bench simulates its C-only
+# extraction (signoff extract: the same Magic extraction and the same device names as signoff run).
+DRAWN := ota
+SIM_NETLISTS := $(foreach c,$(CELLS),$(if $(filter $(c),$(DRAWN)),build/extracted/$(c).spice,build/netlists/$(c).spice))
+
+build/extracted/%.spice: build/layout/%.gds build/netlists/%.spice signoff/neuramp.toml
+	signoff extract signoff/neuramp.toml $*
+	@test -s $@ || { echo "signoff extract wrote no netlist for $*"; exit 1; }
+
 # The operating-point recipe's script (design review R18): every MIM unit's series resistor at 1 kOhm,
-# generated from the netlists that the benches simulate; never committed.
-build/mim_r1.ngs: benches/include/mim_r1.awk cells/neuramp.spice $(NETLISTS)
-	awk -f benches/include/mim_r1.awk cells/neuramp.spice $(NETLISTS) > $@.tmp && mv $@.tmp $@
+# generated from the netlists that the benches simulate (the extracted ones for the drawn cells, whose
+# instance names Magic gives); never committed. A run with `signoff sim --schematic` needs the
+# schematic's names: make netlists DRAWN=
+build/mim_r1.ngs: benches/include/mim_r1.awk cells/neuramp.spice $(SIM_NETLISTS) FORCE
+	awk -f benches/include/mim_r1.awk cells/neuramp.spice $(SIM_NETLISTS) > $@.tmp && mv $@.tmp $@
+.PHONY: FORCE
+FORCE:
 
 # xschem needs a .xschem folder in HOME; start the runs one after another (make -j is not used here).
 build/netlists/%.spice: cells/%.sch
@@ -92,7 +108,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*_fix.*)
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
 	  || { cat $*.log; exit 1; }
