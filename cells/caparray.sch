@@ -57,26 +57,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CB3[7:0] model=cap_cmim w=2.105e-6 l
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l19 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l20 sig_type=std_logic lab=B3}
 T {bank bit 3: 8 units} 40 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CPXP model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l21 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l22 sig_type=std_logic lab=VREF}
-T {wire load XP: 3 fF to its VREF shield} 1440 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=CPXN model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 170 0 0 {name=l23 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1400 230 0 0 {name=l24 sig_type=std_logic lab=VREF}
-T {wire load XN: 3 fF to its VREF shield, alike XP} 1440 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CPTAP model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 370 0 0 {name=l25 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 1400 430 0 0 {name=l26 sig_type=std_logic lab=VREF}
-T {wire load TAP: 3 fF (adds 0.05% to Ctot)} 1440 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CPOUT model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 570 0 0 {name=l27 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1400 630 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {wire load OUT: 5 fF} 1440 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 800 0 0 {name=CPOX model=cparasitic C=0.2f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 770 0 0 {name=l29 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1400 830 0 0 {name=l30 sig_type=std_logic lab=XN}
-T {OUT to XN coupling: 0.2 fF estimate (limit 0.3 fF, 0.14 dB a fF)} 1440 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MIP0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1420 1170 0 0 {name=l31 sig_type=std_logic lab=VDD}
