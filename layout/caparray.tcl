@@ -212,9 +212,10 @@ foreach y [list $y_xn $y_xp] {
 # ======================================================================================================
 set SPX 3.9;  set SPY 4.3;  set SNR 12;  set SNC 67
 set sxc [expr {16.5 * $BPX}]            ;# centre column over the big array's centre
-set sy0 119.0
+set SDR 3.0                             ;# extra distance from the small array to its ring
+set sy0 [expr {119.0 + $SDR}]
 set sy_bot 112.0
-set sy_top [expr {$sy0 + ($SNR - 1) * $SPY + 4.6}]
+set sy_top [expr {$sy0 + ($SNR - 1) * $SPY + 4.6 + $SDR}]
 proc sx {c} { global sxc SPX; return [expr {$sxc + ($c - 33) * $SPX}] }
 proc sy {r} { global sy0 SPY; return [expr {$sy0 + $r * $SPY}] }
 
@@ -235,11 +236,16 @@ set skind(14,5) b1; set skind(52,6) b1
 set skind(33,0) b0
 
 for {set c 0} {$c < $SNC} {incr c} { for {set r 0} {$r < $SNR} {incr r} { place $SMALL [sx $c] [sy $r] } }
-for {set c -1} {$c <= $SNC} {incr c} { place $SMALL [sx $c] $sy_bot; place $SMALL [sx $c] $sy_top }
-for {set r 0} {$r < $SNR} {incr r} { place $SMALL [sx -1] [sy $r]; place $SMALL [sx $SNC] [sy $r] }
+for {set c -1} {$c <= $SNC} {incr c} {
+  set x [sx $c]
+  if {$c < 0} { set x [expr {$x - $SDR}] }
+  if {$c == $SNC} { set x [expr {$x + $SDR}] }
+  place $SMALL $x $sy_bot; place $SMALL $x $sy_top
+}
+set sxl [expr {[sx -1] - $SDR}]; set sxr [expr {[sx $SNC] + $SDR}]
+for {set r 0} {$r < $SNR} {incr r} { place $SMALL $sxl [sy $r]; place $SMALL $sxr [sy $r] }
 
 # ring
-set sxl [sx -1]; set sxr [sx $SNC]
 foreach y [list $sy_bot $sy_top] {
   R m5 $sxl [expr {$y - 0.5}] $sxr [expr {$y + 0.5}]
   R m6 $sxl [expr {$y - 0.82}] $sxr [expr {$y + 0.82}]
@@ -279,21 +285,21 @@ V via6 $xj 108.5 1.9
 
 # Metal5 per column, from the kind table: runs of one kind joined; C3 runs reach a ring; C4 runs
 # and bank runs leave on Metal4 tracks (OUT at +1.0 um, bank at -1.0 um from the column's centre)
-set y_out 174.0
-set ybus(b0) 175.2; set ybus(b1) 176.4; set ybus(b2) 177.6; set ybus(b3) 178.8
+set y_out [expr {$sy_top + 3.1}]
+foreach k {b0 b1 b2 b3} d {4.3 5.5 6.7 7.9} { set ybus($k) [expr {$sy_top + $d}] }
 proc stab {c r0 r1} {
   # Metal5 tab through the gaps between rows r0..r1 (inclusive)
   set x [sx $c]
-  R m5 [expr {$x - 0.5}] [sy $r0] [expr {$x + 0.5}] [sy $r1]
+  R m5 [expr {$x - 1.2}] [sy $r0] [expr {$x + 1.2}] [sy $r1]
 }
 proc stab_ring {c side} {
   # Metal5 tab from the end unit of a C3 run into the ring row (VREF)
   global sy_bot sy_top SNR
   set x [sx $c]
   if {$side eq "bot"} {
-    R m5 [expr {$x - 0.5}] $sy_bot [expr {$x + 0.5}] [sy 0]
+    R m5 [expr {$x - 1.2}] $sy_bot [expr {$x + 1.2}] [sy 0]
   } else {
-    R m5 [expr {$x - 0.5}] [sy [expr {$SNR - 1}]] [expr {$x + 0.5}] $sy_top
+    R m5 [expr {$x - 1.2}] [sy [expr {$SNR - 1}]] [expr {$x + 1.2}] $sy_top
   }
 }
 proc svia {c r dx yend} {
@@ -321,8 +327,9 @@ for {set c 0} {$c < $SNC} {incr c} {
     if {$b > $a} { stab $c $a $b }
     switch -glob $k {
       3 {
-        if {$a == 0} { stab_ring $c bot }
-        if {$b == $lastr} { stab_ring $c top }
+        # into the top ring where the run reaches it; only runs cut off by a bank unit go down,
+        # under the TAP bar (whose coupling to VREF counts against k)
+        if {$b == $lastr} { stab_ring $c top } elseif {$a == 0} { stab_ring $c bot }
       }
       4 { svia $c $b 1.0 [expr {$y_out + 0.3}]; V via3 [expr {[sx $c] + 1.0}] $y_out 0.3 }
       b* { svia $c $b -1.0 [expr {$ybus($k) + 0.3}]; V via3 [expr {[sx $c] - 1.0}] $ybus($k) 0.3 }
@@ -345,9 +352,10 @@ foreach k {b0 b1 b2 b3} {
 # ======================================================================================================
 # Switches: four bit slices above the buses
 # ======================================================================================================
-set yN 184.0;  set yP 190.3
-set t_vss 185.5; set t_gtb 186.1; set t_out 186.7; set t_vref 187.3; set t_b 187.9; set t_vdd 188.5
-set tb_gtb 181.9; set tb_gt 182.5; set tt_gt 192.1; set tt_gtb 192.7
+set yN [expr {$sy_top + 13.1}];  set yP [expr {$yN + 6.3}]
+foreach t {t_vss t_gtb t_out t_vref t_b t_vdd} d {1.5 2.1 2.7 3.3 3.9 4.5} { set $t [expr {$yN + $d}] }
+set tb_gtb [expr {$yN - 2.1}]; set tb_gt [expr {$yN - 1.5}]
+set tt_gt [expr {$yP + 1.8}]; set tt_gtb [expr {$yP + 2.4}]
 set xend 157.0
 proc m2v {x y0 y1} { R m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1 }
 proc m3h {y x0 x1} { R m3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
@@ -443,10 +451,10 @@ V via1 $xend $yP 0.2;  m2v $xend [expr {$t_vdd - 0.15}] [expr {$yP + 0.15}]; v2 
 # OUT: bus to track
 m2v 151.0 [expr {$y_out - 0.15}] [expr {$t_out + 0.15}]; v2 151.0 $y_out; v2 151.0 $t_out
 # VREF: Metal5 from the small array's top ring up to the switches' track
-R m5 159.5 $sy_top 160.5 186.3
-V via4 160.0 186.0 0.3
-R m4 159.7 185.7 160.3 187.6
-V via3 160.0 187.3 0.3
+R m5 159.5 $sy_top 160.5 [expr {$t_vref - 1.0}]
+V via4 160.0 [expr {$t_vref - 1.3}] 0.3
+R m4 159.7 [expr {$t_vref - 1.6}] 160.3 [expr {$t_vref + 0.3}]
+V via3 160.0 $t_vref 0.3
 
 # ======================================================================================================
 # Ports (schematic order)
