@@ -1,7 +1,10 @@
 # Writes the ngspice script that sets every MIM unit's series resistor to 1 kOhm in the channel
 # (design review R18; notes on the kit, "operating points with many MIM units").
 # Inputs, in this order: cells/neuramp.spice (the level above, for the instance paths), then the leaf
-# cells' netlists that are simulated. The benches instantiate the channel as x1, whose core is xc.
+# cells' netlists that are simulated: xschem's (build/netlists/CELL.spice, units named XC1P[159] and so
+# on) or signoff's extraction of a drawn cell (build/extracted/CELL.spice, flat, where Magic names every
+# device X<n>: `X0 VREF VREF cap_cmim l=2.11u w=2.11u`, dummies included). The benches instantiate the
+# channel as x1, whose core is xc.
 # Output: one `alter` line per cap_cmim unit, e.g.
 #   alter r.x1.xc.xcap.xc1p[159].r1 resistance = 1k
 # Run by the Makefile (rule build/mim_r1.ngs); its output is generated, never committed.
@@ -12,7 +15,7 @@ file == 1 && tolower($1) == ".subckt" { sub_name = tolower($2) }
 file == 1 && tolower($1) == ".ends" { sub_name = "" }
 file == 1 && sub_name == "neuramp_core" && $1 ~ /^[xX]/ { cell = tolower($NF); inst[cell] = inst[cell] " " tolower($1) }
 file > 1 && tolower($1) == ".subckt" { leaf = tolower($2) }
-file > 1 && $1 ~ /^[xX]/ && tolower($0) ~ / cap_cmim / {
+file > 1 && $1 ~ /^[xX]/ && tolower($0) ~ / cap_cmim( |$)/ {
   n = split(inst[leaf], paths, " ")
   if (n == 0) { print "mim_r1.awk: cell " leaf " is not instantiated in neuramp_core" > "/dev/stderr"; bad = 1; exit 1 }
   for (i = 1; i <= n; i++) { print "alter r.x1.xc." paths[i] "." tolower($1) ".r1 resistance = 1k"; count++ }
