@@ -10,8 +10,9 @@
 # its bottom plate is Metal5.
 #
 # Big array, 34 columns x 10 rows, a column-wise interleave (each column one capacitor):
-#   columns P N N P P N N P P N N P P N N P | C2P | C2N | P N N P P N N P P N N P P N N P
-#   the pattern is a palindrome, so C1p's and C1n's centroids sit at the array's centre;
+#   columns P N N P P N N P P N N P P N N P | C2P | C2N | N P P N N P P N N P P N N P P N
+#   the right half is the left half with P and N exchanged: each capacitor's centroid sits at the
+#   array's centre (P at 7.5 and 25.5 on average) and each input has one edge column beside the ring;
 #   C2p: 3 units at the foot of column 16, C2n: 3 units at the head of column 17 (point-symmetric pair
 #   about the centre); the rest of those two columns are dummies.
 #   XN columns leave upward on TopMetal2, XP columns downward: the two inputs are routed alike
@@ -84,8 +85,9 @@ set by_top [expr {($BNR - 1) * $BPY + $BRING}]
 proc bx {c} { global BPX; return [expr {$c * $BPX}] }
 proc by {r} { global BPY; return [expr {$r * $BPY}] }
 # column kinds: P = C1p (XP/INP), N = C1n (XN/INN), Q = C2p column, M = C2n column
-set half {P N N P P N N P P N N P P N N P}
-set bcols [concat $half {Q M} $half]
+set left  {P N N P P N N P P N N P P N N P}
+set right {N P P N N P P N N P P N N P P N}
+set bcols [concat $left {Q M} $right]
 
 # all units
 for {set c 0} {$c < $BNC} {incr c} {
