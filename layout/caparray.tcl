@@ -19,7 +19,7 @@
 #   (mirror images), each bus on TopMetal2 over a TopMetal1 VREF shield; INP leaves upward and INN
 #   downward on Metal4 under the ring, to Metal3 buses.
 # Small array, 67 columns x 12 rows, above it: every top plate is TAP (TopMetal1 column straps joined by
-#   a bar inside the ring's lower gap); bottom plates C3 -> VREF (Metal5 straps into the ring),
+#   a bar inside the ring's lower gap); bottom plates C3 -> VREF (Metal5 straps into the top ring),
 #   C4 -> OUT (13 columns, symmetric about the centre column), bank units spread in symmetric pairs
 #   of columns at the centre rows, each unit's bottom plate on a Metal4 track to its bit's bus.
 # Both arrays sit in a ring of dummy units whose two plates are tied to VREF (Metal5 and TopMetal1
@@ -257,7 +257,6 @@ foreach x [list $sxl $sxr] {
   R m6 [expr {$x - 0.82}] $sy_bot [expr {$x + 0.82}] $sy_top
 }
 # ring corner ties (left), and the VREF spine from the big array
-set y 0
 foreach y [list $sy_bot $sy_top] {
   set xv [expr {$sxl - 4.2}]
   R m5 [expr {$xv - 0.6}] [expr {$y - 0.5}] $sxl [expr {$y + 0.5}]
