@@ -13,8 +13,8 @@
 #   columns P N N P P N N P P N N P P N N P | C2P | C2N | N P P N N P P N N P P N N P P N
 #   the right half is the left half with P and N exchanged: each capacitor's centroid sits at the
 #   array's centre (P at 7.5 and 25.5 on average) and each input has one edge column beside the ring;
-#   C2p: 3 units at the foot of column 16, C2n: 3 units at the head of column 17 (point-symmetric pair
-#   about the centre); the rest of those two columns are dummies.
+#   C2p: rows 3..5 of column 16, C2n: rows 4..6 of column 17, a point-symmetric pair about the
+#   centre (half a pitch off it each way); the rest of those two columns are dummies.
 #   XN columns leave upward on TopMetal2, XP columns downward: the two inputs are routed alike
 #   (mirror images), each bus on TopMetal2 over a TopMetal1 VREF shield; INP leaves upward and INN
 #   downward on Metal4 under the ring, to Metal3 buses.
@@ -80,10 +80,18 @@ set S_M5 1.655; set S_MIM 1.055; set S_M6 0.855
 # ======================================================================================================
 set BPX 8.9;  set BPY 9.0;  set BNR 10;  set BNC 34
 set BRING 10.5                         ;# ring row offset: room for the TopVia2 / Via4 exits
+# rows 2|3 and 6|7 stand 1.5 um further apart (symmetric about the centre): room for the TopVia2 that
+# takes C2p and C2n out past the dummies of their columns
+proc by {r} {
+  global BPY
+  set y [expr {$r * $BPY}]
+  if {$r >= 3} { set y [expr {$y + 1.5}] }
+  if {$r >= 7} { set y [expr {$y + 1.5}] }
+  return $y
+}
 set by_bot [expr {-$BRING}]
-set by_top [expr {($BNR - 1) * $BPY + $BRING}]
+set by_top [expr {[by [expr {$BNR - 1}]] + $BRING}]
 proc bx {c} { global BPX; return [expr {$c * $BPX}] }
-proc by {r} { global BPY; return [expr {$r * $BPY}] }
 # column kinds: P = C1p (XP/INP), N = C1n (XN/INN), Q = C2p column, M = C2n column
 set left  {P N N P P N N P P N N P P N N P}
 set right {N P P N N P P N N P P N N P P N}
@@ -141,9 +149,9 @@ proc bexit_m4 {c r dir yend dx} {
 }
 
 # bus rows above and below the big array
-set y_inp 97.5;  set y_xn 101.5        ;# INP (Metal3, 1.0 tall), XN (TopMetal2, 3.0 tall) above
+set y_inp [expr {$by_top + 6.0}];  set y_xn [expr {$by_top + 10.0}]        ;# INP (Metal3, 1.0 tall), XN (TopMetal2, 3.0 tall) above
 set y_inn -16.5; set y_xp -20.5        ;# INN and XP below, the mirror image
-set yb_top [expr {($BNR - 1) * $BPY}]
+set yb_top [by [expr {$BNR - 1}]]
 set ylast [expr {$BNR - 1}]
 set c 0
 foreach k $bcols {
@@ -161,19 +169,23 @@ foreach k $bcols {
       V via3 [bx $c] $y_inn 0.3
     }
     Q {
-      # C2p: rows 0..2 (XP top, VREF bottom); rows 3..9 dummies. Metal5 all VREF, into the top ring.
+      # C2p: rows 3..5 (XP top, VREF bottom), out downward past the dummies of rows 0..2; rows 0..2
+      # and 6..9 dummies tied into the rings. Metal5 all VREF, into the top ring.
       bstrap_m5 $c 0 $by_top
-      bstrap_m6 $c 0 [by 2]
-      bexit_m7 $c 0 -1 [expr {$y_xp - 1.5}]
-      bstrap_m6 $c [by 3] $by_top
+      bstrap_m6 $c $by_bot [by 2]
+      bstrap_m6 $c [by 3] [by 5]
+      bexit_m7 $c 3 -1 [expr {$y_xp - 1.5}]
+      bstrap_m6 $c [by 6] $by_top
     }
     M {
-      # C2n: rows 7..9 (XN top, TAP bottom); rows 0..6 dummies tied into the bottom ring.
-      bstrap_m5 $c [by 7] $yb_top; bstrap_m6 $c [by 7] $yb_top
-      bexit_m7 $c $ylast 1 [expr {$y_xn + 1.5}]
+      # C2n: rows 4..6 (XN top, TAP bottom), out upward past the dummies of rows 7..9; rows 0..3 and
+      # 7..9 dummies tied into the rings.
+      bstrap_m5 $c [by 4] [by 6]; bstrap_m6 $c [by 4] [by 6]
+      bexit_m7 $c 6 1 [expr {$y_xn + 1.5}]
       set x_c2n [expr {[bx $c] + 2.5}]
-      bexit_m4 $c $ylast 1 105.4 2.5
-      bstrap_m5 $c $by_bot [by 6]; bstrap_m6 $c $by_bot [by 6]
+      bexit_m4 $c 6 1 [expr {$by_top + 13.9}] 2.5
+      bstrap_m5 $c $by_bot [by 3]; bstrap_m6 $c $by_bot [by 3]
+      bstrap_m5 $c [by 7] $by_top; bstrap_m6 $c [by 7] $by_top
     }
   }
   incr c
@@ -200,7 +212,7 @@ proc corner_tie {x y dir} {
 corner_tie $xl $by_top -1
 corner_tie $xl $by_bot -1
 set xsp -19.0                           ;# VREF spine (Metal5) left of the big array
-R m5 [expr {$xsp - 0.6}] [expr {$y_xp - 2.5}] [expr {$xsp + 0.6}] 112.5
+R m5 [expr {$xsp - 0.6}] [expr {$y_xp - 2.5}] [expr {$xsp + 0.6}] [expr {$by_top + 21.0}]
 R m5 [expr {$xsp - 0.6}] [expr {$by_top - 0.5}] $xl [expr {$by_top + 0.5}]
 R m5 [expr {$xsp - 0.6}] [expr {$by_bot - 0.5}] $xl [expr {$by_bot + 0.5}]
 # shields onto the spine
@@ -215,8 +227,8 @@ foreach y [list $y_xn $y_xp] {
 set SPX 3.9;  set SPY 4.3;  set SNR 12;  set SNC 67
 set sxc [expr {16.5 * $BPX}]            ;# centre column over the big array's centre
 set SDR 3.0                             ;# extra distance from the small array to its ring
-set sy0 [expr {119.0 + $SDR}]
-set sy_bot 112.0
+set sy0 [expr {$by_top + 27.5 + $SDR}]
+set sy_bot [expr {$by_top + 20.5}]
 set sy_top [expr {$sy0 + ($SNR - 1) * $SPY + 4.6 + $SDR}]
 proc sx {c} { global sxc SPX; return [expr {$sxc + ($c - 33) * $SPX}] }
 proc sy {r} { global sy0 SPY; return [expr {$sy0 + $r * $SPY}] }
@@ -275,14 +287,15 @@ for {set c 0} {$c < $SNC} {incr c} {
 # TAP: TopVia2 on the bar, TopMetal2 down over the ring to the junction with C2n's Metal4 line
 set xj $x_c2n
 V via6 $xj [expr {($bar0 + $bar1) / 2.0}] 1.9
-R m7 [expr {$xj - 1.0}] 107.5 [expr {$xj + 1.0}] $bar1
+R m7 [expr {$xj - 1.0}] [expr {$by_top + 16.0}] [expr {$xj + 1.0}] $bar1
 # junction: Metal4 -> Via4 -> Metal5 -> TopVia1 -> TopMetal1 -> TopVia2 -> TopMetal2, between the XN
-# bus's shield (TopMetal1 to 103.4) and the small array's ring (TopMetal1 from 111.18)
-V via4 $xj 105.0 0.3
-R m5 [expr {$xj - 1.0}] 104.6 [expr {$xj + 1.0}] 106.6
-V via5 $xj 105.9 0.62
-R m6 [expr {$xj - 1.1}] 105.1 [expr {$xj + 1.1}] 109.5
-V via6 $xj 108.5 1.9
+# bus's shield (TopMetal1 to 1.64 um below) and the small array's ring (TopMetal1 1.68 um above)
+set yj $by_top
+V via4 $xj [expr {$yj + 13.5}] 0.3
+R m5 [expr {$xj - 1.0}] [expr {$yj + 13.1}] [expr {$xj + 1.0}] [expr {$yj + 15.1}]
+V via5 $xj [expr {$yj + 14.4}] 0.62
+R m6 [expr {$xj - 1.1}] [expr {$yj + 13.6}] [expr {$xj + 1.1}] [expr {$yj + 18.0}]
+V via6 $xj [expr {$yj + 17.0}] 1.9
 
 # Metal5 per column, from the kind table: runs of one kind joined; C3 runs reach a ring; C4 runs
 # and bank runs leave on Metal4 tracks (OUT at +1.0 um, bank at -1.0 um from the column's centre)
@@ -471,7 +484,7 @@ port_label INP  m3 [expr {$bxl + 0.5}] $y_inp
 port_label INN  m3 [expr {$bxl + 0.5}] $y_inn
 port_label XP   m7 [expr {$bxl + 1.0}] $y_xp
 port_label XN   m7 [expr {$bxl + 1.0}] $y_xn
-port_label TAP  m7 $xj 113.0
+port_label TAP  m7 $xj [expr {$by_top + 21.5}]
 port_label OUT  m3 200.0 $y_out
 port_label VREF m5 $xsp 50.0
 for {set i 0} {$i < 4} {incr i} {

@@ -33,10 +33,11 @@ Tried and not kept: a TopMetal2 bar over per-column TopVia2 in place of the TopM
 -13 fF, TAP-VSS +10 fF, the gain unchanged); Metal5 tabs moved from under the TAP straps to the plate's
 side (more fringe, TAP +17 fF).
 
-**Now.** 46.061 / 46.053 / 46.071 dB at tt / ss_cold / ff_hot (extracted, signoff run
-signoff/caparray.toml), +0.09 to +0.11 dB over the schematic, inside the window with 0.04 dB to spare
-at ff_hot. With the deleted-capacitor reruns at tt: TAP's own wiring +0.08 dB, XP's and XN's +0.08 dB,
-TAP-XN (the in-array fringe of C2n) -0.07 dB. The trim absorbs the shift; what is left for the design
-(not part of this work): take about 9 units out of C3 in the schematic for the TAP wiring once the
-pseudores cell is drawn with the same units (its series units then carry the same fringe), or draw the
-TAP bar and straps where they couple to C3 and C4 in the ratio k.
+**Now.** 46.071 / 46.063 / 46.082 dB at tt / ss_cold / ff_hot (extracted, signoff run
+signoff/caparray.toml), +0.10 to +0.12 dB over the schematic, inside the window with 0.028 dB to spare
+at ff_hot. With the deleted-capacitor reruns at tt (all deleted: 45.964 dB): TAP's own wiring
++0.087 dB, XP's and XN's +0.084 dB, TAP-XN (the in-array fringe of C2n) -0.063 dB. The trim absorbs
+the shift; what is left for the design (not part of this work): take about 9 units out of C3 in the
+schematic for the TAP wiring once the pseudores cell is drawn with the same units (its series units
+then carry the same fringe), or draw the TAP bar and straps where they couple to C3 and C4 in the
+ratio k.

@@ -17,12 +17,12 @@ channel's three corners, one row on the block alone).
   capacitor): `P N N P P N N P P N N P P N N P | C2p | C2n | N P P N N P P N N P P N N P P N`. The right
   half is the left half with P and N exchanged: both C1 centroids sit at the array's centre and each
   input has one edge column beside the ring (with a palindrome both edge columns were XP and XP had
-  19 fF more to VREF than XN). C2p: 3 units at the foot of column 16, C2n: 3 units at the head of
-  column 17, a point-symmetric pair about the centre, each 3.5 rows (31.5 um) off it; the other units of
-  those columns are dummies. A linear gradient then moves C1/C2 of the two inputs in opposite
-  directions: the differential gain keeps it to first order, the common-mode rejection does not.
-  Not done: C2p and C2n interleaved about the centre row (needs room for a TopVia2 between dummy and
-  active units, about 2 um more row pitch).
+  19 fF more to VREF than XN). C2p: rows 3..5 of column 16, C2n: rows 4..6 of column 17, a
+  point-symmetric pair about the centre, each centroid half a pitch off it in x and y (4.5 um); the
+  other units of those two columns are dummies. Rows 2|3 and 6|7 stand 1.5 um further apart (10.5 um,
+  symmetric about the centre row) to give C2p and C2n their TopVia2 exits past those dummies. A linear
+  gradient moves C1/C2 of the two inputs in opposite directions by about 0.5 pitch of gradient: the
+  differential gain keeps it to first order, the common-mode rejection does not.
 - **Routing, big array.** TopMetal1 straps join each column's top plates, Metal5 tabs its bottom
   plates. XN columns leave upward and XP columns downward, each through TopVia2 onto a TopMetal2 line
   over the ring to a TopMetal2 bus that runs over a TopMetal1 VREF shield; INP leaves upward and INN
@@ -48,29 +48,29 @@ channel's three corners, one row on the block alone).
 | item | value |
 |---|---|
 | DRC (KLayout deck), LVS | 0 errors; match (47 devices after parallel merge, 21 nets) |
-| caparray.area_um2 | 73368 (331 x 222 um; architecture's estimate 35000) |
-| caparray.wiring_fF | 1981.9 |
+| caparray.area_um2 | 74360 (331 x 225 um; architecture's estimate 35000) |
+| caparray.wiring_fF | 2009.7 |
 | time | Magic 1.0 s, DRC 6.1 s, LVS 1.5 s, extraction 1.5 s; whole run 6.4 s |
 
 Row gain_code8 (caparray_ac, gain at code 8 around the bench's ideal amplifier), limit 45.81..46.11 dB:
 
 | corner | schematic (--schematic) | extracted |
 |---|---|---|
-| tt | 45.962 | 46.061 |
-| ss_cold | 45.962 | 46.053 |
-| ff_hot | 45.962 | 46.071 |
+| tt | 45.962 | 46.071 |
+| ss_cold | 45.962 | 46.063 |
+| ff_hot | 45.962 | 46.082 |
 
-Codes 0 / 15 at tt, extracted: 46.475 / 45.715 dB (schematic 46.374 / 45.617), largest step 0.053 dB,
+Codes 0 / 15 at tt, extracted: 46.485 / 45.725 dB (schematic 46.374 / 45.617), largest step 0.053 dB,
 monotonic over all 16 codes.
 
 Extracted wiring capacitance (build/extracted/caparray.spice), fF:
-- TAP 366.6 in all: VREF 264.6, VSS 33.7, OUT 58.2, XN 2.4, INN 1.9, bank lines 5.6. The schematic's
+- TAP 371.0 in all: VREF 267.0, VSS 35.5, OUT 58.2, XN 2.5, INN 2.1, bank lines 5.7. The schematic's
   estimate was 3. It counts in k; what it does to the gain is in caparray-layout-gain-shift.md.
-- XP 305.0: INP 125.2, XN 72.9, VREF 51.5, VSS 46.0, INN 9.4. XN 305.2: INN 125.2, XP 72.9,
-  VREF 49.5, VSS 45.8, INP 9.4, TAP 2.4. The input-to-plate terms (125 fF, 1.0% of C1) come from the
+- XP 314.1: INP 127.2, XN 74.8, VREF 52.4, VSS 50.2, INN 9.4. XN 314.2: INN 127.2, XP 74.8,
+  VREF 50.4, VSS 50.0, INP 9.4, TAP 2.5. The input-to-plate terms (127 fF, 1.06% of C1) come from the
   kit's fringe of each unit's TopMetal1 over its own Metal5 plate (`defaultsideoverlap allm6,mimcc/m6
-  ... allm5`), alike on C2's units (TAP-XN 2.4 fF on 3 units). To ground XP and XN carry 97.5 and
-  95.3 fF (before the pair's gate): about 0.7% on beta, so fH drops by about 0.7%.
+  ... allm5`), alike on C2's units (TAP-XN 2.5 fF on 3 units). To ground XP and XN carry 102.6 and
+  100.4 fF (before the pair's gate): about 0.75% on beta, so fH drops by about as much.
 - OUT-XN: no capacitor between OUT and XN in the extraction (ext2spice cthresh 0); the schematic's
   estimate was 0.2 fF (limit 0.3 fF).
 
@@ -87,7 +87,7 @@ alter lines (1398 of them for the extracted caparray, dummies included), e.g.
 caparray_ac (`@r.xdut.x0.r1[resistance]` reads 1000 after the alter).
 
 ## Left to do
-- C2p/C2n interleaved about the centre; a full 2-D common centroid for C1.
+- C2p and C2n unit by unit about the centre; a full 2-D common centroid for C1.
 - Area: 0.073 mm2 against the 0.035 mm2 estimate. The small units fill 26% of their pitch (Metal5
   surround, Via4 clearance and TopMetal1 spacing around a 2.1 um MIM), the big ones 62%; the bus rows
   and the TAP junction between and below the arrays take about 10% of the block, and the strip above
