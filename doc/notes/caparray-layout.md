@@ -86,12 +86,20 @@ alter lines (1398 of them for the extracted caparray, dummies included), e.g.
 `alter r.x1.xc.xcap.x0.r1 resistance = 1k`; the name form was checked in ngspice on signoff's tt deck of
 caparray_ac (`@r.xdut.x0.r1[resistance]` reads 1000 after the alter).
 
+## The channel on this extraction (one run)
+ac at tt (signoff sim of a scratch copy of signoff/neuramp.toml that names this layout, with
+build/mim_r1.ngs written from the extracted netlist; neither committed): a true operating point,
+gain_1k_db 46.200 (schematic 46.099), codes 0 / 15 46.606 / 45.858 dB, peak_minus_1k_db 0.055
+(schematic 0.051). Its a0_db reads 78.1 dB, an artifact of the bench's probe with the drawn XP-XN
+coupling: caparray-layout-a0-probe.md.
+
 ## Left to do
 - C2p and C2n unit by unit about the centre; a full 2-D common centroid for C1.
 - Area: 0.073 mm2 against the 0.035 mm2 estimate. The small units fill 26% of their pitch (Metal5
   surround, Via4 clearance and TopMetal1 spacing around a 2.1 um MIM), the big ones 62%; the bus rows
   and the TAP junction between and below the arrays take about 10% of the block, and the strip above
   the small array, where the switches use 60 of its 331 um, another 12%.
-- The channel on this extraction: neuramp.toml's layout key and build/mim_r1.ngs from the extracted
-  netlist (neither file is part of this work).
+- The channel on this extraction in CI: neuramp.toml's layout key, build/mim_r1.ngs from the
+  extracted netlist (the Makefile's rule), and the ac bench's A0 read from the OTA's pins (none of these
+  files is part of this work).
 - Pins: GT0..GT3, VDD, VSS are labelled on inner Metal3 tracks, not at the block's edge.
