@@ -31,7 +31,8 @@ but TAP's; all but those on XP and XN; single pairs).
 
 Tried and not kept: a TopMetal2 bar over per-column TopVia2 in place of the TopMetal1 bar (TAP-VREF
 -13 fF, TAP-VSS +10 fF, the gain unchanged); Metal5 tabs moved from under the TAP straps to the plate's
-side (more fringe, TAP +17 fF).
+side (more fringe, TAP +17 fF); each run's plates joined and widened to 3.66 um, 0.24 um from the
+next column (-0.015 dB, TAP-VSS -10 fF, but OUT-VREF +168 fF on the OTA's output).
 
 **Now.** 46.071 / 46.063 / 46.082 dB at tt / ss_cold / ff_hot (extracted, signoff run
 signoff/caparray.toml), +0.10 to +0.12 dB over the schematic, inside the window with 0.028 dB to spare

@@ -71,6 +71,9 @@ Extracted wiring capacitance (build/extracted/caparray.spice), fF:
   kit's fringe of each unit's TopMetal1 over its own Metal5 plate (`defaultsideoverlap allm6,mimcc/m6
   ... allm5`), alike on C2's units (TAP-XN 2.5 fF on 3 units). To ground XP and XN carry 102.6 and
   100.4 fF (before the pair's gate): about 0.75% on beta, so fH drops by about as much.
+- OUT 234.6: VREF 117.1, TAP 58.2 (C4's own plate fringe), VSS 40.3, bank lines 16.3, the rest
+  under 1.1 each (schematic estimate 5 fF to VSS): about 0.18 pF more on the OTA's output than the
+  architecture's 2 pF plus 0.6 pF.
 - OUT-XN: no capacitor between OUT and XN in the extraction (ext2spice cthresh 0); the schematic's
   estimate was 0.2 fF (limit 0.3 fF).
 
