@@ -45,7 +45,7 @@ netlists: $(NETLISTS) build/mim_r1.ngs
 
 # Cells drawn so far: signoff/neuramp.toml gives each its layout, and every bench simulates its C-only
 # extraction (signoff extract: the same Magic extraction and the same device names as signoff run).
-DRAWN := ota
+DRAWN := ota caparray
 SIM_NETLISTS := $(foreach c,$(CELLS),$(if $(filter $(c),$(DRAWN)),build/extracted/$(c).spice,build/netlists/$(c).spice))
 
 build/extracted/%.spice: build/layout/%.gds build/netlists/%.spice signoff/neuramp.toml

@@ -134,16 +134,15 @@ meas ac gpk_db max vdb(out)
 let peak_minus_1k_db = gpk_db - $g1k_v
 echo "ac: at ctrl $ctrl_found (fL $fl_found Hz), peak $&gpk_db dB, 1 kHz $g1k_v dB"
 echo "peak_minus_1k_db = $&peak_minus_1k_db"
-* Open-loop gain A0 as the loop gain over beta at low frequency (R25): the electrode's sources off,
-* 1 V injected by VPRB between XN and XNO. In that one run the loop gain is Tv = -v(xn)/v(xno) and
-* the feedback network's transfer is beta = v(xn)/v(out), both with XNO's own load (the input pair's
-* gate) driven by the probe, so Tv/beta is the OTA's gain from its pin with its real load, and holds
-* no common mode. Read at 0.05 Hz, far below the OTA's dominant pole (about 17 Hz: A0 1e5 into a
-* 1.7 MHz product), where the loop's DC path (pseudo-resistors) changes beta but not the ratio, and
-* with VCTRL set for fL = 10 Hz, as every gain row is read (R12). XP's share of XNO is printed: where
-* XP is held only by its capacitors (from RP's corner, about fL/50, up to about 100 Hz) it follows the
-* folding node FB through M2's gate-drain overlap and the reading falls by up to 3 dB
-* (doc/notes/ota-a0-ff-hot.md).
+* Open-loop gain A0 at low frequency (R25, R29): the electrode's sources off, 1 V injected by VPRB
+* between XN and XNO, and A0 read at the OTA's own pins in that run, v(out) over v(xp) - v(xno): the
+* OTA's differential gain with its real loads. Loop gain over beta, -v(xn)/v(xno) over v(xn)/v(out)
+* (R25's first fix), is printed too, as text: it also reads the drawn array's XP-XN coupling (about
+* 75 fF) as a path from the probe's network side into XP, which the closed channel does not have
+* (there XN and XNO are one net), and reads far low (doc/notes/caparray-layout-a0-probe.md). The
+* common mode at the pins in this run is a few mV, under the OTA's CMRR. Read at 0.05 Hz, far below
+* the OTA's dominant pole (about 17 Hz), with VCTRL set for fL = 10 Hz, as every gain row is read
+* (R12), at the bias word found above.
 alter vsp acmag=0
 alter vsn acmag=0
 alter vprb acmag=1
@@ -151,11 +150,10 @@ ac lin 1 0.05 0.05
 let tv = -v(xn)/v(xno)
 let beta = v(xn)/v(out)
 let xpr = v(x1.xc.xp)/v(xno)
-let a0_db = db(tv/beta)
-let tv_db = db(tv)
-let beta_db = db(beta)
+let a0_db = db(v(out)/(v(x1.xc.xp) - v(xno)))
+let tvb_db = db(tv/beta)
 let xp_rel = mag(xpr)
-echo "ac: at 0.05 Hz, loop gain $&tv_db dB, beta $&beta_db dB, XP over XNO $&xp_rel"
+echo "ac: at 0.05 Hz, loop gain over beta $&tvb_db dB, XP over XNO $&xp_rel"
 echo "a0_db = $&a0_db"
 source $root/benches/include/op_final.ngs
 .endc
