@@ -114,5 +114,12 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*_fix.*)
 	  || { cat $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
 
+# The layouts' pictures (doc/img/CELL_layout.png, committed): KLayout's viewer in batch mode.
+.PHONY: layout-png
+layout-png: $(LAYOUTS)
+	@mkdir -p doc/img
+	for c in $(DRAWN); do klayout -b -r layout/render_png.py -rd gds=build/layout/$$c.gds \
+	  -rd png=doc/img/$${c}_layout.png || exit 1; done
+
 clean:
 	rm -rf build
