@@ -45,8 +45,9 @@ EBT3 b3 0 vdd 0 {floor(bcode/8)-2*floor(bcode/16)}
 VCT ctl 0 dc {ctrl*vdd} pwl(0 0 {tramp} {cfast*vdd} {t1} {cfast*vdd} {t1+tcr} {ctrl*vdd})
 x1 vdd 0 inp inn vref ctl g0 g1 g2 g3 b0 b1 b2 b3 out neuramp
 * Gear at order 2 at most: at ss_cold the power-up record from discharged nodes stopped with
-* "Timestep too small" in a pseudo-resistor's isolbox diode (doc/notes/settle-ss-cold-timestep.md).
-.option method=gear maxord=2 reltol=1e-4
+* "Timestep too small" in a pseudo-resistor's isolbox diode; with the extracted core it stopped at 1.1 ms
+* until the truncation-error tolerance was tightened too (trtol 1 against 7; doc/notes/settle-ss-cold-timestep.md).
+.option method=gear maxord=2 reltol=1e-4 trtol=1
 .control
 set fl_target = 10
 .endc
