@@ -34,7 +34,11 @@ let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac fc_hz when tmag=1 cross=last
 meas ac ph_c find tph at=$&fc_hz
-let pm_deg = 180 + ph_c
+* The continuous phase starts at 1 Hz: at the pin's fast end (fL near 500 Hz) it may carry whole turns
+* (it read 442 deg at ctrl = 0 with the extracted core). The phase at the crossing, wrapped into
+* (-360, 0] deg, gives the margin in (-180, 180] deg, so a wrapped turn can no longer pass a loop.
+let ph_w = ph_c + 360*floor(-ph_c/360)
+let pm_deg = 180 + ph_w
 echo "pm_deg = $&pm_deg"
 source $root/benches/include/op_final.ngs
 .endc
