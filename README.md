@@ -14,51 +14,65 @@ gain word and a 4-bit bias word. Requirements: the specification; limits: signof
  bias: beta multiplier (rppd) + start-up + 4-bit mirror -> IB -> ota
 ```
 
-Cells: cells/ota.sch, caparray.sch, pseudores.sch, bias.sch (xschem), cells/neuramp.spice (top).
+Cells: cells/ota.sch, caparray.sch, pseudores.sch, bias.sch (xschem), cells/neuramp.spice (top);
+layouts of the core: layout/ota.tcl, layout/caparray.tcl (Magic).
 Benches: benches/ (plain ngspice decks); the trim procedure: trim/ (Python); tests: tests/.
 
-## Status: the channel works at three corners on the schematic; open rows are listed
-The whole channel (four xschem leaf cells under cells/neuramp.spice) runs from a true operating point
-in every bench (benches/include/op_*.ngs: every MIM unit's series resistor at 1 kOhm from a script
-generated from the simulated netlists, node sets, and a guard that refuses a transient fallback or a
-false state). Figures below: schematic (transistors with estimated wire loads), each from
-`signoff sim signoff/neuramp.toml BENCH --corner C --samples 0` on this state; trimmed figures at the
-words that the trim bench picked at that corner. Not met, or not built yet: signoff/pending (CI
-prints it); not yet drawn: no figure here is extracted.
+## Status: the channel runs at three corners with its core drawn and extracted; open rows are listed
+The core is drawn: layout/ota.tcl and layout/caparray.tcl are Magic scripts that place the kit's
+device generators and route them by hand; each passes signoff's DRC and LVS and its block row in its
+own configuration (signoff/ota.toml, signoff/caparray.toml). Every channel bench simulates their
+C-only extractions with the bias and pseudores cells as schematics (transistors), from a true
+operating point (benches/include/op_*.ngs: every MIM unit's series resistor at 1 kOhm from a script
+generated from the simulated netlists, extracted ones included; node sets; a guard that refuses a
+transient fallback or a false state). Figures below: extracted core, from `make check`
+(`signoff run signoff/neuramp.toml`, run folders build/signoff/neuramp/spec/BENCH/CORNER) on this
+state; t_settle and the stability margins from `signoff sim signoff/neuramp.toml BENCH --corner C`
+after their benches' last changes. Trimmed figures at the words that the trim bench picked at that
+corner. Not met, or not built yet: signoff/pending (CI prints it). Crossings of the ranges (ss and ff
+at 0 and 70 C and 1.08 and 1.32 V, passives against transistors): doc/crossings.md.
 
 | figure (row) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| gain at 1 kHz after trim, dB (45.85..46.15) | 45.946 | 45.945 | 45.985 | trim |
-| gain at the peak after trim, dB (45.85..46.15) | 46.008 | 46.007 | 46.050 | trim |
-| fH after trim, Hz (6750..8250) | 7425 | 7264 | 7345 | trim |
-| trim words gcode / bcode | 7 / 6 | 7 / 12 | 6 / 1 | trim |
-| gain at mid codes, 1 kHz, dB | 46.074 | 46.019 | 46.096 | ac |
-| peak minus 1 kHz at fL 10 Hz, dB (<= 0.075) | 0.051 | 0.083 (pending) | | ac |
-| A0, loop gain over beta, dB (>= 96) | 96.96 | 97.31 | 93.91 (pending) | ac |
-| lowest / highest fL, Hz (<= 1 / >= 200) | 0.177 / 502.9 | 0.079 / 369.0 | 0.490 / 452.4 | hpf |
-| OUT at rest minus VREF at the lowest fL, mV (<= 20) | 0.24 | 0.39 | 19.83 | hpf |
-| input noise 1 Hz..7.5 kHz, uVrms (<= 7) | 6.22 | 6.36 | 6.96 | noise |
-| whole channel, transient gain, dB (45.5..46.5 tt; 45..47) | 45.906 | 45.872 | 45.917 | channel |
-| THD at 0.5 Vpp, dB (<= -46) | -66.7 | -66.4 | -64.9 | channel |
-| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp, mV (<= 20) | 10.1 / 10.8 / 12.7 | 2.9 / 8.4 / 9.3 | 2.3 / 9.8 / 12.1 | channel |
-| supply power, uW (<= 24, tt) | 13.35 | 9.53 | 19.5 | channel |
-| phase margin, worst of 8 word and pin ends, deg (>= 60) | 82.1 | 82.5 | 83.8 | stability |
-| bias start-up, us (<= 200) | 1.40 | 2.00 | 1.19 | startup |
-| power-up to settled at 10 Hz, ms (<= 200) | 79 | transient stops (pending) | 64 | settle |
-| PSRR at 1 kHz, dB (stretch, >= 60) | 63.8 | 62.1 | 65.6 | psrr |
-| pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 3.97 / 0.43 | 4.69 / 0.56 | 3.93 / 0.52 | pseudores |
-| pseudores held conductance ratio (<= 3) | 1.42 | 1.30 | 1.63 | pseudores |
+| gain at 1 kHz after trim, dB (45.85..46.15) | 45.993 | 45.983 | 45.945 | trim |
+| gain at the peak after trim, dB (45.85..46.15) | 46.051 | 46.042 | 46.007 | trim |
+| fH after trim, Hz (6750..8250) | 7646 | 7425 | 7528 | trim |
+| trim words gcode / bcode | 9 / 7 | 9 / 13 | 10 / 1 | trim |
+| gain at mid codes, 1 kHz, dB | 46.211 | 46.147 | 46.236 | ac |
+| gain at codes 0 / 15, 1 kHz, dB | 46.618 / 45.868 | 46.550 / 45.808 | 46.646 / 45.891 | ac |
+| peak minus 1 kHz at fL 10 Hz, fH nearest 7.5 kHz, dB (<= 0.075) | 0.058 | 0.056 | 0.063 | ac |
+| A0, OTA's pins in the probe run, fL 10 Hz, dB (>= 96) | 103.6 | 104.8 | 99.3 | ac |
+| lowest / highest fL, Hz (<= 1 / >= 200) | 0.229 / 495.4 | 0.102 / 363.7 | 0.518 / 449.2 | hpf |
+| OUT at rest minus VREF, worst over the pin, mV (<= 20) | 0.20 | 0.25 | 18.77 | hpf |
+| input noise 1 Hz..7.5 kHz, uVrms (<= 7) | 6.22 | 6.35 | 6.83 | noise |
+| whole channel, transient gain, dB (45.5..46.5 tt; 45..47) | 46.048 | 46.004 | 46.074 | channel |
+| THD at 0.5 Vpp, dB (<= -46) | -66.9 | -66.1 | -66.0 | channel |
+| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp, mV (<= 20) | 10.0 / 9.9 / 12.9 | 6.3 / 7.4 / 9.3 | 2.7 / 9.9 / 5.5 | channel |
+| supply power, uW (<= 24, tt) | 13.38 | 9.55 | 19.56 | channel |
+| phase margin, worst of 8 word and pin ends, deg (>= 60) | 81.7 | 82.1 | 83.4 | stability |
+| power-up to settled at 10 Hz, ms (<= 200) | 68 | 116 | 46 | settle |
+| PSRR at 1 kHz, dB (stretch, >= 60) | 63.9 | 62.1 | 65.8 | psrr |
+| pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 3.96 / 0.42 | 4.71 / 0.57 | 3.93 / 0.52 | pseudores |
+| pseudores floor g_min, pS (<= 0.95); held ratio (<= 3) | 0.40; 1.43 | 0.22; 1.32 | 0.87; 1.63 | pseudores |
 | bias word ends, IB over nominal; largest step | 0.740 / 1.282; 4.88 % | same | same | biasword |
 
-Mismatch: gain_sigma 0.0089 dB (row 0.3 dB), ac at tt with 30 fixed-seed samples, every sample from a
-true operating point (schematic). Design review status: doc/design_review.rst; design notes and each failure met,
-with its cause and fix: doc/notes/.
+Mismatch (ac at tt, 30 fixed-seed samples, extracted core, every sample from a true operating point):
+gain_sigma 0.0082 dB (row 0.3 dB); OUT at rest minus VREF 0.05 to 7.44 mV, worst sample 30 (row 20
+mV). The drawn core (signoff run on each configuration): ota 32960 um2, its open-loop gain alone (ota_ol)
+103.6 / 104.7 / 99.3 dB at tt / ss_cold / ff_hot (row 90 dB, doc/notes/ota-layout.md);
+caparray 74360 um2, gain at code 8 around an ideal amplifier 46.071 / 46.063 / 46.082 dB (row 45.81..46.11,
+doc/notes/caparray-layout.md). Layout pictures: doc/img/ota_layout.png, doc/img/caparray_layout.png
+(`make layout-png`). Design review status: doc/design_review.rst; design notes and each failure
+met, with its cause and fix: doc/notes/.
 
 ## Setting up and running
-Tools it needs: ngspice, xschem, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's
+Tools it needs: ngspice, xschem, Magic, KLayout, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's
 sign-off command. Only a last line of SIGNOFF PASS is signed off.
 
-    make         # netlists, then every bench at the typical corner with its rows
-    make check   # what CI runs: netlists, pytest, signoff run signoff/neuramp.toml, the pending list
+    make         # netlists, layouts, extractions, then every bench at the typical corner with its rows
+    make check   # what CI runs: the same builds, pytest, signoff run on signoff/ota.toml,
+                 # signoff/caparray.toml and signoff/neuramp.toml, the pending list
+    make crossings   # outside CI: the shortest benches at the crossings (doc/crossings.md)
+    make layout-png  # the layouts' pictures in doc/img
 
 `make` and the trim bench need python3 with numpy and scipy (.ci/run makes a venv with them).
