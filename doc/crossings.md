@@ -8,7 +8,43 @@ benches/crossings.toml, which includes signoff/neuramp.toml: it has the same cel
 as CI, and adds only corners. Every figure below is schematic, from `signoff sim benches/crossings.toml
 BENCH --corner X --samples 0 -j 1` (no mismatch, one run per crossing and bench).
 
-## The run
+## The second run (extracted core, after the mends)
+
+`make crossings CROSS_JOBS=4` at commit 5b5407d on main, 2026-12-23, 02:58 to 03:16 UTC: 46 runs plus
+the hpf bench's new `at = {vdd = 1.08}` cases. ota and caparray are simulated as their C-only
+extracted layouts (signoff/neuramp.toml names both), the bias and pseudores cells as schematics. The
+circuits carry the mends listed at the end of this section; the benches read a0 at the OTA's pins
+at fL = 10 Hz and peak_minus_1k at the bias word for fH nearest 7.5 kHz, hpf prints the worst
+|OUT - VREF| over the whole pin. The stability runs of x_ss_0c_108 and x_ff_70c_108 started before the
+stability bench's phase-wrap fix (doc/notes/bench-stability-phase-wrap.md) and were made again after
+it (`signoff sim -j 4 --out build/crossings/C/stability benches/crossings.toml stability --corner C`);
+the figures below are those. Every run found a true operating point; x_ss_0c_132's hpf took 11
+minutes (72 ladder tries fell back to a transient and were rejected before true points were found).
+
+| crossing | a0 dB (>= 96) | peak - 1k dB (<= 0.075) | fL lowest / highest Hz (<= 1 / >= 200) | OUT at rest, worst, mV (<= 20) | PM worst deg (>= 60) | g_min pS (<= 0.95) | g_held | RF2 offset mV | IB code 0 / 15 rel |
+|---|---|---|---|---|---|---|---|---|---|
+| x_ss_0c_108 | 104.76 | 0.056 | 0.102 / 363.7 | 0.25 | 82.1 | 0.22 | 1.32 | 4.71 | 0.740 / 1.282 |
+| x_ff_70c_108 | 98.58 | 0.062 | 0.481 / 386.8 | **20.96 (missed)** | 83.9 | 0.80 | 1.63 | 3.95 | 0.740 / 1.282 |
+| x_ff_0c_132 | 102.64 | 0.055 | 0.438 / 592.5 | 0.07 | 81.9 | 0.75 | 1.63 | 4.61 | 0.740 / 1.282 |
+| x_ss_70c_132 | 104.21 | 0.064 | 0.151 / 383.4 | 14.74 | 81.9 | 0.33 | 1.32 | 3.46 | 0.740 / 1.282 |
+| x_ff_passives_wcs | 99.60 | 0.066 | 0.421 / 367.6 | 18.80 | 83.1 | 0.87 | 1.63 | 3.43 | 0.740 / 1.282 |
+| x_ss_passives_bcs | 104.47 | 0.052 | 0.125 / 497.9 | 0.31 | 82.5 | 0.22 | 1.32 | 5.25 | 0.740 / 1.282 |
+| x_ss_70c_108 | 102.73 | 0.065 | 0.142 / 357.2 | 15.67 | 82.9 | 0.37 | 1.32 | 3.46 | 0.740 / 1.282 |
+| x_ss_0c_132 | 106.21 | 0.058 | 0.108 / 386.1 | 0.32 | 79.4 | 0.32 | 1.32 | 4.67 | 0.740 / 1.282 |
+| x_ff_0c_108 | 101.93 | 0.056 | 0.408 / 472.6 | 0.08 | 83.0 | 0.72 | 1.63 | 4.62 | 0.740 / 1.282 |
+
+Every other row of those benches (ib_ratio, g_cm_ratio, g_max, offset_rf1, the bias word's step) is
+met at every crossing. Misses and what became of them:
+- a0 and peak_minus_1k (the first run's misses at four crossings each): mended. MCD 24/4 and MP2 36/20
+  in the OTA (doc/notes/ota-a0-ff-hot.md, doc/notes/crossings-a0-hot-low-supply.md), and the ac bench
+  reads both where the channel is used (fL = 10 Hz, the trimmed bias word): every crossing meets both.
+- OUT at rest at ff, 70 C and 1.08 V: 20.96 mV against 20. The first run could not show it (hpf read
+  the edge of its counted range, doc/notes/crossings-out-dc-at-70c.md); hpf now reads the worst over
+  the pin. Kept as a row of signoff/neuramp.toml, out_dc_rest_1v08 (hpf at 1.08 V at each corner),
+  and listed in signoff/pending with its figure; cause and the attempts so far:
+  doc/notes/out-dc-rest-ff-hot.md (PFL 0.3/300, /330, /340 um against the g_min row).
+
+## The first run (schematic, before the mends)
 
 - `make crossings` at commit fb4dd10 (branch dev-crossings; circuits and benches as at 4f8fec1),
   2026-12-23, 01:04:43 to 01:15:38 UTC. It made 46 runs, at most two at once, each on one core. Logs
