@@ -121,5 +121,18 @@ layout-png: $(LAYOUTS)
 	for c in $(DRAWN); do klayout -b -r layout/render_png.py -rd gds=build/layout/$$c.gds \
 	  -rd png=doc/img/$${c}_layout.png || exit 1; done
 
+# The datasheet's curves, outside CI (doc/img/curve_*.png, committed): the runs under build/curves/
+# (signoff sim on benches/curves.toml, extracted core), then doc/curves.py draws them. Needs
+# matplotlib and numpy (CURVES_PYTHON: a Python that has them). A run that misses a row still draws
+# (signoff sim exits 1 then, hence the '-'); a run that leaves no data stops doc/curves.py.
+CURVES_PYTHON ?= $(PYTHON)
+.PHONY: curves
+curves: netlists
+	-signoff sim -j 1 --out build/curves/gain_curve benches/curves.toml gain_curve --corner tt --samples 0
+	-signoff sim -j 1 --out build/curves/noise_curve benches/curves.toml noise_curve --corner tt --samples 0
+	-signoff sim -j 3 --out build/curves/hpf benches/curves.toml hpf --corner tt,ss_cold,ff_hot --samples 0
+	-signoff sim -j 3 --out build/curves/channel benches/curves.toml channel --corner tt,ss_cold,ff_hot --samples 0
+	$(CURVES_PYTHON) doc/curves.py
+
 clean:
 	rm -rf build
