@@ -1,65 +1,193 @@
-"""Tests of the trim procedure (trim/neuramp_trim): the two-tone fit, the refusals, the cutoff and
-A_inf formulas, and the word search, on synthetic records (tests/cases/, written by
-tests/cases/make_cases.py) and a synthetic channel with known words."""
+"""Tests of the trim procedure (trim/neuramp_trim and python3 -m trim): the record reader, the two-tone
+fit and each of its refusals, the cutoff and A-infinity formulas, and the word search, on records
+written by tests/cases/make_cases.py and on its test channel, which is built from the specification's
+and the architecture's numbers (never from the constants of the code under test). Design review R6,
+R17, R27, R32; issue 4, case 2."""
 import math
+import os
 from pathlib import Path
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from trim.neuramp_trim import (RecordError, a_inf_db, fh_from_ratio, fit_two_tones,
-                               read_record, trim)
+from trim.neuramp_trim import (Record, RecordError, a_inf_db, fh_from_ratio, fit_two_tones,
+                               parse_record, predict_bcode, predict_gcode, read_record, trim)
 from trim.neuramp_trim.fit import ToneFit
-from trim.neuramp_trim.record import parse_record
-from trim.neuramp_trim.search import BIAS_FIXED_UNITS, C4_UNITS
 
 CASES = Path(__file__).resolve().parent / "cases"
-VREF = 0.5
+ROOT = CASES.parent.parent
+sys.path.insert(0, str(CASES))
+import make_cases as mc  # noqa: E402  (the test channel and the cases' generator)
 
+VREF = 0.5
+A_TARGET_DB = 46.045     # architecture, "Trim procedure" (R17)
+FH_TARGET = 7.5e3        # specification
+
+
+def fit_of(t, v):
+    return fit_two_tones(Record(t=np.asarray(t), v=np.asarray(v)), VREF)
+
+
+# ---- the record reader ----
 
 def test_fit_known_amplitudes():
-    f = fit_two_tones(read_record(CASES / "good.dat"), VREF)
-    assert f.amp1 == pytest.approx(0.070, rel=1e-3)
-    assert f.amp2 == pytest.approx(0.0495, rel=1e-3)
-    assert f.offset == pytest.approx(VREF + 3e-3, abs=1e-4)
-    assert f.drift == pytest.approx(0.5, rel=1e-2)
-    assert f.residual < 1e-3
+    f = fit_two_tones(read_record(CASES / "good.csv"), VREF)
+    assert f.amp1 == pytest.approx(0.070, rel=1e-4)
+    assert f.amp2 == pytest.approx(0.0495, rel=1e-4)
+    assert f.f1 == pytest.approx(1e3, rel=1e-6)
+    assert f.f2 == pytest.approx(7.5e3, rel=1e-6)
+    assert f.offset == pytest.approx(VREF + 3e-3, abs=1e-5)
+    assert f.drift == pytest.approx(0.5, rel=1e-3)
+    assert f.noise_rms < 1e-5
 
 
 def test_fit_swapped_tones_are_told_apart():
-    f = fit_two_tones(read_record(CASES / "swapped.dat"), VREF)
-    assert f.amp1 == pytest.approx(0.0495, rel=1e-3)
-    assert f.amp2 == pytest.approx(0.070, rel=1e-3)
+    f = fit_two_tones(read_record(CASES / "swapped.csv"), VREF)
+    assert f.amp1 == pytest.approx(0.0495, rel=1e-4)
+    assert f.amp2 == pytest.approx(0.070, rel=1e-4)
+
+
+def test_whitespace_header_and_extra_column_read():
+    a = read_record(CASES / "good.csv")
+    b = read_record(CASES / "whitespace.csv")
+    assert np.array_equal(a.t, b.t) and np.array_equal(a.v, b.v)
 
 
 @pytest.mark.parametrize("name, words", [
-    ("clipped.dat", "clipped"),
-    ("short.dat", "short"),
-    ("missing_tone.dat", "missing tone"),
+    ("garbled.csv", "not a number"),
+    ("badbyte.csv", "undecodable byte 0xb5"),
+    ("no_header.csv", "no header"),
+    ("gap.csv", "gap in the record"),
+])
+def test_unreadable_records_fail(name, words):
+    with pytest.raises(RecordError, match=words):
+        read_record(CASES / name)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty"),
+    ("# only a comment\n", "empty"),
+    ("time_s,out_v\n", "no samples"),
+    ("time_s,out_v\n1e-3,0.5,0.7\n", "3 fields"),
+    ("time_s,out_v\n2e-3,0.5\n1e-3,0.5\n", "does not increase"),
+    ("time_s,out_v\n1e-3,0.5\n2e-3,inf\n", "non-finite"),
+    ("time_s,volts\n1e-3,0.5\n", "OUT column"),
+    ("t,out,out\n1e-3,0.5,0.5\n", "named twice"),
+])
+def test_malformed_text_fails(text, words):
+    with pytest.raises(RecordError, match=words):
+        parse_record(text)
+
+
+# ---- each refusal by its own case ----
+
+@pytest.mark.parametrize("name, words", [
+    ("clipped.csv", "clipped"),
+    ("short.csv", "short record"),
+    ("missing_tone.csv", "missing tone"),
+    ("clock_off.csv", "tester clock off"),
+    ("mains.csv", "mains pickup"),
+    ("harmonic.csv", r"structured line.*2 x f1"),
+    ("intermod.csv", r"structured line.*1 f2 - 1 f1"),
+    ("noise.csv", "noise: residual"),
 ])
 def test_refused_records(name, words):
     with pytest.raises(RecordError, match=words):
         fit_two_tones(read_record(CASES / name), VREF)
 
 
-def test_garbled_record_fails():
-    with pytest.raises(RecordError, match="not a number"):
-        read_record(CASES / "garbled.dat")
+def test_slow_sampling_refused():
+    t = mc.times(fs=25e3)
+    with pytest.raises(RecordError, match="sampled too slowly"):
+        fit_of(*mc.tones(0.07, 0.05, t=t))
 
 
-@pytest.mark.parametrize("text", ["", "# only a comment\n", "1e-3 0.5 0.7\n", "2e-3 0.5\n1e-3 0.5\n"])
-def test_malformed_text_fails(text):
-    with pytest.raises(RecordError):
-        parse_record(text)
+def test_clock_inside_the_limit_is_fitted():
+    # 0.05% off: accepted, both frequencies found, amplitudes right (the old fixed-frequency fit
+    # read the 7.5 kHz tone 1.5% low at this error over 16 ms).
+    t, v = mc.tones(0.070, 0.0495, f1=1000.5, f2=7503.75)
+    f = fit_of(t, v)
+    assert f.f1 == pytest.approx(1000.5, abs=1e-3)
+    assert f.f2 == pytest.approx(7503.75, abs=1e-3)
+    assert f.amp2 == pytest.approx(0.0495, rel=1e-4)
 
 
-def test_residual_over_one_percent_is_refused():
-    t = np.arange(0, 4e-3, 2e-6)
-    v = VREF + 0.07 * np.sin(2 * np.pi * 1e3 * t) + 0.05 * np.sin(2 * np.pi * 7.5e3 * t)
-    v = v + 0.002 * np.sin(2 * np.pi * 3e3 * t)  # an unmodelled 3 kHz line: 2.8% of the smaller tone
-    with pytest.raises(RecordError, match="residual"):
-        fit_two_tones(parse_record("\n".join(f"{a} {b}" for a, b in zip(t, v))), VREF)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_clock_off_both_ways(sign):
+    t, v = mc.tones(0.070, 0.0495, f1=1e3 * (1 + sign * 0.0015), f2=7.5e3 * (1 + sign * 0.0015))
+    with pytest.raises(RecordError, match=r"tester clock off.*[+-]0\.150%"):
+        fit_of(t, v)
 
+
+def test_line_under_one_percent_accepted():
+    t, v = mc.tones(0.070, 0.0495)
+    f = fit_of(t, v + 0.005 * 0.0495 * np.sin(2 * np.pi * 2e3 * t))
+    assert f.line_name == "2 x f1"
+    assert f.line_v == pytest.approx(0.005 * 0.0495, rel=0.02)
+
+
+# ---- noise (R27; issue 4, case 2) ----
+
+def test_noisy_record_at_the_channels_noise_is_accepted():
+    f = fit_two_tones(read_record(CASES / "noisy.csv"), VREF)
+    assert f.noise_rms == pytest.approx(1e-3, rel=0.05)
+    assert f.amp1 == pytest.approx(0.070, rel=2e-3)
+    assert f.amp2 == pytest.approx(0.0495, rel=2e-3)
+
+
+def test_a_inf_scatter_at_16ms_under_the_budget():
+    """3 sigma of A-infinity from 16 ms records with 1 mVrms at OUT stays under 0.0375 dB (R27), and
+    no record of a good die is refused (40 seeds)."""
+    die = mc.Channel(seed=3)
+    reads = []
+    for seed in range(40):
+        die.seed = seed
+        t, v = die.record(8, 8, mc.VIN1, mc.VIN2)
+        reads.append(a_inf_db(fit_of(t, v), mc.VIN1, mc.VIN2)[0])
+    sigma = float(np.std(reads, ddof=1))
+    assert 0.002 < sigma and 3 * sigma < 0.0375
+    assert abs(np.mean(reads) - die.a_inf_db(8)) < 0.01
+
+
+# ---- mains (R32) ----
+
+@pytest.mark.parametrize("f_mains", [50.0, 60.0])
+def test_worst_phase_mains_does_not_bias_the_gain(f_mains):
+    """10 and 18 mV of mains at OUT with its second harmonic at a third of it, every phase in 15 deg
+    steps: accepted, its amplitude read within 10%, and G1k moved under 0.003 dB (R32: 0.031 dB for
+    10 mV when only offset and drift were fitted)."""
+    t, v = mc.tones(0.070, 0.0495)
+    ref = fit_of(t, v).amp1
+    for amp in (0.010, 0.018):
+        worst = 0.0
+        for ph in np.arange(0, 2 * np.pi, np.pi / 12):
+            f = fit_of(t, v + amp * np.sin(2 * np.pi * f_mains * t + ph)
+                       + amp / 3 * np.sin(4 * np.pi * f_mains * t + 2 * ph))
+            assert f.mains_v == pytest.approx(amp, rel=0.1)
+            worst = max(worst, abs(20 * math.log10(f.amp1 / ref)))
+        assert worst < 0.003
+
+
+@pytest.mark.parametrize("f_mains", [50.0, 60.0])
+def test_mains_over_the_limit_refused_at_every_phase(f_mains):
+    t, v = mc.tones(0.070, 0.0495)
+    for ph in np.arange(0, 2 * np.pi, np.pi / 6):
+        with pytest.raises(RecordError, match="mains pickup"):
+            fit_of(t, v + 0.025 * np.sin(2 * np.pi * f_mains * t + ph))
+
+
+def test_mains_with_noise_worst_phase_accepted_and_unbiased():
+    die = mc.Channel(seed=5)
+    t, v = die.record(8, 8, mc.VIN1, mc.VIN2)
+    base = fit_of(t, v)
+    for ph in np.arange(0, 2 * np.pi, np.pi / 6):
+        f = fit_of(t, v + 0.010 * np.sin(2 * np.pi * 50 * t + ph) + 0.003 * np.sin(2 * np.pi * 100 * t))
+        assert abs(20 * math.log10(f.amp1 / base.amp1)) < 0.003
+
+
+# ---- formulas ----
 
 def test_fh_from_ratio_known_answer():
     r = math.sqrt((1 + (1 / 7.5) ** 2) / (1 + 1.0))
@@ -70,69 +198,172 @@ def test_fh_from_ratio_known_answer():
         fh_from_ratio(1.2)
 
 
-def test_a_inf_known_answer_and_tone_order():
+def test_a_inf_known_answer_unequal_drives_and_tone_order():
     a_inf, fh = 200.0, 7500.0
     g = lambda f: a_inf / math.sqrt(1 + (f / fh) ** 2)
-    vin = 0.35e-3
-    fit = ToneFit(amp1=g(1e3) * vin, amp2=g(7.5e3) * vin, offset=VREF, drift=0, residual=0)
-    adb, fh_got = a_inf_db(fit, vin, vin)
+    vin1, vin2 = 0.35e-3, 0.20e-3
+    fit = ToneFit(amp1=g(1e3) * vin1, amp2=g(7.5e3) * vin2)
+    adb, fh_got = a_inf_db(fit, vin1, vin2)
     assert adb == pytest.approx(20 * math.log10(200.0), abs=1e-9)
     assert fh_got == pytest.approx(7500.0, rel=1e-9)
-    swapped = ToneFit(amp1=fit.amp2, amp2=fit.amp1, offset=VREF, drift=0, residual=0)
+    # The drives given the wrong way round read another die: fH off by far more than a code.
+    _, fh_wrong = a_inf_db(fit, vin2, vin1)
+    assert abs(fh_wrong / fh - 1) > 0.3
+    swapped = ToneFit(amp1=fit.amp2 * vin1 / vin2, amp2=fit.amp1 * vin2 / vin1)
     with pytest.raises(ValueError):
-        a_inf_db(swapped, vin, vin)
+        a_inf_db(swapped, vin1, vin2)
 
 
-class Channel:
-    """A synthetic channel: A_inf(gcode) = (C1/C2) / k, k = (C4 + g Cu)/Ctot; fH proportional to the
-    bias factor and to k (design review R10)."""
+# ---- the search, on noisy records of the test channel ----
 
-    def __init__(self, ratio_error_db=0.0, fh_mid=9000.0):
-        self.scale = 10 ** (ratio_error_db / 20)
-        self.fh_mid = fh_mid
-        self.calls = []
-
-    def a_inf(self, g):
-        return 40.0 / ((C4_UNITS + g) / (6000.0 / 7.0)) * self.scale
-
-    def fh(self, g, b):
-        return self.fh_mid * (BIAS_FIXED_UNITS + b) / (BIAS_FIXED_UNITS + 8) * (C4_UNITS + g) / (C4_UNITS + 8)
-
-    def measure(self, g, b):
-        self.calls.append((g, b))
-        vin = 0.35e-3
-        a, fh = self.a_inf(g), self.fh(g, b)
-        h = lambda f: a / math.sqrt(1 + (f / fh) ** 2)
-        return ToneFit(amp1=h(1e3) * vin, amp2=h(7.5e3) * vin, offset=VREF, drift=0, residual=0)
+def run_trim(die, vin1=mc.VIN1, vin2=mc.VIN2):
+    def measure(g, b):
+        die.asked.append((g, b))
+        return fit_of(*die.record(g, b, vin1, vin2))
+    return trim(measure, vin1, vin2)
 
 
-def best_codes(ch):
-    g = min(range(16), key=lambda c: abs(20 * math.log10(ch.a_inf(c)) - 46.045))
-    b = min(range(16), key=lambda c: abs(ch.fh(g, c) - 7500.0))
-    return g, b
+DIES = [
+    dict(ratio_err_db=0.0, process=1.0, seed=1),
+    dict(ratio_err_db=0.2, process=1.1, seed=2),
+    dict(ratio_err_db=-0.3, process=0.82, seed=3),     # ss-like: slow, gain high
+    dict(ratio_err_db=0.3, process=1.24, seed=4),      # ff-like
+    dict(ratio_err_db=0.1, process=0.9, seed=5),
+]
 
 
-@pytest.mark.parametrize("err_db, fh_mid", [(0.0, 9000.0), (0.2, 6000.0), (-0.25, 9300.0), (0.1, 7500.0)])
-def test_trim_finds_the_nearest_words(err_db, fh_mid):
-    ch = Channel(err_db, fh_mid)
-    res = trim(ch.measure, 0.35e-3, 0.35e-3)
-    assert (res.gcode, res.bcode) == best_codes(ch)
+@pytest.mark.parametrize("die", DIES)
+def test_trim_finds_the_nearest_words(die):
+    ch = mc.Channel(**die)
+    res = run_trim(ch)
+    assert (res.gcode, res.bcode) == ch.best()
     assert res.records <= 7
+    assert len(res.log) == res.records and all("residual" in line for line in res.log)
+
+
+@pytest.mark.parametrize("vin1, vin2", [(0.35e-3, 0.20e-3), (0.20e-3, 0.35e-3)])
+def test_trim_with_unequal_drives_both_orders(vin1, vin2):
+    ch = mc.Channel(ratio_err_db=-0.15, process=1.05, seed=9)
+    res = run_trim(ch, vin1, vin2)
+    assert (res.gcode, res.bcode) == ch.best()
 
 
 def test_trim_between_two_gain_codes_takes_the_nearer():
-    # Scale the channel so that the target falls 30% of a step from code 6 toward code 7, then 70%.
+    # The target 30% of a step from code 6 toward code 7, then 70% (R17), on exact readings.
+    base = mc.Channel(noise=0.0)
     for frac, want in ((0.3, 6), (0.7, 7)):
-        base = Channel()
-        a6, a7 = (20 * math.log10(base.a_inf(c)) for c in (6, 7))
-        shift = 46.045 - (a6 + frac * (a7 - a6))
-        ch = Channel(ratio_error_db=shift)
-        assert trim(ch.measure, 0.35e-3, 0.35e-3).gcode == want
+        a6, a7 = base.a_inf_db(6), base.a_inf_db(7)
+        ch = mc.Channel(ratio_err_db=A_TARGET_DB - (a6 + frac * (a7 - a6)), noise=0.0)
+        assert run_trim(ch).gcode == want
 
 
 def test_trim_nearest_bias_word_in_both_orders():
     # fH just above and just below 7.5 kHz between two bias codes: the nearer one wins either way.
-    for fh_mid in (7400.0, 7620.0):
-        ch = Channel(0.0, fh_mid)
-        res = trim(ch.measure, 0.35e-3, 0.35e-3)
-        assert res.bcode == best_codes(ch)[1]
+    for process in (0.985, 1.015, 1.03):
+        ch = mc.Channel(process=process, noise=0.0)
+        assert run_trim(ch).bcode == ch.best()[1]
+
+
+def _one_off_cases(which):
+    """Dies of the test channel on which the search's own prediction lands one code off the best,
+    each way: the bank's unit or the bias step differs from the design by a die's error. Noiseless
+    records: the case is the search's logic (with noise, near-ties between two codes go either way,
+    inside the budget's 3 sigma)."""
+    found = {}
+    for scale in (0.6, 0.7, 0.8, 1.25, 1.4, 1.6):
+        for err in np.arange(-0.4, 0.41, 0.05):
+            kw = dict(ratio_err_db=float(err), noise=0.0)
+            kw["unit_scale" if which == "g" else "ib_step_scale"] = scale
+            if which == "b":
+                kw["process"] = 1.0 + float(err) / 2
+            ch = mc.Channel(**kw)
+            g, b = ch.best()
+            if which == "g":
+                a_mid = 20 * math.log10(ch.h(1e3, 8, 8)[0] * math.sqrt(1 + (1e3 / ch.fh(8, 8)) ** 2))
+                off = predict_gcode(a_mid) - g
+            else:
+                off = predict_bcode(ch.fh(g, 8)) - b
+            if off in (-1, 1) and off not in found:
+                found[off] = kw
+    return found
+
+
+@pytest.mark.parametrize("which", ["g", "b"])
+@pytest.mark.parametrize("off", [-1, 1])
+def test_prediction_one_code_off(which, off):
+    cases = _one_off_cases(which)
+    assert off in cases, f"no die found whose {which} prediction is {off:+d} code off"
+    ch = mc.Channel(**cases[off])
+    res = run_trim(ch)
+    assert (res.gcode, res.bcode) == ch.best()
+
+
+def test_refused_record_stops_the_search():
+    ch = mc.Channel(seed=1)
+
+    def measure(g, b):
+        t, v = ch.record(g, b)
+        if (g, b) != (8, 8):
+            v = np.clip(VREF + 3 * (v - VREF), VREF - 0.25, VREF + 0.25)
+        return fit_of(t, v)
+    with pytest.raises(RecordError, match="clipped"):
+        trim(measure, mc.VIN1, mc.VIN2)
+
+
+# ---- the command line ----
+
+def cli(*args, cwd=ROOT):
+    env = {**os.environ, "PYTHONPATH": str(ROOT)}
+    return subprocess.run([sys.executable, "-m", "trim", *map(str, args)], cwd=cwd, env=env,
+                          capture_output=True, text=True)
+
+
+def test_cli_from_recorded_files(tmp_path):
+    out = tmp_path / "die_a"
+    p = cli("--records", CASES / "die_a", "--vin1", mc.VIN1, "--vin2", mc.VIN2, "--out", out)
+    assert p.returncode == 0, p.stderr
+    g, b = mc.Channel(**mc.DIE_A).best()
+    codes = (out / "trim_codes.txt").read_text()
+    assert f"gcode = {g}\n" in codes and f"bcode = {b}\n" in codes
+    log = (out / "trim_fit.log").read_text().splitlines()
+    assert sum(line.startswith("record ") for line in log) == len(list((CASES / "die_a").glob("*.csv")))
+
+
+def test_cli_refused_record_writes_nothing(tmp_path):
+    out = tmp_path / "refused"
+    p = cli("--records", CASES / "die_refused", "--vin1", mc.VIN1, "--vin2", mc.VIN2, "--out", out)
+    assert p.returncode == 2
+    assert "g8_b8.csv" in p.stderr and "clipped" in p.stderr and "nothing written" in p.stderr
+    assert not out.exists()
+
+
+def test_cli_missing_record_fails(tmp_path):
+    (tmp_path / "recs").mkdir()
+    p = cli("--records", tmp_path / "recs", "--vin1", mc.VIN1, "--vin2", mc.VIN2, "--out", tmp_path / "o")
+    assert p.returncode == 2 and "no record" in p.stderr
+    assert not (tmp_path / "o").exists()
+
+
+def test_cli_with_a_tester_driver(tmp_path):
+    driver = tmp_path / "tester.py"
+    driver.write_text(
+        "import sys\n"
+        f"sys.path.insert(0, {str(CASES)!r})\n"
+        "import make_cases as mc\n"
+        "g, b, out = int(sys.argv[1]), int(sys.argv[2]), sys.argv[3]\n"
+        "mc.write(out, *mc.Channel(**mc.DIE_A).record(g, b, mc.VIN1, mc.VIN2))\n")
+    out = tmp_path / "o"
+    p = cli("--driver", f"{sys.executable} {driver} {{gcode}} {{bcode}} {{out}}",
+            "--vin1", mc.VIN1, "--vin2", mc.VIN2, "--out", out)
+    assert p.returncode == 0, p.stderr
+    g, b = mc.Channel(**mc.DIE_A).best()
+    assert (out / "trim_codes.txt").read_text().startswith(f"gcode = {g}\nbcode = {b}\n")
+
+
+def test_cli_fit_and_bad_arguments():
+    p = cli("--fit", CASES / "good.csv", CASES / "noisy.csv")
+    assert p.returncode == 0 and p.stdout.count("tones ") == 2
+    p = cli("--fit", CASES / "good.csv", CASES / "gap.csv")
+    assert p.returncode == 2 and "gap" in p.stderr
+    p = cli("--records", CASES / "die_a", "--vin1", "0", "--vin2", "1e-3", "--out", "/nonexistent/x")
+    assert p.returncode != 0 and "positive" in p.stderr
