@@ -9,6 +9,7 @@ from pathlib import Path
 import subprocess
 import sys
 
+import trim  # noqa: F401  (first: it holds BLAS to one thread before numpy loads)
 import numpy as np
 import pytest
 

@@ -5,13 +5,20 @@ project's root, with SIGNOFF_HEADER (models and corner), SIGNOFF_NETLIST (the fo
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set (architecture, "Trim procedure"):
 
 1. Tester conditions: the corner's process and passives at 27 C and 1.2 V. VCTRL for fL near 10 Hz
-   by an AC bisection like the benches' (find_ctrl below); then two-tone transients (1 kHz and 7.5 kHz, each 70 mV at OUT, summed
-   peak under 0.15 V), each recorded for 4 ms after 2 ms of settling; the trim procedure fits each
-   record, picks the gain word on A_inf, then the bias word on fH (at most seven records).
+   by an AC bisection like the benches' (find_ctrl below); then two-tone transients (1 kHz and
+   7.5 kHz, each 70 mV at OUT before the roll-off, summed peak under 0.15 V), each recorded for 20 ms
+   after 2 ms of settling (R27: at least 16 ms). ngspice's devices are silent in transient: each record deck first
+   runs .noise at its own operating point and words, and seeded noise of that output density (1 Hz
+   to the record's Nyquist frequency, about 1 mVrms at OUT) is added to the record by numpy, an
+   estimate of a real die's noise; the noisy record is written as the tester's CSV and read by the
+   trim procedure's own reader. The procedure fits each record (noise-aware refusals, fitted tone
+   frequencies and mains), picks the gain word on A_inf, then the bias word on fH.
 2. The corner's own supply and temperature, at the picked words, VCTRL found again for fL = 10 Hz:
    AC gives gain_1k_db, gain_peak_db and fh_hz (the -3 dB point above the peak); gcode and bcode.
    Also printed, judged by no row: fh_first_order_hz (the first-order cutoff fitted to the 1 kHz and
-   7.5 kHz gains, as the trim procedure reads it), fl_hz and ib_ratio of that final run.
+   7.5 kHz gains, as the trim procedure reads it), fl_hz and ib_ratio of that final run, and
+   rec_noise_mvrms (the largest RMS of the seeded noise added to a record) and onoise_mvrms (the
+   largest .noise total at OUT of the record decks, 1 Hz to the record's Nyquist frequency).
 
 Every deck uses the channel's operating-point recipe (design review R18): the MIM script generated
 here from the very netlist simulated (benches/include/mim_r1.awk over cells/neuramp.spice and
@@ -27,9 +34,12 @@ import os
 import re
 import subprocess
 import sys
+import zlib
 from pathlib import Path
 
-from trim.neuramp_trim import RecordError, fit_two_tones, read_record, trim
+import numpy as np
+
+from trim.neuramp_trim import RecordError, fit_two_tones, read_record, trim, write_record
 
 ROOT = Path.cwd().resolve()
 TESTER_TEMP_C = 27.0
@@ -38,7 +48,11 @@ VREF_V = 0.5
 A_NOM = 200.0                # channel gain used only to size the tones
 TONE_OUT_V = 0.07            # each tone's amplitude at OUT
 T_SETTLE_S = 2e-3
-T_RECORD_S = 4e-3
+# R27 asks at least 16 ms (3 sigma of A-infinity 0.028 dB for 1 mVrms flat over the band). With this
+# channel's own .noise at tt (1.18 mVrms at OUT, 11 uV/sqrt(Hz) at 1 kHz) 16 ms gave 3 sigma 0.0366 dB
+# over 60 seeds against 0.0375 dB: 20 ms for margin (doc/notes/trim-noise-aware.md).
+T_RECORD_S = 20e-3
+T_STEP_S = 1e-6
 FL_TARGET_HZ = 10.0
 FL_TOL = 0.2              # the VCTRL search must land within 20% of the target fL
 # A run that reports any of these failed, whatever ngspice's exit status.
@@ -224,24 +238,73 @@ def find_ctrl(folder: Path, hdr: str, gcode: int, bcode: int, tag: str) -> float
     return best
 
 
-def record(folder: Path, hdr: str, ctrl: float, gcode: int, bcode: int) -> Path:
+def onoise(folder: Path, name: str) -> tuple:
+    """(frequency (Hz), output noise density (V/sqrt(Hz))) written by the record deck's .noise."""
+    a = np.loadtxt(folder / f"{name}_noise.dat")
+    if a.ndim != 2 or a.shape[1] < 2 or len(a) < 10 or not np.all(np.isfinite(a[:, :2])):
+        raise SimError(f"{name}: no output noise spectrum written")
+    return a[:, 0], a[:, -1]
+
+
+def seeded_noise(n: int, dt: float, f: np.ndarray, dens: np.ndarray, seed: int) -> np.ndarray:
+    """Seeded Gaussian noise of n samples at step dt with the one-sided density dens(f) (V/sqrt(Hz)),
+    interpolated log-log (held at the ends): white unit noise has density sqrt(2 dt), so each bin of
+    its spectrum is scaled by dens(f) / sqrt(2 dt). It is made over 1/f[0] (1 s from a .noise that
+    starts at 1 Hz) and the record takes its first n samples, so the slow part of the noise below the
+    record's own 1/T is in the record as a real die's would be."""
+    m = max(n, int(math.ceil(1.0 / (f[0] * dt))))
+    w = np.random.default_rng(seed).standard_normal(m)
+    fk = np.fft.rfftfreq(m, dt)
+    lf = np.log(np.clip(fk, f[0], f[-1]))
+    d = np.exp(np.interp(lf, np.log(f), np.log(np.maximum(dens, 1e-30))))
+    d[0] = 0.0   # no DC: the die's offset is the simulation's own
+    return np.fft.irfft(np.fft.rfft(w) * d / math.sqrt(2.0 * dt), m)[:n]
+
+
+def record(folder: Path, hdr: str, ctrl: float, gcode: int, bcode: int, seed_tag: str) -> tuple:
+    """One tester record at the given words: ngspice's transient of OUT (its devices are silent), with
+    seeded noise added whose density is the channel's own output noise from a .noise run in the same
+    deck (same operating point, same words), over the record's band up to its Nyquist frequency. The
+    noisy record is written as the tester's CSV and read back by the trim procedure's own reader.
+    Returns (path of the CSV, the added noise's RMS (V), the .noise total over the band (V))."""
     a = TONE_OUT_V / A_NOM
     # ngspice takes one transient function a source: the 7.5 kHz tone goes in a series source.
     src = (f"VSP sp1 0 dc {{vref}} sin({{vref}} {a / 2:.6e} 1k)\n"
-           f"VSP2 sp sp1 dc 0 sin(0 {a / 2:.6e} 7.5k)\n"
+           f"VSP2 sp sp1 dc 0 ac 0.5 sin(0 {a / 2:.6e} 7.5k)\n"
            f"VSN sn1 0 dc {{vref}} sin({{vref}} {-a / 2:.6e} 1k)\n"
-           f"VSN2 sn sn1 dc 0 sin(0 {-a / 2:.6e} 7.5k)")
+           f"VSN2 sn sn1 dc 0 ac 0.5 180 sin(0 {-a / 2:.6e} 7.5k)")
     name = f"rec_g{gcode}_b{bcode}"
-    out = folder / f"{name}.dat"
-    if out.exists():
-        out.unlink()
-    body = [f"tran 1u {T_SETTLE_S + T_RECORD_S:g} {T_SETTLE_S:g} 1u",
+    raw = folder / f"{name}.dat"
+    for old in (raw, folder / f"{name}_noise.dat", folder / f"{name}.csv"):
+        if old.exists():
+            old.unlink()
+    f_hi = 0.5 / T_STEP_S
+    body = [f"noise v(out) vsp2 dec 20 1 {f_hi:g}",
+            "setplot noise1",
+            f"wrdata {name}_noise.dat onoise_spectrum",
+            "let ont = noise2.onoise_total",
+            'echo "onoise_total = $&ont"',
+            f"tran {T_STEP_S:g} {T_SETTLE_S + T_RECORD_S:g} {T_SETTLE_S:g} {T_STEP_S:g}",
             "linearize v(out)",
-            f"wrdata {out.name} v(out)"]
-    run_deck(folder, name, deck(folder, name, hdr, gcode, bcode, ctrl, src, body))
-    if not out.exists():
+            f"wrdata {raw.name} v(out)"]
+    log = run_deck(folder, name, deck(folder, name, hdr, gcode, bcode, ctrl, src, body))
+    if not raw.exists():
         raise SimError(f"{name}: no record written")
-    return out
+    total = figure(log, "onoise_total")
+    f, dens = onoise(folder, name)
+    tv = np.loadtxt(raw)
+    if tv.ndim != 2 or tv.shape[1] < 2:
+        raise SimError(f"{name}: record unreadable")
+    t, v = tv[:, 0], tv[:, 1]
+    dt = float(np.median(np.diff(t)))
+    seed = zlib.crc32(f"trim bench {seed_tag} g{gcode} b{bcode}".encode())
+    n = seeded_noise(len(t), dt, f, dens, seed)
+    out = folder / f"{name}.csv"
+    write_record(out, t, v + n, comment=(
+        f"trim bench record, gcode {gcode}, bcode {bcode}: ngspice transient of OUT plus seeded noise "
+        f"(seed {seed}) shaped by this deck's .noise (an estimate: ngspice's devices are silent in "
+        f"transient), {float(np.std(n)) * 1e3:.4f} mVrms added"))
+    return out, float(np.std(n)), total
 
 
 def final_ac(folder: Path, hdr: str, gcode: int, bcode: int) -> dict:
@@ -280,8 +343,16 @@ def main() -> int:
         ctrl = find_ctrl(folder, tester, 8, 8, "tester")
         vin = TONE_OUT_V / A_NOM
 
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        noise_log = []
+
         def measure(g: int, b: int):
-            return fit_two_tones(read_record(record(folder, tester, ctrl, g, b)), VREF_V)
+            path, added, total = record(folder, tester, ctrl, g, b, corner)
+            noise_log.append((g, b, added, total))
+            print(f"trim: record gcode {g} bcode {b}: {added * 1e3:.4f} mVrms of seeded noise added "
+                  f"(.noise of this deck: {total * 1e3:.4f} mVrms at OUT, 1 Hz to {0.5e-3 / T_STEP_S:g} kHz; "
+                  "an estimate, ngspice's devices are silent in transient)")
+            return fit_two_tones(read_record(path), VREF_V)
 
         res = trim(measure, vin, vin)
         for line in res.log:
@@ -294,6 +365,8 @@ def main() -> int:
         return 1
     for k in ("gain_1k_db", "gain_peak_db", "fh_hz", "fh_first_order_hz", "fl_hz", "ib_ratio"):
         print(f"{k} = {figs[k]:.6g}")
+    print(f"rec_noise_mvrms = {max(x[2] for x in noise_log) * 1e3:.4g}")
+    print(f"onoise_mvrms = {max(x[3] for x in noise_log) * 1e3:.4g}")
     print(f"gcode = {res.gcode}")
     print(f"bcode = {res.bcode}")
     return 0
