@@ -284,19 +284,28 @@ def _one_off_cases(which):
                 off = predict_gcode(a_mid) - g
             else:
                 off = predict_bcode(ch.fh(g, 8)) - b
-            if off in (-1, 1) and off not in found:
+            if off in (-2, -1, 1, 2) and off not in found:
                 found[off] = kw
     return found
 
 
 @pytest.mark.parametrize("which", ["g", "b"])
-@pytest.mark.parametrize("off", [-1, 1])
+@pytest.mark.parametrize("off", [-2, -1, 1, 2])
 def test_prediction_one_code_off(which, off):
+    """One code off each way (the search's neighbour step), and two off (its walk)."""
     cases = _one_off_cases(which)
     assert off in cases, f"no die found whose {which} prediction is {off:+d} code off"
     ch = mc.Channel(**cases[off])
     res = run_trim(ch)
     assert (res.gcode, res.bcode) == ch.best()
+
+
+def test_tones_fitting_no_roll_off_stop_the_search():
+    # The upper tone reads larger than the lower (drives given the wrong way round, or swapped
+    # tones): no first-order cutoff fits, and the search stops with a ValueError.
+    ch = mc.Channel(noise=0.0)
+    with pytest.raises(ValueError, match="no first-order cutoff"):
+        trim(lambda g, b: fit_of(*ch.record(g, b, 0.35e-3, 0.35e-3)), 0.35e-3, 0.10e-3)
 
 
 def test_refused_record_stops_the_search():
@@ -336,6 +345,16 @@ def test_cli_refused_record_writes_nothing(tmp_path):
     assert p.returncode == 2
     assert "g8_b8.csv" in p.stderr and "clipped" in p.stderr and "nothing written" in p.stderr
     assert not out.exists()
+
+
+def test_cli_does_not_overwrite_codes(tmp_path):
+    out = tmp_path / "o"
+    out.mkdir()
+    (out / "trim_codes.txt").write_text("gcode = 3\nbcode = 4\n")
+    p = cli("--records", CASES / "die_a", "--vin1", mc.VIN1, "--vin2", mc.VIN2, "--out", out)
+    assert p.returncode == 2 and "already holds" in p.stderr
+    assert (out / "trim_codes.txt").read_text() == "gcode = 3\nbcode = 4\n"
+    assert not (out / "trim_fit.log").exists()
 
 
 def test_cli_missing_record_fails(tmp_path):

@@ -13,7 +13,8 @@ volts (1 kHz and 7.5 kHz), which may differ.
 
 On success it writes OUT/trim_codes.txt (gcode and bcode, with A_inf and fH at those words) and
 OUT/trim_fit.log (every record's fit) and exits 0. A refused record, a missing record, a failed
-driver or bad arguments: a message on stderr naming the record, exit status 2, nothing written.
+driver, an OUT folder that already holds codes: a message on stderr naming the record, exit status 2,
+nothing written (bad arguments: argparse's usage message and its exit status).
 --fit fits each named record alone and prints its fit, exit status 2 if any is refused.
 """
 import argparse
@@ -51,6 +52,10 @@ def _args(argv):
             p.error("the search needs " + ", ".join("--" + n for n in missing))
         if a.vin1 <= 0 or a.vin2 <= 0:
             p.error("--vin1 and --vin2 must be positive")
+        if (a.out / "trim_codes.txt").exists():
+            print(f"trim: {a.out} already holds trim_codes.txt from an earlier trim; give a new folder; "
+                  "nothing written", file=sys.stderr)
+            sys.exit(EXIT_REFUSED)
     return a
 
 
