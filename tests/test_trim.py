@@ -122,6 +122,14 @@ def test_clock_off_both_ways(sign):
         fit_of(t, v)
 
 
+@pytest.mark.parametrize("f_line, name", [(2e3, "2 x f1"), (6.5e3, "1 f2 - 1 f1"), (250.0, "mains 250 Hz")])
+def test_line_in_a_noisy_record_refused(f_line, name):
+    # 1.5% of the smaller tone over the channel's 1 mVrms: refused, and named.
+    t, v = read_record(CASES / "noisy.csv").t, read_record(CASES / "noisy.csv").v
+    with pytest.raises(RecordError, match=f"structured line in the residual: {name} "):
+        fit_of(t, v + 0.015 * 0.0495 * np.sin(2 * np.pi * f_line * t + 0.7))
+
+
 def test_line_under_one_percent_accepted():
     t, v = mc.tones(0.070, 0.0495)
     f = fit_of(t, v + 0.005 * 0.0495 * np.sin(2 * np.pi * 2e3 * t))
