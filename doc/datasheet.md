@@ -1,0 +1,121 @@
+# neuramp: trimmed neural recording channel, IHP SG13G2 (datasheet)
+
+## What it does
+One differential recording channel for an implant SoC. The electrode signal enters through the
+electrode's own source resistance (25 kOhm per side) into two input capacitors; an OTA with a
+capacitive attenuator in its feedback loop (indirect feedback) gives 46 dB of midband gain with a
+small feedback capacitor. The lower cutoff is set on a pin (VCTRL) from below 1 Hz to above 200 Hz by
+three MOS pseudo-resistors; the upper cutoff, 7.5 kHz, follows the OTA's bias current. At wafer
+probe a 4-bit gain word (GT3..GT0) and a 4-bit bias word (BT3..BT0) trim every channel to the same
+gain and cutoff; the words are chosen at 27 C and 1.2 V and hold over 1.08..1.32 V and 0..70 C.
+The output sits at VREF and drives a 2 pF sampling load.
+
+```
+ INP -25k- C1p -+- XP ---------------(+)\
+                RP to REFS, C2p to VREF    ota --+-- OUT (2 pF)
+ INN -25k- C1n -+- XN ---------------(-)/        |
+               C2n, RF1                          |
+                |                                |
+               TAP -- C4 + gain bank to OUT; RF2 to OUTS; C3 to VREF
+ bias: beta multiplier (rppd) + start-up + 4-bit mirror -> IB -> ota
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.2 V (1.08..1.32 V) | supply; about 13.4 uW at 1.2 V, 27 C |
+| VSS | supply | 0 V | ground and substrate |
+| INP, INN | analog in | VREF +- the signal; DC-free (capacitive inputs) | electrode, through its 25 kOhm |
+| VREF | analog in | 0.5 V from the SoC | output's DC level and the array's reference |
+| VCTRL | analog in | 0 V .. VDD | lower cutoff: 0 V is the fast end (fL about 360..590 Hz), VDD the slow end (fL 0.1..0.5 Hz); fL = 10 Hz near 0.32..0.37 VDD (corner) |
+| GT3..GT0 | digital in | 0 / VDD | gain word (GT0 the LSB): each code moves the gain by about -0.05 dB |
+| BT3..BT0 | digital in | 0 / VDD | bias word (BT0 the LSB): IB = IB(8) (20.5 + code)/28.5, so fH moves about 3.6 % a code |
+| OUT | analog out | VREF +- 0.25 V | output into a 2 pF load |
+
+## Power-up sequence (design review R26)
+The pseudo-resistors pass at most a few tens of pA, so the input nodes of a channel powered from
+discharged nodes take seconds to reach their operating point at a low fL.
+1. Ramp VDD (the settle bench ramps it in 100 us) with VCTRL at 0 V, the fast end.
+2. Hold VCTRL at 0 V until OUT has stayed within 20 mV of VREF for 10 ms (read at 1 ms steps).
+3. Ramp VCTRL to the wanted fL (1 ms); the channel is settled at fL = 10 Hz 68 / 116 / 46 ms after the
+   start of the supply ramp at tt / ss_cold / ff_hot (settle bench, extracted core; row 200 ms).
+
+## Trim at wafer probe (the trim procedure, trim/; design review R6, R12, R17, R27, R32)
+1. Power up as above; set VCTRL for fL near 10 Hz.
+2. Set the gain word and the bias word to 8. Drive INP - INN with two tones at once, 1 kHz and
+   7.5 kHz, the summed output peak at most 0.15 V, and record OUT for at least 16 ms (the trim bench
+   records 20 ms) as a CSV file whose header names its columns (time and OUT; comma or whitespace).
+3. The procedure fits both tones with their frequencies, an offset and a drift, 50 and 60 Hz mains and
+   their second harmonics. It refuses, each with its own message, a record that is clipped, short,
+   missing a tone, broken by a gap, undecodable, from a tester clock over 0.1 % off, with mains over
+   its bound, a harmonic or intermodulation line over 1 % of the smaller tone, or noise over about
+   3 mVrms. It computes A-infinity = G1k sqrt(1 + (1 kHz/fH)^2) and steps the gain word until
+   A-infinity is nearest 46.045 dB; then, with that gain word, the bias word whose fH (from G7.5k/G1k
+   and the first-order roll-off) is nearest 7.5 kHz. Each step asks the tester for one more record.
+4. It writes the two codes; the probe floor stores them.
+
+The floor runs it as `python3 -m trim` (Python 3 with numpy and scipy):
+
+    python3 -m trim --driver "TESTER --gcode {gcode} --bcode {bcode} --out {out}" --out DIE_FOLDER
+    python3 -m trim --records RECORD_FOLDER --out DIE_FOLDER     # from files already recorded
+    python3 -m trim --fit RECORD.csv ...                         # fit records alone, no search
+
+It writes DIE_FOLDER/trim_codes.txt and trim_fit.log (every record's fit); on a refused or missing
+record it exits non-zero, names the record and writes nothing. Example records: tests/cases/.
+
+## Figures
+Every figure below names its run: `make check` is `signoff run signoff/neuramp.toml` (run folders
+build/signoff/neuramp/spec/BENCH/CORNER), with the core (ota and caparray) simulated as its C-only
+extracted layout and the bias and pseudores cells as schematics ("extracted core"). Corners: tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot (ff, 1.32 V, 70 C, passives bcs).
+Margin: to the nearer limit, at the worst corner.
+
+| row (specification) | limit | tt | ss_cold | ff_hot | margin | source, run |
+|---|---|---|---|---|---|---|
+| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.993 | 45.983 | 45.945 | 0.095 dB | extracted core, trim |
+| gain at the peak after trim, dB | 45.85..46.15 | 46.051 | 46.042 | 46.007 | 0.099 dB | extracted core, trim |
+| upper cutoff after trim, Hz | 6750..8250 | 7646 | 7425 | 7528 | 604 Hz | extracted core, trim |
+| lowest lower cutoff, Hz | <= 1 | 0.229 | 0.102 | 0.518 | 0.48 Hz | extracted core, hpf |
+| highest lower cutoff, Hz | >= 200 | 495.4 | 363.7 | 449.2 | 164 Hz | extracted core, hpf |
+| input noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 6.22 | 6.35 | 6.83 | 0.17 uVrms | extracted core, noise (.noise) |
+| THD, 1 kHz, 0.5 Vpp into 2 pF, fL 10 Hz, dB | <= -46 | -66.9 | -66.1 | -66.0 | 20 dB | extracted core, channel (transient) |
+| gain sigma before trim, dB | <= 0.3 | 0.0082 | | | 0.29 dB | extracted core, ac, 30 fixed-seed samples at tt |
+| supply power, uW | <= 24 (tt) | 13.38 | 9.55 | 19.56 | 10.6 uW | extracted core, channel |
+| whole channel at mid codes, dB | 45.5..46.5 (tt); 45..47 | 46.048 | 46.004 | 46.074 | 0.45 dB | extracted core, channel (transient) |
+| phase margin, worst of 8 word and pin ends, deg | >= 60 | 81.7 | 82.1 | 83.4 | 21.7 deg | extracted core, stability |
+| bias start-up, us | <= 200 | | 1.98 (worst) | | 198 us | extracted core, startup |
+| model's fH against the transistors', % | <= 5 | | | | | model bench (not built yet) |
+| noise efficiency factor (stretch) | < 5 | 9.24 | 9.23 | 10.23 | missed | extracted core, noise |
+| supply rejection at 1 kHz, dB (stretch) | > 60 | 63.9 | 62.1 | 65.8 | 2.1 dB | extracted core, psrr |
+
+Project rows (design review), same run: A0 103.6 / 104.8 / 99.3 dB (>= 96); peak minus 1 kHz at fL
+10 Hz 0.058 / 0.056 / 0.063 dB (<= 0.075); OUT at rest, worst over VCTRL, 0.20 / 0.25 / 18.77 mV
+(<= 20; at ff, 70 C and 1.08 V 20.96 mV, open: signoff/pending); OUT's mean shift under a 0.5 Vpp
+signal 12.9 / 9.3 / 5.5 mV (<= 20); OUT at rest over the 30 mismatch samples, worst 7.44 mV (<= 20).
+Crossings of the ranges (ss/ff at 0 and 70 C, 1.08 and 1.32 V, passives against transistors):
+doc/crossings.md.
+
+## Curves
+Drawn by doc/curves.py from the runs of `make curves` (signoff sim on benches/curves.toml, extracted
+core, 2026-12-23); each title names its bench.
+
+![gain against frequency at the gain word's ends](img/curve_gain.png)
+
+![lower cutoff against VCTRL](img/curve_fl_vctrl.png)
+
+![input-referred noise density](img/curve_noise.png)
+
+The input-referred density shows a bump near 1 kHz (130 against 100 nV/sqrt(Hz) on either side),
+seen in this run and not analysed yet; the integrated figure (6.22 uVrms at tt) holds its row.
+
+![THD against output amplitude](img/curve_thd.png)
+
+## Layout
+The core is drawn (Magic scripts layout/ota.tcl and layout/caparray.tcl, the kit's device
+generators): ota 32960 um2, caparray 74360 um2; each passes the kit's DRC and netgen LVS
+(signoff/ota.toml, signoff/caparray.toml). The bias and pseudores cells are not drawn yet.
+
+![ota layout](img/ota_layout.png)
+
+![caparray layout](img/caparray_layout.png)
