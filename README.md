@@ -3,6 +3,7 @@
 A hard macro for an implant SoC: one neural recording channel on IHP SG13G2, 46 dB midband gain by
 indirect capacitive feedback through an attenuator, 7.5 kHz upper cutoff, trimmed at probe by a 4-bit
 gain word and a 4-bit bias word. Requirements: the specification; limits: signoff/neuramp.limits.toml.
+Datasheet (pins, power-up, the trim steps, every figure with its run, curves, layouts): doc/datasheet.md.
 
 ```
  INP -25k- C1p -+- XP ---------------(+)\
