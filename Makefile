@@ -61,6 +61,18 @@ build/mim_r1.ngs: benches/include/mim_r1.awk cells/neuramp.spice $(SIM_NETLISTS)
 .PHONY: FORCE
 FORCE:
 
+# The behavioural model (architecture, "Model"): model/neuramp.va compiled by OpenVAF into the OSDI
+# library that ngspice loads (osdi build/model/neuramp.osdi); the model bench (signoff/neuramp.toml,
+# bench "model") loads it, so the netlists target builds it too.
+.PHONY: model
+model: build/model/neuramp.osdi
+netlists: build/model/neuramp.osdi
+
+build/model/neuramp.osdi: model/neuramp.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/neuramp.log 2>&1 || { cat build/model/neuramp.log; exit 1; }
+	@test -s $@ || { echo "openvaf wrote no library for the model"; cat build/model/neuramp.log; exit 1; }
+
 # xschem needs a .xschem folder in HOME; start the runs one after another (make -j is not used here).
 build/netlists/%.spice: cells/%.sch
 	@mkdir -p build/netlists "$${HOME:-/tmp}/.xschem"
