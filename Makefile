@@ -73,6 +73,22 @@ build/model/neuramp.osdi: model/neuramp.va
 	openvaf $< -o $@ > build/model/neuramp.log 2>&1 || { cat build/model/neuramp.log; exit 1; }
 	@test -s $@ || { echo "openvaf wrote no library for the model"; cat build/model/neuramp.log; exit 1; }
 
+# Trim yield on model dies, outside CI (model/trim_yield.py; results and failures in doc/trim-yield.md):
+# the model bench at tt, and at ss_cold and ff_hot both at the tester's 27 C and 1.2 V and at their own
+# supply and temperature (build/signoff/model_RUN/), one run after another; then the trim procedure on
+# N_DIES model dies (SEED, NOISE_VRMS at OUT) built from those runs' parameters.
+N_DIES ?= 100
+SEED ?= 1
+NOISE_VRMS ?= 1e-3,0
+YIELD_RUNS := tt:tt:own ss:ss_cold:tester ss:ss_cold:own ff:ff_hot:tester ff:ff_hot:own
+.PHONY: trim-yield
+trim-yield: netlists
+	@for r in $(YIELD_RUNS); do set -- $$(echo $$r | tr : ' '); \
+	  at=""; [ $$3 = tester ] && at="--at temp=27 --at vdd=1.2"; out=build/signoff/model_$$1_$$3; \
+	  [ $$1 = tt ] && out=build/signoff/model_tt; \
+	  signoff sim --out $$out signoff/neuramp.toml model --corner $$2 --samples 0 $$at || exit 1; done
+	N_DIES=$(N_DIES) SEED=$(SEED) NOISE_VRMS=$(NOISE_VRMS) $(PYTHON) -m model.trim_yield
+
 # xschem needs a .xschem folder in HOME; start the runs one after another (make -j is not used here).
 build/netlists/%.spice: cells/%.sch
 	@mkdir -p build/netlists "$${HOME:-/tmp}/.xschem"

@@ -8,7 +8,7 @@ level above, the fixture, the operating-point recipe of design review R18, the c
 1. Transistors at mid codes (8, 8), at the corner's own supply and temperature: VCTRL for fL = 10 Hz
    (trim.bench.find_ctrl), then AC (gain at 1 kHz, fL and fH as the -3 dB points below and above the
    peak), .noise referred to the input by the AC gain, the supply current at rest; fL again at a
-   VCTRL 0.1 x VDD lower (the exponential slope of wL against VCTRL).
+   VCTRL 0.1 x VDD away (lower, unless under 0.15 x VDD): the exponential slope of wL against VCTRL.
 2. The model's parameters from these: a_mid (A-infinity), fh_mid, fl_ref, vctrl_ref, vctrl_e,
    sn_white, sn_kf and sn_k2 (input-referred density fitted as white + kf/f + k2/f^2 over
    2 Hz..5 kHz), idd_mid.
@@ -65,13 +65,16 @@ def transistors_at(folder, hdr, ctrl, pairs):
     return log
 
 
-def model_deck(folder, hdr, ctrl, p, pairs):
+def model_deck(folder, hdr, ctrl, p, pairs, c2):
     """The model at the same pins and load as the transistors, at each pair of codes."""
     body = ["op", "let idd = i(vdd)", 'echo "idd = $&idd"',
             "noise v(out) vsp dec 10 1 10k", "let vno = onoise_total", 'echo "vno = $&vno"']
     for g, b in pairs:
         body += [f"alterparam gcode = {g}", f"alterparam bcode = {b}", "reset",
                  "ac dec 100 100 100k", *AC_MEAS, *echo_point(g, b)]
+    body += ["alterparam gcode = 8", "alterparam bcode = 8", f"alterparam ctrl = {c2:.6g}", "reset",
+             "ac dec 50 0.01 10k", "meas ac gpk max vdb(out)", "let lvl = gpk - 3",
+             "meas ac fl when vdb(out)=$&lvl rise=1", 'echo "fl2 = $&fl"']
     fix = (ROOT / "benches/include/fixture.sp").read_text().split(".include")[0]
     text = "\n".join([
         "* model bench: the Verilog-A model at the corner's pins, written by model/bench.py", hdr,
@@ -114,14 +117,15 @@ def main() -> int:
         hdr = header(temp, vdd)
         ctrl = find_ctrl(folder, hdr, 8, 8, "mid")
         mid = transistors_mid(folder, hdr, ctrl)
-        fl2 = fl_at(folder, hdr, 8, 8, ctrl - 0.1, "slope")
+        c2 = ctrl - 0.1 if ctrl > 0.15 else ctrl + 0.1
+        fl2 = fl_at(folder, hdr, 8, 8, c2, "slope")
         if fl2 is None or fl2 <= 0.005:
-            raise SimError(f"no fL at {ctrl - 0.1:g} x VDD")
+            raise SimError(f"no fL at {c2:g} x VDD")
         sw, kf, k2 = noise_fit(folder)
         fh, fl = mid["fh_8_8"], mid["fl"]
         a_mid = 10 ** (mid["g1k_8_8"] / 20) * math.hypot(1, 1e3 / fh) * math.hypot(1, fl / 1e3)
         p = dict(a_mid=a_mid, fh_mid=fh, fl_ref=fl, vctrl_ref=ctrl * vdd,
-                 vctrl_e=-0.1 * vdd / math.log(fl2 / fl), sn_white=sw, sn_kf=kf, sn_k2=k2, idd_mid=mid["idd"])
+                 vctrl_e=-(c2 - ctrl) * vdd / math.log(fl2 / fl), sn_white=sw, sn_kf=kf, sn_k2=k2, idd_mid=mid["idd"])
         # Trimmed codes as the model predicts them (the model's own equations, neuramp.va).
         c4, bf = 1147.5 / 7, 20.5
         gt = min(range(16), key=lambda g: abs(20 * math.log10(a_mid * (c4 + 8) / (c4 + g)) - A_TARGET_DB))
@@ -130,7 +134,7 @@ def main() -> int:
         print(f"model: trimmed codes predicted by the model: gcode {gt}, bcode {bt}")
         pairs = [(gt, bt)] + [q for q in ENDS if q != (gt, bt)]
         tr = transistors_at(folder, hdr, ctrl, pairs)
-        mo = model_deck(folder, hdr, ctrl, p, [(8, 8)] + pairs)
+        mo = model_deck(folder, hdr, ctrl, p, [(8, 8)] + pairs, c2)
         fh_err, g_err = [], []
         for g, b in [(8, 8)] + pairs:
             ft = mid["fh_8_8"] if (g, b) == (8, 8) else figure(tr, f"fh_{g}_{b}")
@@ -141,6 +145,7 @@ def main() -> int:
             print(f"model: gcode {g:2d} bcode {b:2d}: fH transistors {ft:8.1f} Hz, model {fm:8.1f} Hz "
                   f"({(fm / ft - 1) * 100:+.2f}%), 1 kHz gain transistors {gtr:.3f} dB, model {gm:.3f} dB")
         vno_err = (figure(mo, "vno") / mid["vno"] - 1) * 100
+        print(f"model: fL at {c2:g} x VDD: transistors {fl2:.4g} Hz, model {figure(mo, 'fl2'):.4g} Hz")
         print(f"model: supply current transistors {mid['idd'] * 1e6:.2f} uA, model "
               f"{-figure(mo, 'idd') * 1e6:.2f} uA at mid codes")
     except (SimError, ValueError, OSError, KeyError) as e:

@@ -35,7 +35,7 @@ module neuramp_va(VDD, VSS, INP, INN, VREF, VCTRL, GT0, GT1, GT2, GT3, BT0, BT1,
     // model bench, the transistors' fL at two VCTRL points at mid codes.
     parameter real fl_ref = 10.0 from (0:inf);
     parameter real vctrl_ref = 0.4125;
-    parameter real vctrl_e = -0.0418 exclude 0;
+    parameter real vctrl_e = 0.0418 exclude 0;
     // Input-referred noise density sn_white + sn_kf/f + sn_k2/f^2 (V^2/Hz, V^2, V^2 Hz): model bench,
     // the transistors' .noise referred to the input by their gain, fitted over 2 Hz..5 kHz; the 1/f^2
     // term is the pseudo-resistors' (RP's tail in band, architecture, Budgets, noise).
