@@ -15,10 +15,11 @@ parameters each run fitted (the "model: parameters" line of its command.log) and
 
 Each die is trimmed by trim.neuramp_trim.trim with measure(gcode, bcode) = a two-tone record of
 the model in ngspice (the trim bench's tones: 1 kHz and 7.5 kHz, 70 mV each at OUT, T_RECORD_S after
-T_SETTLE_S), read by read_record and fitted by fit_two_tones. The trimmed codes are then held and the
+T_SETTLE_S), with its noise, as a Record fitted by fit_two_tones. The trimmed codes are then held and the
 model's AC at the die's own conditions gives gain_1k_db, gain_peak_db and fh_hz, judged against the
 rows gain_1k and gain_peak (45.85..46.15 dB) and f_upper (6750..8250 Hz). Writes doc/trim-yield.md.
-Public functions of trim.neuramp_trim used: trim, fit_two_tones, read_record, RecordError.
+Public names of trim.neuramp_trim used: trim, fit_two_tones, Record, RecordError (the same on this
+branch and in the rewrite under way; the record's file format is not used, since it changes).
 """
 import math
 import os
@@ -30,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from trim.neuramp_trim import RecordError, fit_two_tones, read_record, trim
+from trim.neuramp_trim import Record, RecordError, fit_two_tones, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build/model/neuramp.osdi"
@@ -97,8 +98,7 @@ def record(folder, p, g, b, rng, noise_vrms):
         acc += alpha * (x - acc)
         n[i] = acc
     n *= noise_vrms / max(np.std(n), 1e-30)
-    np.savetxt(folder / "rec_noisy.dat", np.column_stack([t, v + n]), fmt="%.9e")
-    return fit_two_tones(read_record(folder / "rec_noisy.dat"), VREF)
+    return fit_two_tones(Record(t=t, v=v + n), VREF)
 
 
 def final(folder, p, g, b) -> dict:
@@ -175,7 +175,7 @@ def write_doc(pr, sections):
         f"measured), seeded noise at OUT at each level below, low-passed at the die's fH; records",
         f"{T_RECORD_S * 1e3:g} ms after {T_SETTLE_S * 1e3:g} ms. Trim at 27 C and 1.2 V, figures after trim at the",
         "corner's own supply and temperature (the drift interpolated with the process). The trim",
-        "procedure as it stands on this branch (trim.neuramp_trim: trim, fit_two_tones, read_record).",
+        "procedure as it stands on this branch (trim.neuramp_trim: trim, fit_two_tones, Record).",
         "",
     ]
     for nv, rows, fails, good in sections:
