@@ -87,7 +87,8 @@ trim-yield: netlists
 	  at=""; [ $$3 = tester ] && at="--at temp=27 --at vdd=1.2"; out=build/signoff/model_$$1_$$3; \
 	  [ $$1 = tt ] && out=build/signoff/model_tt; \
 	  signoff sim --out $$out signoff/neuramp.toml model --corner $$2 --samples 0 $$at || exit 1; done
-	N_DIES=$(N_DIES) SEED=$(SEED) NOISE_VRMS=$(NOISE_VRMS) $(PYTHON) -m model.trim_yield
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 N_DIES=$(N_DIES) SEED=$(SEED) NOISE_VRMS=$(NOISE_VRMS) \
+	  $(PYTHON) -m model.trim_yield
 
 # xschem needs a .xschem folder in HOME; start the runs one after another (make -j is not used here).
 build/netlists/%.spice: cells/%.sch
