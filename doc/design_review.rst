@@ -27,12 +27,14 @@ R4   major     VCTRL's ends / a bounded conductance range,      pseudores g_min_
                every VCTRL a working channel                    stability at ctrl 0 and 1; hpf     81.7..88.4 deg at all 8 ends
 R5   major     gain bank outside the attenuator / moved in      ac gain_code0/7/8/15_db            at tt 46.62 / 46.26 / 46.21 / 45.87 dB, codes 0/7/8/15 (ac): +0.14 dB
                                                                                                    over the schematic (doc/notes/caparray-layout-gain-shift.md)
-R6   major     trim accepts a clipped record / refusals         tests/test_trim.py                 19 tests pass (pytest); R27 repairs: issue 8
+R6   major     trim accepts a clipped record / refusals         tests/test_trim.py                 met: 65 tests pass (pytest), every refusal by its own case
+                                                                                                   (tests/test_trim.py)
 R7   major     constant gm with the HV pair                     trim fh_hz at every corner         met: 7646 / 7425 / 7528 Hz (trim)
 R8   major     an injector that never lets go passes /          startup inject_pct; planted fault  met: 7.2e-5 % worst (startup); fault no_startup_release caught in CI
                inject_pct and a fault without the release       no_startup_release
 R9   minor     noise and bias-step budgets                      noise row; ac ib_step_max_pct      met: 6.83 uVrms worst (noise), 4.88 % (biasword)
-R10  major     model fH ignores the gain word                   model bench                        not built (issue on the model)
+R10  major     model fH ignores the gain word                   model bench                        met: fh_error_pct 0.81 / 0.86 / 0.91 % (model bench); fault
+                                                                                                   bias_word_reversed reads 24.6 % at tt
 R11  major     THD budget                                       channel thd_db                     met: -66.0 dB worst (channel)
 R12  major     gain window after trim / A-infinity search       trim bench; tests/test_trim.py     met: gain_1k 45.945..45.993, peak 46.007..46.051 dB (trim); fL at a
                                                                                                    held VCTRL 1.05..1.41x over 0..70 C for fL 3..120 Hz (crossings, hpf
@@ -64,8 +66,9 @@ R25  minor     a0_db was the closed-loop CMRR reading / loop    ac a0_db (row >=
                gain over beta                                                                      Hz (ac; doc/notes/ota-a0-ff-hot.md, caparray-layout-a0-probe.md)
 R26  major     railed for seconds after power-up / the fast-end settle t_settle_ms; the            met: 68 / 116 / 46 ms (settle; Gear order 2, trtol 1)
                hold, a settle bench from discharged nodes       datasheet's power-up sequence
-R27  major     the trim procedure refuses every real record     tests/test_trim.py; trim bench     not built: the trim repairs are the issue
-                                                                                                   on the model and trim (pending)
+R27  major     the trim procedure refuses every real record     tests/test_trim.py; trim bench     met: noise-aware refusals, 20 ms records with seeded noise from the
+                                                                                                   bench's own .noise, both tone frequencies fitted (tests/test_trim.py;
+                                                                                                   trim bench)
 R28  minor     configuration and status lines                   trim's cell list; this table       met: trim lists the four leaf cells and
                                                                                                    runs at tt (trim); statuses name runs
 R29  major     no room in the gain stack / peak <= 0.075 dB,    ac peak_minus_1k_db, a0_db         as R21 and R25
@@ -74,7 +77,8 @@ R30  major     capacitors on RF2's M put the follower in k /    channel thd_db a
                under 8% of k Ctot
 R31  major     ends driven in antiphase hide rectification /    pseudores offset rows              met: ends driven in phase (pseudores, three corners)
                the channel's own amplitude and phase
-R32  major     mains pickup biases the gain                     tests/test_trim.py                 not built (issue on the model and trim)
+R32  major     mains pickup biases the gain                     tests/test_trim.py                 met: 50/60 Hz and second harmonics fitted, refused over 20 mV; worst-
+                                                                                                   phase cases (tests/test_trim.py)
 R33  minor     a +-3% trimmed-fH row is tighter than its parts  trim bcode at every corner 2..13   open: bcode 7 / 13 / 1 (trim); ff_hot at 1 (pending)
 ==== ========= ================================================ ================================== ===========================================
 
@@ -85,9 +89,10 @@ Cases of the second review of the plan
    for the plan (the first cut's cell gave 186.9 mV at 0.5 Vpp in periodic steady state). Fixed:
    R19 (the cell) and R23 (the channel bench in periodic steady state, the pseudores bench driving
    each end at the channel's amplitude and phase); rows out_dc_signal*, offset_rf2, offset_rf1.
-2. The trim procedure's 1% residual limit rejects every good die. Held for the plan (R27). Not built
-   yet: the trim procedure's repairs belong to the issue on the model, trim procedure and datasheet;
-   listed in signoff/pending (trim-noise-aware).
+2. The trim procedure's 1% residual limit rejects every good die. Held for the plan (R27). Fixed:
+   the residual is judged against the record's noise (over about 3 mVrms refused) and structured
+   lines (over 1% of a tone refused); records of 20 ms on the trim bench, with seeded noise sized
+   from the bench's own .noise run; tests with seeded noisy records (tests/test_trim.py, 65 pass).
 3. After power-up the channel stays railed for seconds, with no settling step. Held for the plan
    (R26; from discharged nodes OUT swings to a rail for about 80 ms at tt even at the fast end).
    Fixed: the settle bench powers up from discharged nodes, holds VCTRL at its fast end until OUT has
