@@ -29,16 +29,17 @@ generated from the simulated netlists, extracted ones included; node sets; a gua
 transient fallback or a false state). Figures below: extracted core, from `make check`
 (`signoff run signoff/neuramp.toml`, run folders build/signoff/neuramp/spec/BENCH/CORNER) on this
 state; t_settle and the stability margins from `signoff sim signoff/neuramp.toml BENCH --corner C`
-after their benches' last changes. Trimmed figures at the words that the trim bench picked at that
-corner. Not met, or not built yet: signoff/pending (CI prints it). Crossings of the ranges (ss and ff
+after their benches' last changes; the trim figures from `signoff sim signoff/neuramp.toml trim
+--corner tt,ss_cold,ff_hot` with its 20 ms noisy records (trim procedure complete). Trimmed figures at
+the words that the trim bench picked at that corner. Not met, or not built yet: signoff/pending (CI prints it). Crossings of the ranges (ss and ff
 at 0 and 70 C and 1.08 and 1.32 V, passives against transistors): doc/crossings.md.
 
 | figure (row) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| gain at 1 kHz after trim, dB (45.85..46.15) | 45.993 | 45.983 | 45.945 | trim |
-| gain at the peak after trim, dB (45.85..46.15) | 46.051 | 46.042 | 46.007 | trim |
-| fH after trim, Hz (6750..8250) | 7646 | 7425 | 7528 | trim |
-| trim words gcode / bcode | 9 / 7 | 9 / 13 | 10 / 1 | trim |
+| gain at 1 kHz after trim, dB (45.85..46.15) | 45.939 | 45.930 | 45.945 | trim |
+| gain at the peak after trim, dB (45.85..46.15) | 46.002 | 45.992 | 46.007 | trim |
+| fH after trim, Hz (6750..8250) | 7418 | 7254 | 7528 | trim |
+| trim words gcode / bcode | 10 / 6 | 10 / 12 | 10 / 1 | trim |
 | gain at mid codes, 1 kHz, dB | 46.211 | 46.147 | 46.236 | ac |
 | gain at codes 0 / 15, 1 kHz, dB | 46.618 / 45.868 | 46.550 / 45.808 | 46.646 / 45.891 | ac |
 | peak minus 1 kHz at fL 10 Hz, fH nearest 7.5 kHz, dB (<= 0.075) | 0.058 | 0.056 | 0.063 | ac |

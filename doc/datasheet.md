@@ -73,9 +73,9 @@ Margin: to the nearer limit, at the worst corner.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | margin | source, run |
 |---|---|---|---|---|---|---|
-| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.993 | 45.983 | 45.945 | 0.095 dB | extracted core, trim |
-| gain at the peak after trim, dB | 45.85..46.15 | 46.051 | 46.042 | 46.007 | 0.099 dB | extracted core, trim |
-| upper cutoff after trim, Hz | 6750..8250 | 7646 | 7425 | 7528 | 604 Hz | extracted core, trim |
+| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.939 | 45.930 | 45.945 | 0.080 dB | extracted core, trim (signoff sim) |
+| gain at the peak after trim, dB | 45.85..46.15 | 46.002 | 45.992 | 46.007 | 0.142 dB | extracted core, trim (signoff sim) |
+| upper cutoff after trim, Hz | 6750..8250 | 7418 | 7254 | 7528 | 504 Hz | extracted core, trim (signoff sim) |
 | lowest lower cutoff, Hz | <= 1 | 0.229 | 0.102 | 0.518 | 0.48 Hz | extracted core, hpf |
 | highest lower cutoff, Hz | >= 200 | 495.4 | 363.7 | 449.2 | 164 Hz | extracted core, hpf |
 | input noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 6.22 | 6.35 | 6.83 | 0.17 uVrms | extracted core, noise (.noise) |
@@ -85,7 +85,7 @@ Margin: to the nearer limit, at the worst corner.
 | whole channel at mid codes, dB | 45.5..46.5 (tt); 45..47 | 46.048 | 46.004 | 46.074 | 0.45 dB | extracted core, channel (transient) |
 | phase margin, worst of 8 word and pin ends, deg | >= 60 | 81.7 | 82.1 | 83.4 | 21.7 deg | extracted core, stability |
 | bias start-up, us | <= 200 | | 1.98 (worst) | | 198 us | extracted core, startup |
-| model's fH against the transistors', % | <= 5 | | | | | model bench (not built yet) |
+| model's fH against the transistors', % | <= 5 | 0.81 | 0.86 | 0.91 | 4.1 % | model bench (model against extracted core) |
 | noise efficiency factor (stretch) | < 5 | 9.24 | 9.23 | 10.23 | missed | extracted core, noise |
 | supply rejection at 1 kHz, dB (stretch) | > 60 | 63.9 | 62.1 | 65.8 | 2.1 dB | extracted core, psrr |
 
