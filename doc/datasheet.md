@@ -96,6 +96,19 @@ signal 12.9 / 9.3 / 5.5 mV (<= 20); OUT at rest over the 30 mismatch samples, wo
 Crossings of the ranges (ss/ff at 0 and 70 C, 1.08 and 1.32 V, passives against transistors):
 doc/crossings.md.
 
+## Behavioural model (model/neuramp.va)
+For the SoC's own simulations: Verilog-A, continuous time, compiled by OpenVAF (`make model` writes
+build/model/neuramp.osdi; load it in ngspice with `osdi build/model/neuramp.osdi` and instance
+`N1 VDD VSS INP INN VREF VCTRL GT0 GT1 GT2 GT3 BT0 BT1 BT2 BT3 OUT neuramp_va`). Its equations,
+with each parameter's source beside it, open the file: H(s) = A(GT) (s/wL)/(1 + s/wL)/(1 + s/wH),
+fH following the attenuator and the bias current (R10), fL exponential in VCTRL, input-referred
+white, 1/f and 1/f^2 noise, soft output limits at 0.25 and 0.75 V, supply current following the
+bias word. Defaults are the tt figures; the model bench (model/bench.py, in CI) sets them from the
+transistors at each corner and compares: fH within 0.81 / 0.86 / 0.91 % of the transistors' at
+tt / ss_cold / ff_hot over the trimmed codes and both ends of both words (row 5 %), gain within
+0.005 dB. The model is silent in transient (ngspice): add noise to a record by hand.
+Trim yield on model dies (`make trim-yield`): doc/trim-yield.md.
+
 ## Curves
 Drawn by doc/curves.py from the runs of `make curves` (signoff sim on benches/curves.toml, extracted
 core, 2026-12-23); each title names its bench.
