@@ -17,7 +17,8 @@ Datasheet (pins, power-up, the trim steps, every figure with its run, curves, la
 
 Cells: cells/ota.sch, caparray.sch, pseudores.sch, bias.sch (xschem), cells/neuramp.spice (top);
 layouts of the core: layout/ota.tcl, layout/caparray.tcl (Magic).
-Benches: benches/ (plain ngspice decks); the trim procedure: trim/ (Python); tests: tests/.
+Benches: benches/ (plain ngspice decks); the trim procedure: trim/ (Python, `python3 -m trim`);
+the behavioural model: model/neuramp.va (Verilog-A, OpenVAF) and its bench model/bench.py; tests: tests/.
 
 ## Status: the channel runs at three corners with its core drawn and extracted; open rows are listed
 The core is drawn: layout/ota.tcl and layout/caparray.tcl are Magic scripts that place the kit's
@@ -57,6 +58,7 @@ at 0 and 70 C and 1.08 and 1.32 V, passives against transistors): doc/crossings.
 | pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 3.96 / 0.42 | 4.71 / 0.57 | 3.93 / 0.52 | pseudores |
 | pseudores floor g_min, pS (<= 0.95); held ratio (<= 3) | 0.40; 1.43 | 0.22; 1.32 | 0.87; 1.63 | pseudores |
 | bias word ends, IB over nominal; largest step | 0.740 / 1.282; 4.88 % | same | same | biasword |
+| Verilog-A model's fH against the transistors', % (<= 5) | 0.81 | 0.86 | 0.91 | model |
 
 Mismatch (ac at tt, 30 fixed-seed samples, extracted core, every sample from a true operating point):
 gain_sigma 0.0082 dB (row 0.3 dB); OUT at rest minus VREF 0.05 to 7.44 mV, worst sample 30 (row 20
@@ -68,7 +70,7 @@ doc/notes/caparray-layout.md). Layout pictures: doc/img/ota_layout.png, doc/img/
 met, with its cause and fix: doc/notes/.
 
 ## Setting up and running
-Tools it needs: ngspice, xschem, Magic, KLayout, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's
+Tools it needs: ngspice, xschem, Magic, KLayout, OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's
 sign-off command. Only a last line of SIGNOFF PASS is signed off.
 
     make         # netlists, layouts, extractions, then every bench at the typical corner with its rows
@@ -76,5 +78,7 @@ sign-off command. Only a last line of SIGNOFF PASS is signed off.
                  # signoff/caparray.toml and signoff/neuramp.toml, the pending list
     make crossings   # outside CI: the shortest benches at the crossings (doc/crossings.md)
     make layout-png  # the layouts' pictures in doc/img
+    make curves      # outside CI: the datasheet's curves (doc/img/curve_*.png; needs matplotlib)
+    make trim-yield  # outside CI: the trim procedure on model dies (doc/trim-yield.md)
 
 `make` and the trim bench need python3 with numpy and scipy (.ci/run makes a venv with them).
