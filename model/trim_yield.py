@@ -175,7 +175,7 @@ def write_doc(pr, sections):
         f"measured), seeded noise at OUT at each level below, low-passed at the die's fH; records",
         f"{T_RECORD_S * 1e3:g} ms after {T_SETTLE_S * 1e3:g} ms. Trim at 27 C and 1.2 V, figures after trim at the",
         "corner's own supply and temperature (the drift interpolated with the process). The trim",
-        "procedure as it stands on this branch (trim.neuramp_trim: trim, fit_two_tones, Record).",
+        "procedure as it stands in this tree (trim.neuramp_trim: trim, fit_two_tones, Record).",
         "",
     ]
     for nv, rows, fails, good in sections:
