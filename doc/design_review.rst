@@ -34,7 +34,7 @@ R8   major     an injector that never lets go passes /          startup inject_p
                inject_pct and a fault without the release       no_startup_release
 R9   minor     noise and bias-step budgets                      noise row; ac ib_step_max_pct      met: 6.83 uVrms worst (noise), 4.88 % (biasword)
 R10  major     model fH ignores the gain word                   model bench                        met: fh_error_pct 0.81 / 0.86 / 0.91 % (model bench); fault
-                                                                                                   bias_word_reversed reads 24.6 % at tt
+                                                                                                   bias_bit2_half caught (6.7..7.6 %); bias_word_reversed not (pending)
 R11  major     THD budget                                       channel thd_db                     met: -66.0 dB worst (channel)
 R12  major     gain window after trim / A-infinity search       trim bench; tests/test_trim.py     met: gain_1k 45.945..45.993, peak 46.007..46.051 dB (trim); fL at a
                                                                                                    held VCTRL 1.05..1.41x over 0..70 C for fL 3..120 Hz (crossings, hpf
