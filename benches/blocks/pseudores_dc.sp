@@ -3,7 +3,7 @@ pseudores_dc: the pseudo-resistor cell alone: conductance, control range, held c
 * and out of B over 10 mV. At the corner's own supply and temperature:
 * - VCTRL swept 0..VDD at Vc = 0.3 V: g_max_ns (VCTRL = 0), g_min_ns (VCTRL = VDD), a table, the
 *   VCTRL for 1.9 pS (fL 1 Hz in the channel) and 19 pS (fL 10 Hz), the supply current at 19 pS and
-*   at VCTRL = 0;
+*   at VCTRL = 0; ring_minus_m_floor_mv, the isolbox's ring against M at VCTRL = VDD (no row);
 * - g_cm_ratio: both ends moved together over Vc = 0.3 V +- 0.15 V at the VCTRL for 19 pS;
 * - offset_rf2_mv, offset_rf1_mv (design review R19, R31): each end driven at 1 kHz in phase with the
 *   channel's own amplitude (RF2: A = OUTS at alpha x 0.25 V, alpha = 0.86, B = TAP at 0.05 V; RF1:
@@ -15,7 +15,7 @@ pseudores_dc: the pseudo-resistor cell alone: conductance, control range, held c
 *   1.08 / 1.32 V and 0 / 70 C: the largest over the smallest.
 * gmin 1e-18: ngspice's default 1e-12 S across every junction of the isolbox puts pA on M, 1000x the
 * reverse leak (doc/notes/pseudores-gmin-on-isolbox.md). Node sets: the floating-well loop has a false
-* operating point (doc/notes/pseudores-false-operating-point.md); M at Vc, G 0.35 V above it.
+* operating point (doc/notes/pseudores-false-operating-point.md); M and RING at Vc, G 0.35 V above.
 .option gmin=1e-18 method=gear
 .param vcc=0.3 off=0 aa=0.215 ab=0.05 vsig=0
 Vdd vdd 0 {vdd}
@@ -28,7 +28,7 @@ Vb b vc dc {-0.005*(1-vsig)} sin({-0.005*(1-vsig)} {ab*vsig} 1k)
 Xdut a b vctrl vdd vss pseudores
 * The run's temperature (C) as a node voltage, to restore the corner's own after the held-VCTRL runs
 BTC tc 0 v = temper
-.nodeset v(xdut.m)=0.3 v(xdut.g)=0.65
+.nodeset v(xdut.m)=0.3 v(xdut.g)=0.65 v(xdut.ring)=0.3
 .control
 op
 let t_corner = v(tc)
@@ -43,6 +43,10 @@ let gmin = gc[length(gc)-1]*1e9
 let idd_top = idd[0]*1e9
 echo "g_max_ns = $&gmax"
 echo "g_min_ns = $&gmin"
+* The isolbox's ring against M at the floor (VCTRL = VDD), judged by no row: what is left across the
+* p-well junction (cells/pseudores.sch, MW and MXW)
+let ringoff = (v(xdut.ring)[length(gc)-1] - v(xdut.m)[length(gc)-1])*1e3
+echo "ring_minus_m_floor_mv = $&ringoff"
 echo "idd_max_na = $&idd_top"
 meas dc vctrl_1hz when gc=1.9e-12 fall=1
 meas dc vctrl_10hz when gc=19e-12 fall=1
@@ -53,7 +57,8 @@ while k < length(gc)
   let gg = gc[k]*1e12
   let mm = (v(xdut.m)[k] - 0.3)*1e3
   let gm = v(xdut.g)[k] - v(xdut.m)[k]
-  echo "table vctrl $&vv g_ps $&gg m_off_mv $&mm g_minus_m_v $&gm"
+  let rm = (v(xdut.ring)[k] - v(xdut.m)[k])*1e3
+  echo "table vctrl $&vv g_ps $&gg m_off_mv $&mm g_minus_m_v $&gm ring_minus_m_mv $&rm"
   let k = k + 20
 end
 * supply current at 19 pS

@@ -45,9 +45,9 @@ BTEMPK tempk 0 v = temper + 273.15
 .nodeset v(x1.xc.xota.tail)={vcm+nstail} v(x1.xc.xota.fa)={nsfa} v(x1.xc.xota.fb)={nsfa}
 * Inside each pseudores cell, its servo's nodes (cells/pseudores.sch; doc/notes/pseudores.md, "For the
 * channel"): D and U at nsdu (0.28..0.68 V with VCTRL), T at nst (0.60..0.76 V), X at VDD less nsxo
-* (0.04..0.52 V). The values here are family 1 of op_try.ngs, which sets four families (tt, the
+* (0.04..0.52 V), the isolbox's ring RING at M's own level (vcm). The values here are family 1 of op_try.ngs, which sets four families (tt, the
 * servo's top end, ss_cold, ff_hot) that op_find.ngs tries in turn.
 .param nsdu=0.5 nst=0.72 nsxo=0.85
-.nodeset v(x1.xc.xrf1.m)={vcm} v(x1.xc.xrf1.g)={vcm+dg} v(x1.xc.xrf1.d)={nsdu} v(x1.xc.xrf1.u)={nsdu} v(x1.xc.xrf1.t)={nst} v(x1.xc.xrf1.x)={vdd-nsxo}
-.nodeset v(x1.xc.xrf2.m)={vcm} v(x1.xc.xrf2.g)={vcm+dg} v(x1.xc.xrf2.d)={nsdu} v(x1.xc.xrf2.u)={nsdu} v(x1.xc.xrf2.t)={nst} v(x1.xc.xrf2.x)={vdd-nsxo}
-.nodeset v(x1.xc.xrp.m)={vcm} v(x1.xc.xrp.g)={vcm+dg} v(x1.xc.xrp.d)={nsdu} v(x1.xc.xrp.u)={nsdu} v(x1.xc.xrp.t)={nst} v(x1.xc.xrp.x)={vdd-nsxo}
+.nodeset v(x1.xc.xrf1.m)={vcm} v(x1.xc.xrf1.g)={vcm+dg} v(x1.xc.xrf1.d)={nsdu} v(x1.xc.xrf1.u)={nsdu} v(x1.xc.xrf1.t)={nst} v(x1.xc.xrf1.x)={vdd-nsxo} v(x1.xc.xrf1.ring)={vcm}
+.nodeset v(x1.xc.xrf2.m)={vcm} v(x1.xc.xrf2.g)={vcm+dg} v(x1.xc.xrf2.d)={nsdu} v(x1.xc.xrf2.u)={nsdu} v(x1.xc.xrf2.t)={nst} v(x1.xc.xrf2.x)={vdd-nsxo} v(x1.xc.xrf2.ring)={vcm}
+.nodeset v(x1.xc.xrp.m)={vcm} v(x1.xc.xrp.g)={vcm+dg} v(x1.xc.xrp.d)={nsdu} v(x1.xc.xrp.u)={nsdu} v(x1.xc.xrp.t)={nst} v(x1.xc.xrp.x)={vdd-nsxo} v(x1.xc.xrp.ring)={vcm}
