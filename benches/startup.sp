@@ -5,6 +5,12 @@
 * outside the band at the record's end the bias has not started: no time is printed.
 * ib_ratio (IB over its prediction) and inject_pct (injector's current over IB) at the record's end,
 * 400 us after the ramp.
+* ring_fwd_max_mv (judged by no row): the largest forward bias of any pseudores cell's p-well (M) over
+* its isolbox ring (RING) in the record. At power-up OUTS and TAP kick M up through the cell's
+* capacitors faster than the follower MF lifts G, so RING = G - VSG(MW) sits below M for some us
+* (cells/pseudores.sch; doc/notes/out-dc-rest-ff-hot.md, "Power-up"). The kit's isolbox model is
+* made for reverse bias: a ring sink drawn from D let this reach about 0.35 V, where the record
+* stopped on a time step too small at M.
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}
@@ -23,6 +29,7 @@ save v(vdd) v(ibpred) @n.x1.xc.xbias.xminj.nsg13_hv_nmos[ids]
 save @n.x1.xc.xbias.xms0.nsg13_hv_nmos[ids] @n.x1.xc.xbias.xms1.nsg13_hv_nmos[ids]
 save @n.x1.xc.xbias.xms2.nsg13_hv_nmos[ids] @n.x1.xc.xbias.xms3.nsg13_hv_nmos[ids]
 save @n.x1.xc.xbias.xms4.nsg13_hv_nmos[ids]
+save v(x1.xc.xrf1.m) v(x1.xc.xrf1.ring) v(x1.xc.xrf2.m) v(x1.xc.xrf2.ring) v(x1.xc.xrp.m) v(x1.xc.xrp.ring)
 run
 let ib = abs($ibsum)
 let ratio = ib/v(ibpred)
@@ -35,6 +42,11 @@ let inj = abs(@n.x1.xc.xbias.xminj.nsg13_hv_nmos[ids])
 let inject_pct = inj[n]/ib[n]*100
 echo "ib_ratio = $&ratio_end"
 echo "inject_pct = $&inject_pct"
+let fw1 = vecmax(v(x1.xc.xrf1.m) - v(x1.xc.xrf1.ring))
+let fw2 = vecmax(v(x1.xc.xrf2.m) - v(x1.xc.xrf2.ring))
+let fw3 = vecmax(v(x1.xc.xrp.m) - v(x1.xc.xrp.ring))
+let fwd = 1000*max(max(fw1, fw2), fw3)
+echo "ring_fwd_max_mv = $&fwd"
 let tl = 0
 meas tran tl when err=0.1 fall=last
 if err[n] lt 0.1

@@ -23,34 +23,34 @@ C {devices/lab_pin.sym} 920 30 0 0 {name=l6 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l7 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l8 sig_type=std_logic lab=M}
 T {M2 as M1 (balanced: A and B swap roles with the signal's sign)} 960 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MF l=2u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X ad=4p as=4p pd=20.8u ps=20.8u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MF l=2u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=2p as=2p pd=10.8u ps=10.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l9 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l10 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l11 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l12 sig_type=std_logic lab=G}
-T {MF 10/2 um, m = 2 (units of MW's), well at G: follower G = M + VSG(IF); wide so that IF is large enough for G to follow M at 1 kHz (99.7% at 19 pS), drain overlap on M only a few fF} 1860 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=PF l=10u w=0.5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X ad=0.2p as=0.2p pd=1.8u ps=1.8u
+T {MF 5/2 um, m = 4 (units of MW's), well at G, drain into NDF: follower G = M + VSG(IF); wide so that IF is large enough for G to follow M at 1 kHz (99.7% at 19 pS), drain overlap on M only a few fF} 1860 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=PF l=10u w=0.3u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l14 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l15 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {PF 0.5/10 um, m = 3 (units of PD's): 1.5 IF into G, IF for MF and IF/2 for MW (long: output resistance, VDD does not move IF); a half-current MW branch: 2 IF here (m = 4) raised the noise at A by 12% (E's noise doubled into G), 1.5 IF by 0.4% (doc/notes/out-dc-rest-ff-hot.md)} 2760 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=PFR l=10u w=0.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X ad=0.2p as=0.2p pd=1.8u ps=1.8u
+T {PF 0.3/10 um, m = 5 (units of PD's): 1.25 IF into G, IF for MF and IF/4 for MW (long: output resistance, VDD does not move IF); MW's branch small: at 2 IF here the noise at A rose 12% (E's noise doubled into G; doc/notes/out-dc-rest-ff-hot.md)} 2760 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=PFR l=10u w=0.3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l18 sig_type=std_logic lab=GR}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l19 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {PFR 0.5/10 um, m = 2 (as PD): IF into the replica follower MFR} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MFR l=2u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X ad=4p as=4p pd=20.8u ps=20.8u
+T {PFR 0.3/10 um, m = 4 (as PD): IF into the replica follower MFR} 60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MFR l=2u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=2p as=2p pd=10.8u ps=10.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l21 sig_type=std_logic lab=GR}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l24 sig_type=std_logic lab=GR}
-T {MFR as MF (10/2 um, m = 2), gate at VSS: GR = VSG(IF), the drive that MF adds to M} 960 210 0 0 0.2 0.2 {}
+T {MFR as MF (5/2 um, m = 4), gate at VSS: GR = VSG(IF), the drive that MF adds to M} 960 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 250 0 0 {name=MR l=4u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=3.6p as=3.6p pd=18.8u ps=18.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1820 220 0 0 {name=l25 sig_type=std_logic lab=D}
@@ -58,20 +58,20 @@ C {devices/lab_pin.sym} 1820 280 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l27 sig_type=std_logic lab=GR}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {MR 9/4 um = 300 x M1 in W/L: replica; at VGS = GR it must pass ICTL, so M1 passes about ICTL/300 and a half conducts about ICTL/(300 UT) (0.63 nA for 19 pS at tt: L 4 against 40 um, so not exactly)} 1860 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 250 0 0 {name=MX l=10u w=0.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 250 0 0 {name=MX l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2720 220 0 0 {name=l29 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 2720 280 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2680 250 0 0 {name=l31 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 2720 250 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {MX 0.3/10 um, m = 2 (units of MXW's): servo gain stage, carries IF; D up -> more IF -> GR up -> MR takes more -> D down} 2760 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=PD l=10u w=0.5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X ad=0.2p as=0.2p pd=1.8u ps=1.8u
+T {MX 0.3/10 um: servo gain stage, carries IF; D up -> more IF -> GR up -> MR takes more -> D down} 2760 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=PD l=10u w=0.3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l34 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l35 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {PD 0.5/10 um, m = 2: diode of the IF mirror, units shared with PF and PFR so that PF passes 1.5 IF (E low impedance: one dominant pole, at D)} 60 460 0 0 0.2 0.2 {}
+T {PD 0.3/10 um, m = 4: diode of the IF mirror, units shared with PF and PFR so that PF passes 1.25 IF (E low impedance: one dominant pole, at D)} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=N0 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=4p as=4p pd=20.8u ps=20.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l37 sig_type=std_logic lab=P}
@@ -163,22 +163,29 @@ C {sg13g2_pr/cap_cmim.sym} 900 1650 0 0 {name=CB2 model=cap_cmim w=7.02e-6 l=7.0
 C {devices/lab_pin.sym} 900 1620 0 0 {name=l86 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 900 1680 0 0 {name=l87 sig_type=std_logic lab=M}
 T {CB2 as CB1} 960 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1650 0 0 {name=CD model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1650 0 0 {name=CD model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1620 0 0 {name=l88 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1800 1680 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {CD 10 x 10 um: servo compensation, dominant pole at D} 1860 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MW l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=4p as=4p pd=20.8u ps=20.8u
+T {CD 30 x 30 um (1.35 pF): servo compensation, dominant pole at D; 10 x 10 um let the servo peak near 1 kHz (the cell alone, end A on 4 pF, tt: 9.8 uVrms at A with 10 x 10, 8.3 with 30 x 30, 8.2 with 40 x 40)} 1860 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MW l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=2p as=2p pd=10.8u ps=10.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 1870 0 0 {name=l90 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l91 sig_type=std_logic lab=RING}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l92 sig_type=std_logic lab=RING}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l93 sig_type=std_logic lab=G}
-T {MW 10/2 um, one of MF's two units, same well (G), diode: RING = G - VSG(MW) = M when MW carries half MF's current, IF/2 (the ring held at M: 0.13 mV off at 19 pS at tt, 3.9 mV low at the floor at ff 70 C, where MW's VSD is only 79 mV); drives the ring's junctions, RING follows M through MF and MW} 60 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1900 0 0 {name=MXW l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+T {MW 5/2 um, one unit of MF's four, same well (G), diode: RING = G - VSG(MW) = M when MW carries a quarter of MF's current (the ring held at M: at the floor, ends at 0.3 V, 0.09 mV low at tt, 4.9 mV low at ff 70 C, where MW's VSD is only 80 mV); drives the ring's junctions, RING follows M through MF and MW} 60 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1900 0 0 {name=MXW l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 920 1870 0 0 {name=l94 sig_type=std_logic lab=RING}
 C {devices/lab_pin.sym} 920 1930 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 1900 0 0 {name=l96 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 880 1900 0 0 {name=l96 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 920 1900 0 0 {name=l97 sig_type=std_logic lab=VSS}
-T {MXW 0.3/10 um, one of MX's two units, gate at D: sinks IF/2 out of RING, so MW carries what one unit of MF carries} 960 1860 0 0 0.2 0.2 {}
-T {pseudores: balanced pseudo-resistor A-M1-M-M2-B, gates at G = M + VSG(MF). A replica servo (MFR, MR, MX) sets IF so that MR (300 x M1) passes ICTL at the same VGS: G of the cell proportional to ICTL/UT in weak inversion, whatever the thresholds. ICTL = IY/37 exp((VL - VCTRL)/(n UT)) from a flipped follower on VL; IY and VL come from the cell's own reference (N0, NL, NY), not from VDD (R20). Top capped by PLIM, floor by PFL. The isolbox's n-ring sits on RING = G - VSG(MW), a diode matched to MF's units at their current: at M's own potential, so the p-well junction carries no leak into M.} -600 -950 0 0 0.3 0.3 {}
+T {MXW 0.3/10 um, one unit of NDF's four, gate at F: sinks a quarter of MF's own current out of RING, so MW carries what one unit of MF carries, in transients too; driven from D it pulled RING 0.35 V under M at power-up while E was still coming down, and driven from a copy of E, 0.2 V and more when E undershot at ss_cold (doc/notes/out-dc-rest-ff-hot.md)} 960 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1900 0 0 {name=NDF l=10u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 1820 1870 0 0 {name=l98 sig_type=std_logic lab=F}
+C {devices/lab_pin.sym} 1820 1930 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 1900 0 0 {name=l100 sig_type=std_logic lab=F}
+C {devices/lab_pin.sym} 1820 1900 0 0 {name=l101 sig_type=std_logic lab=VSS}
+T {NDF 1/10 um, m = 4 (units of MXW's), HV NMOS diode: MF's drain current, so the ring's sink is always a quarter of what MF carries; at the floor, ends at 0.3 V, F sits at 0.16 V (ff_hot) to 0.32 V (ss_cold) and MF keeps 0.22 to 0.27 V; 0.3/10 um units left MF too little at ff_hot (g_cm_ratio 1.51), 1/4 um units leaked enough at ss_cold 0 C before the servo started to pull RING 0.17 V under M, 10/4 um units left F at 36 mV (RING 20 mV low); an LV 2/8 um mirror leaked 39 pA} 1860 1860 0 0 0.2 0.2 {}
+T {pseudores: balanced pseudo-resistor A-M1-M-M2-B, gates at G = M + VSG(MF). A replica servo (MFR, MR, MX) sets IF so that MR (300 x M1) passes ICTL at the same VGS: G of the cell proportional to ICTL/UT in weak inversion, whatever the thresholds. ICTL = IY/37 exp((VL - VCTRL)/(n UT)) from a flipped follower on VL; IY and VL come from the cell's own reference (N0, NL, NY), not from VDD (R20). Top capped by PLIM, floor by PFL. The isolbox's n-ring sits on RING = G - VSG(MW), a diode matched to MF's units at their current (its sink a quarter of MF's own current, mirrored from MF's drain by NDF and MXW): at M's own potential, so the p-well junction carries no leak into M.} -600 -950 0 0 0.3 0.3 {}

@@ -26,29 +26,38 @@ this offset, scale with it. Not done yet.
 ## Fix: the isolbox's ring held at M (attempt 4, kept)
 
 The crossing ff at 70 C and 1.08 V then read 20.96 mV (row out_dc_rest_1v08; g_min there 0.80 pS), so
-the trade on PFL was out of margin. The leak itself was cut instead: cells/pseudores.sch now puts the
-isolbox's n-ring on a node RING = G - VSG(MW), where MW is a diode-connected unit of MF (same well, at
-G) carrying the current of one MF unit (MXW, a unit of MX, sinks it). RING then sits at M's own
-potential with no bias across the p-well junction, and follows M at signal frequencies through MF and
-MW, so the well's capacitance stays off M (design review R19).
+the trade on PFL was out of margin. The leak itself is cut instead: cells/pseudores.sch puts the
+isolbox's n-ring on its own node RING = G - VSG(MW), where MW is one 5/2 um unit of the follower MF
+(four such units, same well at G), and MXW sinks out of RING a quarter of MF's own drain current,
+mirrored by NDF (four 1/4 um units at MF's drain) and MXW (one unit). MW then runs at MF's current
+density, RING sits at M's own potential with no bias across the p-well junction, and it follows M at
+signal frequencies through MF and MW, so the well's capacitance stays off M (design review R19).
 
-Figures (signoff sim, bias and pseudores as schematics, ota and caparray extracted):
-- The cell alone at ff_hot, both ends at 0.3 V, VCTRL = VDD, every MIM unit's series resistor at 1
-  kOhm (scratch deck): 4.44 fA out of each end with the ring on G, -0.46 fA with the ring on RING
-  (RING 3.9 mV below M: MW's VSD is only 79 mV at the floor); an ideal source holding the ring at M
-  gives 0.001 fA, and +-3 mV on it +-0.35 fA.
-- hpf at ff_hot, vdd 1.08: out_dc_mv 3.26 mV (was 20.96), fl_lowest 0.42 Hz, fl_highest 543 Hz.
-- pseudores bench: g_min 0.78 pS at ff_hot (row: at most 0.95), offset_rf2 6.23 mV at ss_cold and
-  4.49 mV at ff_hot (row: at most 10; 4.71 and 3.93 before), g_max 1.17 nS at ff_hot (0.77 before: MX
-  is now two units, and carries more at the servo's top end).
-- noise bench: 6.21 uVrms at tt, 6.83 at ff_hot (6.22 and 6.83 before).
+How it got there (each a signoff sim at one corner, or a scratch deck of the cell alone with every
+MIM unit's series resistor at 1 kOhm; bias and pseudores as schematics, ota and caparray extracted):
+- The cell alone at ff_hot, both ends at 0.3 V, VCTRL = VDD: 4.44 fA out of each end with the ring
+  on G. An ideal source holding the ring at M gives 0.001 fA, and +-3 mV on it +-0.35 fA.
+- MW a full copy of MF, PF doubled to feed it, MXW gated from the servo's D: 0.21 fA an end, OUT at
+  rest at ff_hot 1.08 V 2.97 mV, but the channel's input noise rose from 6.22 to 6.65 uVrms at tt.
+  Cause: E's noise (PD, MX) reaches G through PF, and a doubled PF doubled it; the cell alone with
+  end A held by 4 pF read 10.96 against 9.80 uVrms at A. MW's branch at a half and then a quarter
+  of MF's current (units, so that the densities match; scaled widths put RING 34 mV off M) brought it
+  to 9.85 and 9.56 uVrms.
+- MXW gated from D failed at power-up: D comes up before E, so the sink outran PF, MF was off (G at
+  M), and RING = G - VSG(MW) fell 0.35 V under M; the startup bench at tt (1 us ramp) stopped on a
+  time step too small at M (the kit's isolbox model is made for reverse bias). Looser tolerances
+  did not help. A sink copied from E (PW, ND) kept pace with PF but at ss_cold E undershoots at
+  power-up, G lags, and the settle bench stopped the same way, and the copy's own shot noise raised
+  the cell's noise by 7%.
+- Kept: the sink mirrored from MF's own drain current (NDF, MXW), so it can never exceed what MF
+  carries, in transients as in steady state. NDF of 0.3/10 um units left MF too little headroom at
+  ff_hot (g_cm_ratio 1.51, offset_rf2 20.7 mV); 10/4 um units left NDF's drain at 36 mV at the floor,
+  so MXW passed more than a quarter and RING sat 20 mV under M (-2.8 fA an end); 1/4 um units put F
+  at 0.13 V (ff_hot) to 0.30 V (ss_cold) at the floor: RING 5.3 mV under M at ff_hot, -0.64 fA an end.
+- The servo's compensation CD from 10 x 10 to 30 x 30 um: with 10 x 10 the servo peaked near 1 kHz
+  (the input noise bump near 1 kHz noted in the datasheet); the cell alone read 9.80 (ring on G), 8.24
+  (this design) uVrms at A at tt, 13.63 and 10.46 at ss_cold.
 
-A first cut of the fix failed on noise: MW as a full copy of MF, with PF doubled to feed it, raised the
-channel's input noise at tt from 6.22 to 6.65 uVrms (ff_hot would have missed 7.0). Cause: E's noise
-(PD and MX, the servo's mirror) reaches G through PF, and a doubled PF doubled it, while MXW, driven
-from D, does not carry E's noise to cancel it; the cell alone with its end A held by 4 pF read 10.96
-against 9.80 uVrms, 20 to 40% more density from 60 Hz to 8 kHz. Fix: MW's branch at half MF's
-current, in units: PD and PFR two units of 0.5/10 um, PF three, MF and MFR two units of 10/2 um, MW
-one, MX two units of 0.3/10 um, MXW one. The cell alone then reads 9.85 uVrms, RING 0.13 mV off M at
-19 pS at tt. A quarter-current branch drawn with scaled widths in place of units read 9.82 uVrms but
-put RING 34 mV off M (narrow-width effects), so units it is.
+Power-up: OUTS and TAP kick M up through the cell's capacitors faster than MF lifts G, so RING sits
+under M for some us while MF carries little; the startup bench prints the largest such forward bias
+(ring_fwd_max_mv, about 0.2 V, no row).
