@@ -1,0 +1,48 @@
+# Noise efficiency factor: the stretch row (NEF below 5) out of reach in this architecture
+
+The specification's stretch row asks for a noise efficiency factor below 5 (specification,
+"Requirements"; printed, gates nothing). The noise bench prints it as
+NEF = Vni sqrt(2 Itot / (pi UT 4kT BW)), with Vni the input-referred noise over 1 Hz to 7.5 kHz at
+fL = 1 Hz (the noise row's conditions) and Itot the channel's supply current at rest.
+
+## Figures before and after (noise bench, signoff sim, bias and pseudores as schematics)
+
+| run | vni_uvrms | nef |
+|---|---|---|
+| before (servo compensation CD 10 x 10 um), tt / ss_cold / ff_hot | 6.22 / 6.35 / 6.83 | 9.24 / 9.23 / 10.23 |
+| CD 30 x 30 um (kept), tt / ss_cold / ff_hot | 5.61 / 5.40 / 6.11 | 8.33 / 7.85 / 9.16 |
+| attempt 3 on top (bias core at half current, not kept), tt | 5.61 | 8.14 |
+
+## Attempts
+
+1. The pseudores servo's compensation CD from 10 x 10 to 30 x 30 um (kept; cells/pseudores.sch). The
+   servo peaked near 1 kHz, the bump in the input noise density the datasheet showed. The cell alone,
+   its end A held by 4 pF, read 9.80 uVrms at A at tt with 10 x 10 and 8.08 with 30 x 30 (ring on G),
+   13.63 and 10.32 at ss_cold (scratch deck, .noise 1 Hz to 7.5 kHz); the channel's NEF at tt went
+   from 9.24 to 8.33 (the ring change of doc/notes/out-dc-rest-ff-hot.md is in the same figures).
+2. CD 40 x 40 um (not kept): the cell alone 8.10 against 8.24 uVrms at tt (-1.7%) for 1.8 times
+   the area; a fraction of a percent of the channel's noise.
+3. The bias cell's core at half its current (0.25 uA a branch, R1 doubled, the core devices halved
+   so that IB and the gm-setting density stay; a patched netlist, not kept): NEF 8.14 against 8.33
+   at tt (Vni 5.61 uVrms both, 0.5 uA less supply current), ib_ratio 1.0002. Not kept: 2% of NEF
+   against a change to the bias core that the bias word's, the start-up and the trim rows would all
+   have to be run again for, on a row that gates nothing.
+
+## Analysis
+
+A scratch deck with linear resistors in place of the three pseudo-resistors (same 526 Gohm each, the
+conductance that sets fL near 1 Hz; not a bench of the product) gives the input-referred noise
+(per-frequency gain, ngspice's inoise) at tt: 4.52 uVrms with noiseless resistors, 5.52 uVrms with
+their thermal noise, against 5.99 uVrms for the channel as built. So the OTA, the capacitors' switches
+and the bias alone give about 4.5 uVrms, and the pseudo-resistors about 3.9 uVrms (their 1/f^2 tail
+over C1 and C2 at fL = 1 Hz: RP about 2.3 and RF1 with RF2 about 2.1 uVrms in the architecture's
+budget, kT/C in kind, set by C1 = 12 pF and C2 = 0.3 pF and not by any current).
+
+NEF scales with Vni sqrt(Itot). With the pseudo-resistors' share alone (about 3.7 uVrms in the bench's
+measure) and the channel's 11.2 uA, NEF would be about 5.5 with a noiseless OTA: below 5 only with
+larger capacitors (C1 and C2 together; the pseudo-resistors' noise falls as 1/sqrt(C)) or with less
+current, where the OTA's own noise then grows. The OTA's part at this current alone gives about 6.3.
+A reference design that reaches NEF 2.16 (specification, "References", Ruiz-Amaya et al.) spends 1.92
+uW with a different balance of area and bandwidth. Within this architecture (the capacitor sizes of
+the architecture's budget, the folded cascode with its second stage and followers, 2.5 uA of bias and
+mirrors), the stretch row stays out of reach; its best figure stays printed in signoff/pending.
