@@ -119,8 +119,10 @@ core, 2026-12-23); each title names its bench.
 
 ![input-referred noise density](img/curve_noise.png)
 
-The input-referred density shows a bump near 1 kHz (130 against 100 nV/sqrt(Hz) on either side),
-seen in this run and not analysed yet; the integrated figure (6.22 uVrms at tt) holds its row.
+The input-referred density falls from 144 nV/sqrt(Hz) at 100 Hz to 91 at 500 Hz, 68 at 1 kHz and 47 at
+2 kHz (noise_curve at tt). An earlier cut showed a bump near 1 kHz (130 against 100 nV/sqrt(Hz) on
+either side): the pseudo-resistors' control servo peaked there, and its compensation capacitor CD
+went from 10 x 10 to 30 x 30 um (doc/notes/nef-stretch.md).
 
 ![THD against output amplitude](img/curve_thd.png)
 
