@@ -20,54 +20,58 @@ layouts of the core: layout/ota.tcl, layout/caparray.tcl (Magic).
 Benches: benches/ (plain ngspice decks); the trim procedure: trim/ (Python, `python3 -m trim`);
 the behavioural model: model/neuramp.va (Verilog-A, OpenVAF) and its bench model/bench.py; tests: tests/.
 
-## Status: the channel runs at three corners with its core drawn and extracted; open rows are listed
-The core is drawn: layout/ota.tcl and layout/caparray.tcl are Magic scripts that place the kit's
-device generators and route them by hand; each passes signoff's DRC and LVS and its block row in its
-own configuration (signoff/ota.toml, signoff/caparray.toml). Every channel bench simulates their
-C-only extractions with the bias and pseudores cells as schematics (transistors), from a true
-operating point (benches/include/op_*.ngs: every MIM unit's series resistor at 1 kOhm from a script
-generated from the simulated netlists, extracted ones included; node sets; a guard that refuses a
-transient fallback or a false state). Figures below: extracted core, from `make check`
-(`signoff run signoff/neuramp.toml`, run folders build/signoff/neuramp/spec/BENCH/CORNER) on this
-state; t_settle and the stability margins from `signoff sim signoff/neuramp.toml BENCH --corner C`
-after their benches' last changes; the trim figures from `signoff sim signoff/neuramp.toml trim
---corner tt,ss_cold,ff_hot` with its 20 ms noisy records (trim procedure complete). Trimmed figures at
-the words that the trim bench picked at that corner. Not met, or not built yet: signoff/pending (CI prints it). Crossings of the ranges (ss and ff
-at 0 and 70 C and 1.08 and 1.32 V, passives against transistors): doc/crossings.md.
+## Status: the channel meets every row at three corners, its core drawn and extracted
+`signoff run signoff/neuramp.toml` ends in SIGNOFF PASS (41 of 41 rows, 3 of 3 planted faults caught),
+as do signoff/ota.toml and signoff/caparray.toml. The core is drawn: layout/ota.tcl and
+layout/caparray.tcl are Magic scripts that place the kit's device generators and route them by hand;
+each passes signoff's DRC and LVS and its block row in its own configuration. Every channel bench
+simulates their C-only extractions with the bias and pseudores cells as schematics (transistors),
+from a true operating point (benches/include/op_*.ngs: every MIM unit's series resistor at 1 kOhm from
+a script generated from the simulated netlists, extracted ones included; node sets; a guard that
+refuses a transient fallback or a false state). Figures below: extracted core, from `.ci/run` on
+commit 539f16e in a fresh clone with an empty HOME (`signoff run signoff/neuramp.toml`, run folders
+build/signoff/neuramp/spec/BENCH/CORNER), trimmed figures at the words that the trim bench picked at
+that corner (20 ms noisy records, the complete trim procedure). Not met: signoff/pending (CI prints
+it): the stretch row NEF and design review R22's fH centring, both shown out of reach by three
+recorded attempts. Crossings of the ranges (ss and ff at 0 and 70 C and 1.08 and 1.32 V, passives
+against transistors): doc/crossings.md.
 
 | figure (row) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| gain at 1 kHz after trim, dB (45.85..46.15) | 45.939 | 45.930 | 45.945 | trim |
-| gain at the peak after trim, dB (45.85..46.15) | 46.002 | 45.992 | 46.007 | trim |
-| fH after trim, Hz (6750..8250) | 7418 | 7254 | 7528 | trim |
+| gain at 1 kHz after trim, dB (45.85..46.15) | 45.949 | 45.943 | 45.953 | trim |
+| gain at the peak after trim, dB (45.85..46.15) | 46.003 | 45.994 | 46.009 | trim |
+| fH after trim, Hz (6750..8250) | 7446 | 7268 | 7563 | trim |
 | trim words gcode / bcode | 10 / 6 | 10 / 12 | 10 / 1 | trim |
-| gain at mid codes, 1 kHz, dB | 46.211 | 46.147 | 46.236 | ac |
-| gain at codes 0 / 15, 1 kHz, dB | 46.618 / 45.868 | 46.550 / 45.808 | 46.646 / 45.891 | ac |
-| peak minus 1 kHz at fL 10 Hz, fH nearest 7.5 kHz, dB (<= 0.075) | 0.058 | 0.056 | 0.063 | ac |
+| gain at mid codes, 1 kHz, dB | 46.211 | 46.140 | 46.266 | ac |
+| gain at codes 0 / 15, 1 kHz, dB | 46.618 / 45.869 | 46.543 / 45.802 | 46.676 / 45.922 | ac |
+| peak minus 1 kHz at fL 10 Hz, fH nearest 7.5 kHz, dB (<= 0.075) | 0.046 | 0.044 | 0.058 | ac |
 | A0, OTA's pins in the probe run, fL 10 Hz, dB (>= 96) | 103.6 | 104.8 | 99.3 | ac |
-| lowest / highest fL, Hz (<= 1 / >= 200) | 0.229 / 495.4 | 0.102 / 363.7 | 0.518 / 449.2 | hpf |
-| OUT at rest minus VREF, worst over the pin, mV (<= 20) | 0.20 | 0.25 | 18.77 | hpf |
-| input noise 1 Hz..7.5 kHz, uVrms (<= 7) | 6.22 | 6.35 | 6.83 | noise |
-| whole channel, transient gain, dB (45.5..46.5 tt; 45..47) | 46.048 | 46.004 | 46.074 | channel |
-| THD at 0.5 Vpp, dB (<= -46) | -66.9 | -66.1 | -66.0 | channel |
-| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp, mV (<= 20) | 10.0 / 9.9 / 12.9 | 6.3 / 7.4 / 9.3 | 2.7 / 9.9 / 5.5 | channel |
-| supply power, uW (<= 24, tt) | 13.38 | 9.55 | 19.56 | channel |
-| phase margin, worst of 8 word and pin ends, deg (>= 60) | 81.7 | 82.1 | 83.4 | stability |
-| power-up to settled at 10 Hz, ms (<= 200) | 68 | 116 | 46 | settle |
-| PSRR at 1 kHz, dB (stretch, >= 60) | 63.9 | 62.1 | 65.8 | psrr |
-| pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 3.96 / 0.42 | 4.71 / 0.57 | 3.93 / 0.52 | pseudores |
-| pseudores floor g_min, pS (<= 0.95); held ratio (<= 3) | 0.40; 1.43 | 0.22; 1.32 | 0.87; 1.63 | pseudores |
+| lowest / highest fL, Hz (<= 1 / >= 200) | 0.231 / 495.6 | 0.102 / 372.5 | 0.476 / 449.1 | hpf |
+| OUT at rest minus VREF, worst over the pin, mV (<= 20) | 0.11 | 0.23 | 2.87 | hpf |
+| the same at 1.08 V, mV (<= 20) | 0.06 | 0.23 | 4.05 | hpf |
+| input noise 1 Hz..7.5 kHz, uVrms (<= 7) | 5.61 | 5.40 | 6.12 | noise |
+| whole channel, transient gain, dB (45.5..46.5 tt; 45..47) | 46.061 | 46.019 | 46.080 | channel |
+| THD at 0.5 Vpp, dB (<= -46) | -67.8 | -66.2 | -65.9 | channel |
+| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp, mV (<= 20) | 8.3 / 9.9 / 13.0 | 5.3 / 7.9 / 10.8 | 2.7 / 8.5 / 11.1 | channel |
+| supply power, uW (<= 24, tt) | 13.38 | 9.55 | 19.57 | channel |
+| phase margin, worst of 8 word and pin ends, deg (>= 60) | 81.6 | 82.0 | 83.3 | stability |
+| power-up to settled at 10 Hz, ms (<= 200) | 61 | 99 | 46 | settle |
+| PSRR at 1 kHz, dB (stretch, >= 60) | 63.9 | 62.0 | 65.8 | psrr |
+| NEF (stretch, < 5; out of reach, doc/notes/nef-stretch.md) | 8.33 | 7.85 | 9.17 | noise |
+| pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 5.22 / 0.51 | 6.32 / 0.71 | 6.88 / 0.50 | pseudores |
+| pseudores floor g_min, pS (<= 0.95); held ratio (<= 3) | 0.43; 1.42 | 0.15; 1.31 | 0.76; 1.62 | pseudores |
 | bias word ends, IB over nominal; largest step | 0.740 / 1.282; 4.88 % | same | same | biasword |
-| Verilog-A model's fH against the transistors', % (<= 5) | 0.81 | 0.86 | 0.91 | model |
+| Verilog-A model's fH against the transistors', % (<= 5) | 0.95 | 0.97 | 1.04 | model |
 
 Mismatch (ac at tt, 30 fixed-seed samples, extracted core, every sample from a true operating point):
-gain_sigma 0.0082 dB (row 0.3 dB); OUT at rest minus VREF 0.05 to 7.44 mV, worst sample 30 (row 20
-mV). The drawn core (signoff run on each configuration): ota 32960 um2, its open-loop gain alone (ota_ol)
-103.6 / 104.7 / 99.3 dB at tt / ss_cold / ff_hot (row 90 dB, doc/notes/ota-layout.md);
-caparray 74360 um2, gain at code 8 around an ideal amplifier 46.071 / 46.063 / 46.082 dB (row 45.81..46.11,
-doc/notes/caparray-layout.md). Layout pictures: doc/img/ota_layout.png, doc/img/caparray_layout.png
-(`make layout-png`). Design review status: doc/design_review.rst; design notes and each failure
-met, with its cause and fix: doc/notes/.
+gain_sigma 0.0081 dB (row 0.3 dB); OUT at rest minus VREF, worst sample 7.11 mV (sample 30; row 20
+mV). Planted faults, each caught: no_startup_release (inject_pct 229..380 %), bias_bit2_half (model
+fH error 6.7..7.7 %), bias_word_reversed (24.5..24.7 %). The drawn core (signoff run on each
+configuration): ota 32960 um2, its open-loop gain alone (ota_ol) 103.6 / 104.7 / 99.3 dB at tt /
+ss_cold / ff_hot (row 90 dB, doc/notes/ota-layout.md); caparray 74360 um2, gain at code 8 around an
+ideal amplifier 46.071 / 46.063 / 46.082 dB (row 45.81..46.11, doc/notes/caparray-layout.md). Layout
+pictures: doc/img/ota_layout.png, doc/img/caparray_layout.png (`make layout-png`). Design review
+status: doc/design_review.rst; design notes and each failure met, with its cause and fix: doc/notes/.
 
 ## Setting up and running
 Tools it needs: ngspice, xschem, Magic, KLayout, OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's

@@ -38,8 +38,9 @@ The pseudo-resistors pass at most a few tens of pA, so the input nodes of a chan
 discharged nodes take seconds to reach their operating point at a low fL.
 1. Ramp VDD (the settle bench ramps it in 100 us) with VCTRL at 0 V, the fast end.
 2. Hold VCTRL at 0 V until OUT has stayed within 20 mV of VREF for 10 ms (read at 1 ms steps).
-3. Ramp VCTRL to the wanted fL (1 ms); the channel is settled at fL = 10 Hz 68 / 116 / 46 ms after the
-   start of the supply ramp at tt / ss_cold / ff_hot (settle bench, extracted core; row 200 ms).
+3. Ramp VCTRL to the wanted fL (1 ms); the channel is settled at fL = 10 Hz 61 / 99 / 46 ms after the
+   start of the supply ramp at tt / ss_cold / ff_hot (settle bench, extracted core, the CI run below;
+   row 200 ms).
 
 ## Trim at wafer probe (the trim procedure, trim/; design review R6, R12, R17, R27, R32)
 1. Power up as above; set VCTRL for fL near 10 Hz.
@@ -65,7 +66,8 @@ It writes DIE_FOLDER/trim_codes.txt and trim_fit.log (every record's fit); on a 
 record it exits non-zero, names the record and writes nothing. Example records: tests/cases/.
 
 ## Figures
-Every figure below names its run: `make check` is `signoff run signoff/neuramp.toml` (run folders
+Every figure below comes from one run: `.ci/run` on commit 539f16e in a fresh clone with an empty
+HOME, 2026-12-23, whose `make check` is `signoff run signoff/neuramp.toml` (SIGNOFF PASS; run folders
 build/signoff/neuramp/spec/BENCH/CORNER), with the core (ota and caparray) simulated as its C-only
 extracted layout and the bias and pseudores cells as schematics ("extracted core"). Corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot (ff, 1.32 V, 70 C, passives bcs).
@@ -73,28 +75,29 @@ Margin: to the nearer limit, at the worst corner.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | margin | source, run |
 |---|---|---|---|---|---|---|
-| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.939 | 45.930 | 45.945 | 0.080 dB | extracted core, trim (signoff sim) |
-| gain at the peak after trim, dB | 45.85..46.15 | 46.002 | 45.992 | 46.007 | 0.142 dB | extracted core, trim (signoff sim) |
-| upper cutoff after trim, Hz | 6750..8250 | 7418 | 7254 | 7528 | 504 Hz | extracted core, trim (signoff sim) |
-| lowest lower cutoff, Hz | <= 1 | 0.229 | 0.102 | 0.518 | 0.48 Hz | extracted core, hpf |
-| highest lower cutoff, Hz | >= 200 | 495.4 | 363.7 | 449.2 | 164 Hz | extracted core, hpf |
-| input noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 6.22 | 6.35 | 6.83 | 0.17 uVrms | extracted core, noise (.noise) |
-| THD, 1 kHz, 0.5 Vpp into 2 pF, fL 10 Hz, dB | <= -46 | -66.9 | -66.1 | -66.0 | 20 dB | extracted core, channel (transient) |
-| gain sigma before trim, dB | <= 0.3 | 0.0082 | | | 0.29 dB | extracted core, ac, 30 fixed-seed samples at tt |
-| supply power, uW | <= 24 (tt) | 13.38 | 9.55 | 19.56 | 10.6 uW | extracted core, channel |
-| whole channel at mid codes, dB | 45.5..46.5 (tt); 45..47 | 46.048 | 46.004 | 46.074 | 0.45 dB | extracted core, channel (transient) |
-| phase margin, worst of 8 word and pin ends, deg | >= 60 | 81.7 | 82.1 | 83.4 | 21.7 deg | extracted core, stability |
-| bias start-up, us | <= 200 | | 1.98 (worst) | | 198 us | extracted core, startup |
-| model's fH against the transistors', % | <= 5 | 0.81 | 0.86 | 0.91 | 4.1 % | model bench (model against extracted core) |
-| noise efficiency factor (stretch) | < 5 | 9.24 | 9.23 | 10.23 | missed | extracted core, noise |
-| supply rejection at 1 kHz, dB (stretch) | > 60 | 63.9 | 62.1 | 65.8 | 2.1 dB | extracted core, psrr |
+| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.949 | 45.943 | 45.953 | 0.093 dB | extracted core, trim |
+| gain at the peak after trim, dB | 45.85..46.15 | 46.003 | 45.994 | 46.009 | 0.141 dB | extracted core, trim |
+| upper cutoff after trim, Hz | 6750..8250 | 7446 | 7268 | 7563 | 518 Hz | extracted core, trim |
+| lowest lower cutoff, Hz | <= 1 | 0.231 | 0.102 | 0.476 | 0.52 Hz | extracted core, hpf |
+| highest lower cutoff, Hz | >= 200 | 495.6 | 372.5 | 449.1 | 172 Hz | extracted core, hpf |
+| input noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 5.61 | 5.40 | 6.12 | 0.88 uVrms | extracted core, noise (.noise) |
+| THD, 1 kHz, 0.5 Vpp into 2 pF, fL 10 Hz, dB | <= -46 | -67.8 | -66.2 | -65.9 | 19.9 dB | extracted core, channel (transient) |
+| gain sigma before trim, dB | <= 0.3 | 0.0081 | | | 0.29 dB | extracted core, ac, 30 fixed-seed samples at tt |
+| supply power, uW | <= 24 (tt) | 13.38 | 9.55 | 19.57 | 10.6 uW | extracted core, channel |
+| whole channel at mid codes, dB | 45.5..46.5 (tt); 45..47 | 46.061 | 46.019 | 46.080 | 0.44 dB | extracted core, channel (transient) |
+| phase margin, worst of 8 word and pin ends, deg | >= 60 | 81.6 | 82.0 | 83.3 | 21.6 deg | extracted core, stability |
+| bias start-up, us | <= 200 | 1.51 | 1.98 | 1.29 | 198 us | extracted core, startup (1 us ramp) |
+| model's fH against the transistors', % | <= 5 | 0.95 | 0.97 | 1.04 | 4.0 % | model bench (model against extracted core) |
+| noise efficiency factor (stretch) | < 5 | 8.33 | 7.85 | 9.17 | missed (out of reach, doc/notes/nef-stretch.md) | extracted core, noise |
+| supply rejection at 1 kHz, dB (stretch) | > 60 | 63.9 | 62.0 | 65.8 | 2.0 dB | extracted core, psrr |
 
 Project rows (design review), same run: A0 103.6 / 104.8 / 99.3 dB (>= 96); peak minus 1 kHz at fL
-10 Hz 0.058 / 0.056 / 0.063 dB (<= 0.075); OUT at rest, worst over VCTRL, 0.20 / 0.25 / 18.77 mV
-(<= 20; at ff, 70 C and 1.08 V 20.96 mV, open: signoff/pending); OUT's mean shift under a 0.5 Vpp
-signal 12.9 / 9.3 / 5.5 mV (<= 20); OUT at rest over the 30 mismatch samples, worst 7.44 mV (<= 20).
-Crossings of the ranges (ss/ff at 0 and 70 C, 1.08 and 1.32 V, passives against transistors):
-doc/crossings.md.
+10 Hz 0.046 / 0.044 / 0.058 dB (<= 0.075); OUT at rest, worst over VCTRL, 0.11 / 0.23 / 2.87 mV, and
+at 1.08 V 0.06 / 0.23 / 4.05 mV (<= 20; ff at 70 C and 1.08 V read 20.96 mV before the pseudores
+cells' isolbox ring was held at M's potential, doc/notes/out-dc-rest-ff-hot.md); OUT's mean shift
+under a 0.5 Vpp signal 13.0 / 10.8 / 11.1 mV (<= 20); OUT at rest over the 30 mismatch samples, worst
+7.11 mV (<= 20); power-up to settled at the 10 Hz point 61 / 99 / 46 ms (<= 200). Crossings of the
+ranges (ss/ff at 0 and 70 C, 1.08 and 1.32 V, passives against transistors): doc/crossings.md.
 
 ## Behavioural model (model/neuramp.va)
 For the SoC's own simulations: Verilog-A, continuous time, compiled by OpenVAF (`make model` writes
@@ -104,9 +107,9 @@ with each parameter's source beside it, open the file: H(s) = A(GT) (s/wL)/(1 + 
 fH following the attenuator and the bias current (R10), fL exponential in VCTRL, input-referred
 white, 1/f and 1/f^2 noise, soft output limits at 0.25 and 0.75 V, supply current following the
 bias word. Defaults are the tt figures; the model bench (model/bench.py, in CI) sets them from the
-transistors at each corner and compares: fH within 0.81 / 0.86 / 0.91 % of the transistors' at
+transistors at each corner and compares: fH within 0.95 / 0.97 / 1.04 % of the transistors' at
 tt / ss_cold / ff_hot over the trimmed codes and both ends of both words (row 5 %), gain within
-0.005 dB. The model is silent in transient (ngspice): add noise to a record by hand.
+0.006 dB (the CI run above). The model is silent in transient (ngspice): add noise to a record by hand.
 Trim yield on model dies (`make trim-yield`): doc/trim-yield.md.
 
 ## Curves
@@ -129,7 +132,10 @@ went from 10 x 10 to 30 x 30 um (doc/notes/nef-stretch.md).
 ## Layout
 The core is drawn (Magic scripts layout/ota.tcl and layout/caparray.tcl, the kit's device
 generators): ota 32960 um2, caparray 74360 um2; each passes the kit's DRC and netgen LVS
-(signoff/ota.toml, signoff/caparray.toml). The bias and pseudores cells are not drawn yet.
+(signoff/ota.toml, signoff/caparray.toml). The bias and pseudores cells are not drawn yet: the
+pseudores cell's isolbox p-well, once drawn around two 0.3/40 um devices, is larger than the 10 x 5
+um instanced in the schematic, and its junction then larger; its ring sits at M's own potential, so
+this shows in OUT at rest far less than it did with the ring on G.
 
 ![ota layout](img/ota_layout.png)
 

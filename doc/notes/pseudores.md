@@ -5,10 +5,15 @@
 drive has a reference of its own. Internal nodes M (middle) and G (gate) kept, G above M.
 
 ## How it works
-- Core: M1 (A-M), M2 (M-B), sg13_hv_nmos 0.3/40 um, bodies on M in a 5 x 10 um isolbox whose n-ring
-  is on G (not VDD). Gates on G = M + VSG(MF), MF an HV PMOS follower 20/2 um (gate M, well and
-  source G) fed with IF by PF. G and the isolbox's n-ring follow M, so the well's capacitance and
-  MF's gate-source capacitance are not on M (R19).
+- Core: M1 (A-M), M2 (M-B), sg13_hv_nmos 0.3/40 um, bodies on M in a 5 x 10 um isolbox. Gates on
+  G = M + VSG(MF), MF an HV PMOS follower (four 5/2 um units, gate M, well and source G, drain into
+  NDF) fed by PF. The isolbox's n-ring is on RING = G - VSG(MW), MW a fifth unit of MF in the same
+  well whose current, a quarter of MF's, NDF and MXW mirror from MF's own drain: RING sits at M's
+  potential (no leak across the p-well junction) and follows M with G, so the well's capacitance
+  and MF's gate-source capacitance are not on M (R19). Until this change the ring was on G, 79 mV
+  above M at the floor at ff_hot, and the junction's leak set OUT at rest there
+  (doc/notes/out-dc-rest-ff-hot.md). Several figures in this note are of earlier cuts of the cell;
+  the benches' figures of the cell as it stands are in README.md.
 - CA1, CA2 (A-M) and CB1, CB2 (B-M): four cap_cmim units of the caparray's own size (7.02 x 7.015 um,
   73.9 fF), each its own instance. M follows the mean of A and B at 1 kHz (99% of the mean swing,
   tt), so the halves see equal and opposite swings and the cell does not rectify. In series they put
@@ -19,8 +24,8 @@ drive has a reference of its own. Internal nodes M (middle) and G (gate) kept, G
   GR is compared with ICTL at node D; MX and the mirror PD/PF/PFR set IF until MR passes ICTL. M1 then
   has the VGS at which it passes about ICTL/300, so in weak inversion the cell's G is proportional to
   ICTL/UT, whatever the thresholds, the follower's VSG and the ends' level (0.63 nA in MR for 19 pS at
-  tt; M1 is 40 um long against MR's 4 um, so the factor is not exactly 1/(600 UT)). CD (150 fF
-  on D) is the servo's dominant pole. IF is a mirror output: G does not move with the signal (R21).
+  tt; M1 is 40 um long against MR's 4 um, so the factor is not exactly 1/(600 UT)). CD (30 x 30 um, 1.35 pF
+  on D; 150 fF in the first cuts, where the servo peaked near 1 kHz) is the servo's dominant pole. IF is a mirror output: G does not move with the signal (R21).
 - Control (R20): N0 (LV NMOS 10/10 um at VGS = 0, about 2 nA) into the HV diode NL gives VL (about
   0.41 V at tt), a threshold difference that moves under 25 mV over 0..70 C. NY (LV NMOS 0.15/150 um,
   gate at VL, near its zero-temperature-coefficient point) sets IY (about 13 nA at tt); MFV and MS form
