@@ -58,13 +58,13 @@ C {devices/lab_pin.sym} 1820 280 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l27 sig_type=std_logic lab=GR}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {MR 9/4 um = 300 x M1 in W/L: replica; at VGS = GR it must pass ICTL, so M1 passes about ICTL/300 and a half conducts about ICTL/(300 UT) (0.63 nA for 19 pS at tt: L 4 against 40 um, so not exactly)} 1860 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 250 0 0 {name=MX l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 250 0 0 {name=MX l=10u w=0.3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2720 220 0 0 {name=l29 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 2720 280 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2680 250 0 0 {name=l31 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 2720 250 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {MX 0.3/10 um: servo gain stage, carries IF; D up -> more IF -> GR up -> MR takes more -> D down} 2760 210 0 0 0.2 0.2 {}
+T {MX 0.3/10 um, m = 4: servo gain stage, carries IF (m = 1 started the servo late at ss 0 C, E still near VDD 1.1 ms after power-up while RING sat under M, and the settle bench stopped at the crossing x_ss_passives_bcs on a time step too small at the isolbox; m = 4: 71 ms there, doc/notes/out-dc-rest-ff-hot.md); D up -> more IF -> GR up -> MR takes more -> D down} 2760 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=PD l=10u w=0.3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=VDD}

@@ -58,6 +58,16 @@ MIM unit's series resistor at 1 kOhm; bias and pseudores as schematics, ota and 
   (the input noise bump near 1 kHz noted in the datasheet); the cell alone read 9.80 (ring on G), 8.24
   (this design) uVrms at A at tt, 13.63 and 10.46 at ss_cold.
 
+- The crossings (make crossings, then the settle bench at each crossing, benches/crossings.toml) on
+  that design: every row met, but the settle bench at x_ss_passives_bcs stopped at 1.11 ms on a time
+  step too small at RF1's isolbox: at ss and 0 C the servo starts late (E still near VDD for about
+  1.1 ms after power-up, PF off, MF at fA) and RING sat 0.1 to 0.17 V under M. MX at four units
+  (0.3/10 um, m = 4) starts the servo sooner: the settle bench then passed at all nine crossings and
+  at tt / ss_cold / ff_hot (71 ms at x_ss_passives_bcs, 42 / 82 / 28 ms at the three corners);
+  g_max rises to 1.63 / 1.06 / 1.57 nS (the top end of the pin), g_min at ff_hot to 0.85 pS (row
+  0.95), the noise at ff_hot 6.13 uVrms. Kept. Other variants that also passed both settle runs
+  (CD 20 x 20 um; NDF and MXW of 0.5/10 um) were not run further.
+
 Power-up: OUTS and TAP kick M up through the cell's capacitors faster than MF lifts G, so RING sits
 under M for some us while MF carries little; the startup bench prints the largest such forward bias
 (ring_fwd_max_mv, about 0.2 V, no row).
