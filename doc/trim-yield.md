@@ -7,11 +7,11 @@ signoff/neuramp.toml model --samples 0` at the corner named (tester: --at temp=2
 
 | run | a_mid | fh_mid (Hz) | fl_ref (Hz) |
 |---|---|---|---|
-| tt | 202.25 | 7870 | 10.02 |
-| ss_tester | 202.09 | 6468 | 9.55 |
-| ss_own | 202.15 | 6308 | 9.83 |
-| ff_tester | 202.44 | 9785 | 10.29 |
-| ff_own | 202.32 | 9808 | 9.74 |
+| tt | 202.45 | 7895 | 10.13 |
+| ss_tester | 202.32 | 6494 | 9.64 |
+| ss_own | 202.46 | 6326 | 9.93 |
+| ff_tester | 202.64 | 9797 | 10.41 |
+| ff_own | 202.47 | 9832 | 9.85 |
 
 Dies: process uniform between ss and ff through tt (the corners' parameters interpolated),
 1 kHz gain mismatch sigma 0.0082 dB (ac bench gain_sigma row), no fH mismatch (not
@@ -29,7 +29,7 @@ procedure as it stands in this tree (trim.neuramp_trim: trim, fit_two_tones, Rec
 |---|---|---|
 | gain_1k_db | 45.93 | 46 |
 | gain_peak_db | 46 | 46.07 |
-| fh_hz | 7212 | 7667 |
+| fh_hz | 7233 | 7674 |
 
 Failures:
 
@@ -42,9 +42,9 @@ Failures:
 
 | figure after trim | min | max |
 |---|---|---|
-| gain_1k_db | 45.94 | 45.99 |
-| gain_peak_db | 46.01 | 46.06 |
-| fh_hz | 7245 | 7660 |
+| gain_1k_db | 45.94 | 46 |
+| gain_peak_db | 46 | 46.06 |
+| fh_hz | 7253 | 7680 |
 
 Failures:
 
