@@ -29,7 +29,7 @@ simulates their C-only extractions with the bias and pseudores cells as schemati
 from a true operating point (benches/include/op_*.ngs: every MIM unit's series resistor at 1 kOhm from
 a script generated from the simulated netlists, extracted ones included; node sets; a guard that
 refuses a transient fallback or a false state). Figures below: extracted core, from `.ci/run` on
-commit 539f16e in a fresh clone with an empty HOME (`signoff run signoff/neuramp.toml`, run folders
+commit b48ad4c in a fresh clone with an empty HOME (`signoff run signoff/neuramp.toml`, run folders
 build/signoff/neuramp/spec/BENCH/CORNER), trimmed figures at the words that the trim bench picked at
 that corner (20 ms noisy records, the complete trim procedure). Not met: signoff/pending (CI prints
 it): the stretch row NEF and design review R22's fH centring, both shown out of reach by three
@@ -38,33 +38,33 @@ against transistors): doc/crossings.md.
 
 | figure (row) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| gain at 1 kHz after trim, dB (45.85..46.15) | 45.949 | 45.943 | 45.953 | trim |
+| gain at 1 kHz after trim, dB (45.85..46.15) | 45.948 | 45.943 | 45.953 | trim |
 | gain at the peak after trim, dB (45.85..46.15) | 46.003 | 45.994 | 46.009 | trim |
 | fH after trim, Hz (6750..8250) | 7446 | 7268 | 7563 | trim |
 | trim words gcode / bcode | 10 / 6 | 10 / 12 | 10 / 1 | trim |
-| gain at mid codes, 1 kHz, dB | 46.211 | 46.140 | 46.266 | ac |
-| gain at codes 0 / 15, 1 kHz, dB | 46.618 / 45.869 | 46.543 / 45.802 | 46.676 / 45.922 | ac |
+| gain at mid codes, 1 kHz, dB | 46.212 | 46.140 | 46.265 | ac |
+| gain at codes 0 / 15, 1 kHz, dB | 46.619 / 45.870 | 46.543 / 45.802 | 46.675 / 45.921 | ac |
 | peak minus 1 kHz at fL 10 Hz, fH nearest 7.5 kHz, dB (<= 0.075) | 0.046 | 0.044 | 0.058 | ac |
 | A0, OTA's pins in the probe run, fL 10 Hz, dB (>= 96) | 103.6 | 104.8 | 99.3 | ac |
-| lowest / highest fL, Hz (<= 1 / >= 200) | 0.231 / 495.6 | 0.102 / 372.5 | 0.476 / 449.1 | hpf |
-| OUT at rest minus VREF, worst over the pin, mV (<= 20) | 0.11 | 0.23 | 2.87 | hpf |
-| the same at 1.08 V, mV (<= 20) | 0.06 | 0.23 | 4.05 | hpf |
-| input noise 1 Hz..7.5 kHz, uVrms (<= 7) | 5.61 | 5.40 | 6.12 | noise |
+| lowest / highest fL, Hz (<= 1 / >= 200) | 0.240 / 492.9 | 0.106 / 370.7 | 0.498 / 583.3 | hpf |
+| OUT at rest minus VREF, worst over the pin, mV (<= 20) | 0.10 | 0.15 | 2.54 | hpf |
+| the same at 1.08 V, mV (<= 20) | 0.08 | 0.15 | 3.64 | hpf |
+| input noise 1 Hz..7.5 kHz, uVrms (<= 7) | 5.61 | 5.40 | 6.13 | noise |
 | whole channel, transient gain, dB (45.5..46.5 tt; 45..47) | 46.061 | 46.019 | 46.080 | channel |
-| THD at 0.5 Vpp, dB (<= -46) | -67.8 | -66.2 | -65.9 | channel |
-| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp, mV (<= 20) | 8.3 / 9.9 / 13.0 | 5.3 / 7.9 / 10.8 | 2.7 / 8.5 / 11.1 | channel |
-| supply power, uW (<= 24, tt) | 13.38 | 9.55 | 19.57 | channel |
-| phase margin, worst of 8 word and pin ends, deg (>= 60) | 81.6 | 82.0 | 83.3 | stability |
-| power-up to settled at 10 Hz, ms (<= 200) | 61 | 99 | 46 | settle |
+| THD at 0.5 Vpp, dB (<= -46) | -67.7 | -66.2 | -66.3 | channel |
+| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp, mV (<= 20) | 8.2 / 10.1 / 14.5 | 5.6 / 7.6 / 11.5 | 2.6 / 4.4 / 6.2 | channel |
+| supply power, uW (<= 24, tt) | 13.38 | 9.55 | 19.56 | channel |
+| phase margin, worst of 8 word and pin ends, deg (>= 60) | 77.8 | 80.6 | 78.9 | stability |
+| power-up to settled at 10 Hz, ms (<= 200) | 42 | 82 | 28 | settle |
 | PSRR at 1 kHz, dB (stretch, >= 60) | 63.9 | 62.0 | 65.8 | psrr |
-| NEF (stretch, < 5; out of reach, doc/notes/nef-stretch.md) | 8.33 | 7.85 | 9.17 | noise |
-| pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 5.22 / 0.51 | 6.32 / 0.71 | 6.88 / 0.50 | pseudores |
-| pseudores floor g_min, pS (<= 0.95); held ratio (<= 3) | 0.43; 1.42 | 0.15; 1.31 | 0.76; 1.62 | pseudores |
+| NEF (stretch, < 5; out of reach, doc/notes/nef-stretch.md) | 8.33 | 7.85 | 9.19 | noise |
+| pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 5.21 / 0.50 | 6.33 / 0.71 | 6.88 / 0.50 | pseudores |
+| pseudores floor g_min, pS (<= 0.95); held ratio (<= 3) | 0.53; 1.42 | 0.29; 1.31 | 0.85; 1.64 | pseudores |
 | bias word ends, IB over nominal; largest step | 0.740 / 1.282; 4.88 % | same | same | biasword |
 | Verilog-A model's fH against the transistors', % (<= 5) | 0.95 | 0.97 | 1.04 | model |
 
 Mismatch (ac at tt, 30 fixed-seed samples, extracted core, every sample from a true operating point):
-gain_sigma 0.0081 dB (row 0.3 dB); OUT at rest minus VREF, worst sample 7.11 mV (sample 30; row 20
+gain_sigma 0.0081 dB (row 0.3 dB); OUT at rest minus VREF, worst sample 7.07 mV (sample 30; row 20
 mV). Planted faults, each caught: no_startup_release (inject_pct 229..380 %), bias_bit2_half (model
 fH error 6.7..7.7 %), bias_word_reversed (24.5..24.7 %). The drawn core (signoff run on each
 configuration): ota 32960 um2, its open-loop gain alone (ota_ol) 103.6 / 104.7 / 99.3 dB at tt /

@@ -38,7 +38,7 @@ The pseudo-resistors pass at most a few tens of pA, so the input nodes of a chan
 discharged nodes take seconds to reach their operating point at a low fL.
 1. Ramp VDD (the settle bench ramps it in 100 us) with VCTRL at 0 V, the fast end.
 2. Hold VCTRL at 0 V until OUT has stayed within 20 mV of VREF for 10 ms (read at 1 ms steps).
-3. Ramp VCTRL to the wanted fL (1 ms); the channel is settled at fL = 10 Hz 61 / 99 / 46 ms after the
+3. Ramp VCTRL to the wanted fL (1 ms); the channel is settled at fL = 10 Hz 42 / 82 / 28 ms after the
    start of the supply ramp at tt / ss_cold / ff_hot (settle bench, extracted core, the CI run below;
    row 200 ms).
 
@@ -66,7 +66,7 @@ It writes DIE_FOLDER/trim_codes.txt and trim_fit.log (every record's fit); on a 
 record it exits non-zero, names the record and writes nothing. Example records: tests/cases/.
 
 ## Figures
-Every figure below comes from one run: `.ci/run` on commit 539f16e in a fresh clone with an empty
+Every figure below comes from one run: `.ci/run` on commit b48ad4c in a fresh clone with an empty
 HOME, 2026-12-23, whose `make check` is `signoff run signoff/neuramp.toml` (SIGNOFF PASS; run folders
 build/signoff/neuramp/spec/BENCH/CORNER), with the core (ota and caparray) simulated as its C-only
 extracted layout and the bias and pseudores cells as schematics ("extracted core"). Corners: tt
@@ -75,28 +75,28 @@ Margin: to the nearer limit, at the worst corner.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | margin | source, run |
 |---|---|---|---|---|---|---|
-| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.949 | 45.943 | 45.953 | 0.093 dB | extracted core, trim |
+| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.948 | 45.943 | 45.953 | 0.093 dB | extracted core, trim |
 | gain at the peak after trim, dB | 45.85..46.15 | 46.003 | 45.994 | 46.009 | 0.141 dB | extracted core, trim |
 | upper cutoff after trim, Hz | 6750..8250 | 7446 | 7268 | 7563 | 518 Hz | extracted core, trim |
-| lowest lower cutoff, Hz | <= 1 | 0.231 | 0.102 | 0.476 | 0.52 Hz | extracted core, hpf |
-| highest lower cutoff, Hz | >= 200 | 495.6 | 372.5 | 449.1 | 172 Hz | extracted core, hpf |
-| input noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 5.61 | 5.40 | 6.12 | 0.88 uVrms | extracted core, noise (.noise) |
-| THD, 1 kHz, 0.5 Vpp into 2 pF, fL 10 Hz, dB | <= -46 | -67.8 | -66.2 | -65.9 | 19.9 dB | extracted core, channel (transient) |
+| lowest lower cutoff, Hz | <= 1 | 0.240 | 0.106 | 0.498 | 0.50 Hz | extracted core, hpf |
+| highest lower cutoff, Hz | >= 200 | 492.9 | 370.7 | 583.3 | 171 Hz | extracted core, hpf |
+| input noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 5.61 | 5.40 | 6.13 | 0.87 uVrms | extracted core, noise (.noise) |
+| THD, 1 kHz, 0.5 Vpp into 2 pF, fL 10 Hz, dB | <= -46 | -67.7 | -66.2 | -66.3 | 20.2 dB | extracted core, channel (transient) |
 | gain sigma before trim, dB | <= 0.3 | 0.0081 | | | 0.29 dB | extracted core, ac, 30 fixed-seed samples at tt |
-| supply power, uW | <= 24 (tt) | 13.38 | 9.55 | 19.57 | 10.6 uW | extracted core, channel |
+| supply power, uW | <= 24 (tt) | 13.38 | 9.55 | 19.56 | 10.6 uW | extracted core, channel |
 | whole channel at mid codes, dB | 45.5..46.5 (tt); 45..47 | 46.061 | 46.019 | 46.080 | 0.44 dB | extracted core, channel (transient) |
-| phase margin, worst of 8 word and pin ends, deg | >= 60 | 81.6 | 82.0 | 83.3 | 21.6 deg | extracted core, stability |
+| phase margin, worst of 8 word and pin ends, deg | >= 60 | 77.8 | 80.6 | 78.9 | 17.8 deg | extracted core, stability |
 | bias start-up, us | <= 200 | 1.51 | 1.98 | 1.29 | 198 us | extracted core, startup (1 us ramp) |
 | model's fH against the transistors', % | <= 5 | 0.95 | 0.97 | 1.04 | 4.0 % | model bench (model against extracted core) |
-| noise efficiency factor (stretch) | < 5 | 8.33 | 7.85 | 9.17 | missed (out of reach, doc/notes/nef-stretch.md) | extracted core, noise |
+| noise efficiency factor (stretch) | < 5 | 8.33 | 7.85 | 9.19 | missed (out of reach, doc/notes/nef-stretch.md) | extracted core, noise |
 | supply rejection at 1 kHz, dB (stretch) | > 60 | 63.9 | 62.0 | 65.8 | 2.0 dB | extracted core, psrr |
 
 Project rows (design review), same run: A0 103.6 / 104.8 / 99.3 dB (>= 96); peak minus 1 kHz at fL
-10 Hz 0.046 / 0.044 / 0.058 dB (<= 0.075); OUT at rest, worst over VCTRL, 0.11 / 0.23 / 2.87 mV, and
-at 1.08 V 0.06 / 0.23 / 4.05 mV (<= 20; ff at 70 C and 1.08 V read 20.96 mV before the pseudores
+10 Hz 0.046 / 0.044 / 0.058 dB (<= 0.075); OUT at rest, worst over VCTRL, 0.10 / 0.15 / 2.54 mV, and
+at 1.08 V 0.08 / 0.15 / 3.64 mV (<= 20; ff at 70 C and 1.08 V read 20.96 mV before the pseudores
 cells' isolbox ring was held at M's potential, doc/notes/out-dc-rest-ff-hot.md); OUT's mean shift
-under a 0.5 Vpp signal 13.0 / 10.8 / 11.1 mV (<= 20); OUT at rest over the 30 mismatch samples, worst
-7.11 mV (<= 20); power-up to settled at the 10 Hz point 61 / 99 / 46 ms (<= 200). Crossings of the
+under a 0.5 Vpp signal 14.5 / 11.5 / 6.2 mV (<= 20); OUT at rest over the 30 mismatch samples, worst
+7.07 mV (<= 20); power-up to settled at the 10 Hz point 42 / 82 / 28 ms (<= 200). Crossings of the
 ranges (ss/ff at 0 and 70 C, 1.08 and 1.32 V, passives against transistors): doc/crossings.md.
 
 ## Behavioural model (model/neuramp.va)

@@ -10,7 +10,8 @@ fL = 1 Hz (the noise row's conditions) and Itot the channel's supply current at 
 | run | vni_uvrms | nef |
 |---|---|---|
 | before (servo compensation CD 10 x 10 um), tt / ss_cold / ff_hot | 6.22 / 6.35 / 6.83 | 9.24 / 9.23 / 10.23 |
-| CD 30 x 30 um (kept), tt / ss_cold / ff_hot | 5.61 / 5.40 / 6.11 | 8.33 / 7.85 / 9.16 |
+| CD 30 x 30 um (kept; signoff sim noise at each corner), tt / ss_cold / ff_hot | 5.61 / 5.40 / 6.11 | 8.33 / 7.85 / 9.16 |
+| the design as landed (MX at four units as well; .ci/run on b48ad4c), tt / ss_cold / ff_hot | 5.61 / 5.40 / 6.13 | 8.33 / 7.85 / 9.19 |
 | attempt 3 on top (bias core at half current, not kept), tt | 5.61 | 8.14 |
 
 ## Attempts
