@@ -8,6 +8,37 @@ benches/crossings.toml, which includes signoff/neuramp.toml: it has the same cel
 as CI, and adds only corners. Every figure below is schematic, from `signoff sim benches/crossings.toml
 BENCH --corner X --samples 0 -j 1` (no mismatch, one run per crossing and bench).
 
+## The third run (extracted core, the pseudores cell's ring held at M)
+
+`make crossings CROSS_JOBS=4` at commit f73fe96 on main (circuits as at b48ad4c, the commit of the
+last `.ci/run`), 2026-12-23, 08:39 to 08:54 UTC: 46 runs, all met. Alongside it, the startup and
+settle benches at each crossing, which the target does not run (`signoff sim -j 1 --out
+/tmp/xsu/C/BENCH benches/crossings.toml BENCH --corner C --samples 0`, three crossings at a time): 18
+runs, all met. ota and caparray as their C-only extracted layouts, bias and pseudores as schematics.
+Since the second run the pseudores cell changed: its isolbox's n-ring on RING, held at M's potential
+by a unit of MF and a quarter-current mirror of MF's drain (NDF, MXW), its servo's compensation CD
+30 x 30 um and MX four units (doc/notes/out-dc-rest-ff-hot.md, doc/notes/nef-stretch.md).
+
+| crossing | a0 dB (>= 96) | peak - 1k dB (<= 0.075) | fL lowest / highest Hz (<= 1 / >= 200) | OUT at rest, worst, mV (<= 20) | PM worst deg (>= 60) | g_min pS (<= 0.95) | g_held | RF2 offset mV | IB code 0 / 15 rel | start-up us (<= 200); ring forward mV | t_settle ms (<= 200) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| x_ss_0c_108 | 104.76 | 0.044 | 0.106 / 370.7 | 0.15 | 80.6 | 0.29 | 1.31 | 6.33 | 0.740 / 1.282 | 1.98; 179 | 82 |
+| x_ff_70c_108 | 98.59 | 0.054 | 0.430 / 544.2 | 3.64 | 80.5 | 0.83 | 1.64 | 6.89 | 0.740 / 1.282 | 1.37; 198 | 33 |
+| x_ff_0c_132 | 102.64 | 0.043 | 0.465 / 593.5 | 0.05 | 78.2 | 0.66 | 1.64 | 5.75 | 0.740 / 1.282 | 1.26; 216 | 37 |
+| x_ss_70c_132 | 104.21 | 0.059 | 0.139 / 382.0 | 12.79 | 76.8 | 0.28 | 1.31 | 6.03 | 0.740 / 1.282 | 1.66; 214 | 41 |
+| x_ff_passives_wcs | 99.60 | 0.062 | 0.405 / 403.6 | 3.63 | 77.9 | 0.85 | 1.64 | 6.20 | 0.740 / 1.282 | 1.50; 221 | 31 |
+| x_ss_passives_bcs | 104.47 | 0.038 | 0.130 / 605.2 | 0.18 | 81.2 | 0.29 | 1.31 | 7.09 | 0.740 / 1.282 | 1.77; 175 | 71 |
+| x_ss_70c_108 | 102.73 | 0.060 | 0.131 / 364.9 | 12.79 | 79.7 | 0.22 | 1.31 | 6.03 | 0.740 / 1.282 | 1.85; 191 | 54 |
+| x_ss_0c_132 | 106.20 | 0.046 | 0.112 / 387.3 | 0.17 | 75.3 | 0.22 | 1.31 | 6.31 | 0.740 / 1.282 | 1.62; 205 | 49 |
+| x_ff_0c_108 | 101.93 | 0.045 | 0.434 / 560.7 | 0.05 | 80.4 | 0.69 | 1.64 | 5.75 | 0.740 / 1.282 | 1.44; 186 | 47 |
+
+The crossing that the second run missed, OUT at rest at ff, 70 C and 1.08 V, reads 3.64 mV (20.96
+before). At ss and 70 C OUT at rest still reads 12.79 mV (14.74 and 15.67 before): met, and the leak
+that is left there was not traced. The ring's forward bias at power-up stays under 222 mV at every
+crossing. An earlier cut of the cell (MX one unit) stopped the settle bench at x_ss_passives_bcs on a
+time step too small at an isolbox diode; that case is why MX has four units. Not rerun in this run:
+the R12 table below (from the second run's hpf grids), noise, channel, psrr and trim at the
+crossings.
+
 ## The second run (extracted core, after the mends)
 
 `make crossings CROSS_JOBS=4` at commit 5b5407d on main, 2026-12-23, 02:58 to 03:16 UTC: 46 runs plus
