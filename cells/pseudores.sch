@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1820 970 0 0 {name=l73 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 1820 1030 0 0 {name=l74 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l75 sig_type=std_logic lab=L}
 C {devices/lab_pin.sym} 1820 1000 0 0 {name=l76 sig_type=std_logic lab=T}
-T {PFL 0.3/340 um, gate at VL: floor current whatever VCTRL, about 6 pA at tt; sets g_min at ff_hot between two rows: OUT at rest (leakage into the ends over g_min, with the ring then on G: 23.5 mV with 0.3/420, 16.6 mV with 0.3/300; 3.3 mV at 1.08 V with the ring on RING) and g_min <= 0.95 pS (1.03 pS with 0.3/300, 0.956 pS with 0.3/330; doc/notes/out-dc-rest-ff-hot.md), 20x above the leakage on D at ff 70 C (0.3/5000 lets the servo rail, G to VSS); 0.3/170 gave fL 1.0 Hz at ff_hot} 1860 960 0 0 0.2 0.2 {}
+T {PFL 0.3/340 um, gate at VL: floor current whatever VCTRL, about 6 pA at tt; sets g_min at ff_hot between two rows: OUT at rest (leakage into the ends over g_min, with the ring then on G: 23.5 mV with 0.3/420, 16.6 mV with 0.3/300; 3.6 mV at 1.08 V with the ring on RING, .ci/run on b48ad4c) and g_min <= 0.95 pS (1.03 pS with 0.3/300, 0.956 pS with 0.3/330; doc/notes/out-dc-rest-ff-hot.md), 20x above the leakage on D at ff 70 C (0.3/5000 lets the servo rail, G to VSS); 0.3/170 gave fL 1.0 Hz at ff_hot} 1860 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 0 1400 0 0 {name=D1 model=isolbox l=5u w=10u spiceprefix=X}
 C {devices/lab_pin.sym} 0 1340 0 0 {name=l77 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 0 1400 0 0 {name=l78 sig_type=std_logic lab=RING}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 20 1870 0 0 {name=l90 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l91 sig_type=std_logic lab=RING}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l92 sig_type=std_logic lab=RING}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l93 sig_type=std_logic lab=G}
-T {MW 5/2 um, one unit of MF's four, same well (G), diode: RING = G - VSG(MW) = M when MW carries a quarter of MF's current (the ring held at M: at the floor, ends at 0.3 V, 0.09 mV low at tt, 4.9 mV low at ff 70 C, where MW's VSD is only 80 mV); drives the ring's junctions, RING follows M through MF and MW} 60 1860 0 0 0.2 0.2 {}
+T {MW 5/2 um, one unit of MF's four, same well (G), diode: RING = G - VSG(MW) = M when MW carries a quarter of MF's current (the ring held at M: at the floor, ends at 0.3 V, 0.08 mV low at tt, 4.6 mV low at ff 70 C, where MW's VSD is only 80 mV; -0.55 fA an end there against 4.44 fA with the ring on G); drives the ring's junctions, RING follows M through MF and MW} 60 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1900 0 0 {name=MXW l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 920 1870 0 0 {name=l94 sig_type=std_logic lab=RING}
