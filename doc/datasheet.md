@@ -122,7 +122,7 @@ core, 2026-12-23); each title names its bench.
 
 ![input-referred noise density](img/curve_noise.png)
 
-The input-referred density falls from 144 nV/sqrt(Hz) at 100 Hz to 91 at 500 Hz, 68 at 1 kHz and 47 at
+The input-referred density falls from 143 nV/sqrt(Hz) at 100 Hz to 91 at 500 Hz, 68 at 1 kHz and 47 at
 2 kHz (noise_curve at tt). An earlier cut showed a bump near 1 kHz (130 against 100 nV/sqrt(Hz) on
 either side): the pseudo-resistors' control servo peaked there, and its compensation capacitor CD
 went from 10 x 10 to 30 x 30 um (doc/notes/nef-stretch.md).
