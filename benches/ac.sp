@@ -51,63 +51,10 @@ set fl_target = 10
 .control
 * Read at the bias word that puts fH nearest 7.5 kHz at this corner, as every die is trimmed at probe
 * (the budget of R29 takes fH = 7.5 kHz; at bcode 8, fH is 6.2..6.7 kHz at ss_cold before trim):
-* bisection over 0..15 on fH (the -3 dB point above the peak rises with the bias word), then the
-* nearer of the last two words in log frequency. Printed: bcode_flat, fh_flat_hz.
-* The search's state lives in the const plot, which each AC analysis leaves as it is.
-setplot const
-let blo = 0
-let bhi = 15
-let bsel = -1
-let dsel = 1e99
-let fsel = 0
-let bmid = 0
-let bb = 0
-while bhi - blo gt 1
-  setplot const
-  let bmid = floor((blo + bhi)/2)
-  set b_v = "$&bmid"
-  alterparam bcode = $b_v
-  source $root/benches/include/op_again.ngs
-  ac dec 20 100 100k
-  let fhm = 0
-  meas ac gpk max vdb(out)
-  let lvl = gpk - 3
-  meas ac fhm when vdb(out)=$&lvl fall=last
-  set fh_v = "$&fhm"
-  setplot const
-  if $fh_v lt 7500
-    let blo = bmid
-  else
-    let bhi = bmid
-  end
-end
-set blo_v = "$&blo"
-set bhi_v = "$&bhi"
-foreach bb_v $blo_v $bhi_v
-  alterparam bcode = $bb_v
-  source $root/benches/include/op_again.ngs
-  ac dec 20 100 100k
-  let fhm = 0
-  meas ac gpk max vdb(out)
-  let lvl = gpk - 3
-  meas ac fhm when vdb(out)=$&lvl fall=last
-  set fh_v = "$&fhm"
-  setplot const
-  if $fh_v le 0
-    echo "ac: no upper cutoff measured at bcode $bb_v"
-    source $root/benches/include/op_final.ngs
-    quit 1
-  end
-  let dd = abs(log($fh_v/7500))
-  if dd lt dsel
-    let dsel = dd
-    let bsel = $bb_v
-    let fsel = $fh_v
-  end
-end
-set bsel_v = "$&bsel"
-alterparam bcode = $bsel_v
-source $root/benches/include/op_again.ngs
+* benches/include/find_bcode.ctl. Printed: bcode_flat, fh_flat_hz.
+.endc
+.include benches/include/find_bcode.ctl
+.control
 echo "bcode_flat = $&bsel"
 echo "fh_flat_hz = $&fsel"
 * A sweep at 20 points a decade finds the peak's neighbourhood, a second sweep of 21 points between

@@ -28,7 +28,10 @@ let tk = v(tempk)
 set tk_k = "$&tk"
 noise v(out) vsp dec 20 1 7.5k
 
-let vni = onoise_total/$gmid_v
+let vno = onoise_total/$gmid_v
+let vno_uvrms = vno*1e6
+echo "noise: output noise over the peak gain $&vno_uvrms uVrms (information)"
+let vni = inoise_total
 let vni_uvrms = vni*1e6
 echo "vni_uvrms = $&vni_uvrms"
 let ut = 1.380649e-23*$tk_k/1.602176634e-19
