@@ -57,6 +57,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CB3[7:0] model=cap_cmim w=2.105e-6 l
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l19 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l20 sig_type=std_logic lab=B3}
 T {bank bit 3: 8 units} 40 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CXN[1:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2170 0 0 {name=l127 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=l128 sig_type=std_logic lab=VREF}
+T {CXN 2 x 6.32 fF (2 x 2 um, the smallest unit): XN's extra C2^2/Ctot to VREF nulls the CM term of C2p to VREF, C2n to TAP (R45); 14.4 fF with fringe and stub (extracted), null at 13.6 fF} 40 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MIP0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1420 1170 0 0 {name=l31 sig_type=std_logic lab=VDD}

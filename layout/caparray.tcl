@@ -1,9 +1,10 @@
 # caparray layout (Magic, IHP SG13G2): the capacitor array of the channel and its gain-word switches.
 # Run by `make layout` from build/layout/: writes caparray.gds there and quits.
 #
-# Two unit MIMs, each drawn once by the kit's generator (sg13g2::cap_cmim) and placed by the grid below:
+# Three unit MIMs, each drawn once by the kit's generator (sg13g2::cap_cmim) and placed by the grid below:
 #   big   7.02 x 7.015 um (C1p, C1n, C2p, C2n; 160 + 160 + 3 + 3 units)
 #   small 2.105 x 2.11 um (C3, C4 and the bank; 634 + 155 + 15 units)
+#   CXN   2.0 x 2.0 um (XN's extra capacitance to VREF, 2 units; the generator's smallest)
 # Magic's generator draws on a 5 nm grid about the unit's centre, so the units come out 7.02 x 7.02
 # and 2.11 x 2.11 um (+0.07% and +0.24%, every unit of a size alike: C1/C2 and k keep their ratios).
 # A MIM's top plate is the Vmim side on TopMetal1 (Magic's mimcap node, the kit's first pin, c0);
@@ -22,6 +23,8 @@
 #   a bar inside the ring's lower gap); bottom plates C3 -> VREF (Metal5 straps into the top ring),
 #   C4 -> OUT (13 columns, symmetric about the centre column), bank units spread in symmetric pairs
 #   of columns at the centre rows, each unit's bottom plate on a Metal4 track to its bit's bus.
+# CXN (XN to VREF, 2 units of 2 x 2 um, design review R45) sits above the XN bus's left end, outside both
+#   arrays: it is XN's deliberate extra capacitance, the one difference between XP and XN.
 # Both arrays sit in a ring of dummy units whose two plates are tied to VREF (Metal5 and TopMetal1
 # rings joined by TopVia1 at the corners). OUT lives only in the small array and above it, as far
 # from XN as the array allows.
@@ -63,6 +66,9 @@ delete
 magic::gencell sg13g2::cap_cmim tmp_small w 2.105 l 2.11
 set SMALL [instance list celldef tmp_small]
 delete
+magic::gencell sg13g2::cap_cmim tmp_cxn w 2.0 l 2.0
+set CXNU [instance list celldef tmp_cxn]
+delete
 magic::gencell sg13g2::sg13_lv_nmos tmp_n w 0.5 l 0.13 nf 1 m 1 guard 1 viagate 0 viasrc 0 viadrn 0
 set NMOS [instance list celldef tmp_n]
 delete
@@ -74,6 +80,7 @@ select clear
 # unit geometry about its centre: Metal5 plate, MIM, TopMetal1 (Vmim) half sizes
 set B_M5 4.11;  set B_MIM 3.51;  set B_M6 3.31
 set S_M5 1.655; set S_MIM 1.055; set S_M6 0.855
+set X_M5 1.6;   set X_MIM 1.0;   set X_M6 0.8
 
 # ======================================================================================================
 # Big array
@@ -220,6 +227,25 @@ foreach y [list $y_xn $y_xp] {
   R m5 [expr {$xsp - 0.6}] [expr {$y - 0.6}] [expr {$xsp + 2.6}] [expr {$y + 0.6}]
   V via5 [expr {$xsp + 1.5}] $y 0.62
 }
+
+# CXN: XN's extra capacitance to VREF (design review R45), two 2 x 2 um units above the XN bus's left
+# end, beside the spine. C2p returns to VREF and C2n to TAP, so with XP and XN loaded alike the
+# topology leaves a common-mode gain; XN needs C2^2/Ctot (about 14 fF with the drawn TAP) more to VREF
+# than XP, counting these units' own fringe and stub. Everything else on XP and XN stays alike. Top
+# plates (TopMetal1) joined and taken by TopVia2 onto a TopMetal2 stub down into the XN bus; bottom
+# plates (Metal5) on a strap into the spine. The units' MIM stands 2 um clear of the bus's VREF shield
+# (MIM.e asks 0.6 um to a TopMetal1 edge).
+set yx [expr {$y_xn + 5.0}]
+set xxa -14.0; set xxb [expr {$xxa + 3.9}]      ;# the small array's pitch
+place $CXNU $xxa $yx; place $CXNU $xxb $yx
+# the 2 x 2 um unit's own TopMetal1 is 1.6 um wide, under TM1.a's 1.64 um: one 1.64 um strap covers
+# both units' TopMetal1 end to end
+R m6 [expr {$xxa - 0.82}] [expr {$yx - 0.82}] [expr {$xxb + 0.82}] [expr {$yx + 0.82}]
+R m5 [expr {$xsp - 0.6}] [expr {$yx - 0.5}] $xxb [expr {$yx + 0.5}]
+# TopVia2 right of the right unit (as bexit_m7, turned to the side), TopMetal2 down into the bus
+R m6 [expr {$xxb + $X_M6 - 0.1}] [expr {$yx - 0.95}] [expr {$xxb + $X_M6 + 2.05}] [expr {$yx + 0.95}]
+V via6 [expr {$xxb + $X_M6 + 1.1}] $yx 1.9
+R m7 [expr {$xxb + $X_M6 + 0.1}] [expr {$y_xn - 1.5}] [expr {$xxb + $X_M6 + 2.1}] [expr {$yx + 1.0}]
 
 # ======================================================================================================
 # Small array (above)

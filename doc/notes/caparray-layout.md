@@ -106,3 +106,12 @@ coupling: caparray-layout-a0-probe.md.
   extracted netlist (the Makefile's rule), and the ac bench's A0 read from the OTA's pins (none of these
   files is part of this work).
 - Pins: GT0..GT3, VDD, VSS are labelled on inner Metal3 tracks, not at the block's edge.
+
+## CXN (design review R45)
+Two 2 x 2 um units from XN to VREF above the XN bus's left end, outside both arrays (layout/caparray.tcl,
+"CXN"): TopMetal1 strap and TopVia2 onto a TopMetal2 stub into the XN bus, Metal5 strap into the
+VREF spine. Area unchanged (74360 um2). Extracted, XN to VREF 51.49 fF and to VSS 50.72 fF (were 50.37
+and 50.04), XP unchanged. The "2.2 fF more on XP" read from the table above is C2p's own plate fringe
+(3 x 0.795 fF in XP-VREF), matched by C2n's in TAP-XN (2.45 fF); without it XN had 0.15 fF more than
+XP. gain_code8 46.076 / 46.067 / 46.087 dB at tt / ss_cold / ff_hot (`signoff run
+signoff/caparray.toml`, DRC 0 and LVS match). Common-mode figures: doc/notes/cmrr.md.

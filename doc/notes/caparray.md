@@ -67,3 +67,11 @@ Ctot about 6.00 pF, k(0) within 0.2% of the first cut's. The follower's gain the
 C4eff (R30's bound is 8% of k Ctot). The caparray_ac block bench keeps its ideal amplifier and has no
 pseudores cell, so its figures above are of the first cut's counts; the channel's ac bench reads
 the second cut: gain_1k_db 46.074 at code 8, peak_minus_1k_db 0.051 (ac, tt, schematic).
+
+## Third cut: CXN, XN's extra capacitance to VREF (design review R45)
+C2p returns to VREF and C2n to TAP, so with XP and XN loaded alike the topology leaves a common-mode
+gain: CMRR = Ctot C_XP / C2^2, 59.1 dB. CXN[1:0], two 2 x 2 um units (6.32 fF each) from XN to VREF,
+gives XN the C2^2/Ctot that nulls it; with their fringe and stub (1.8 fF, extracted) XN carries
+14.4 fF more, against a null at 13.6 fF on the drawn channel. cmrr_50_db 82.1 / 82.9 / 79.4 dB at
+tt / ss_cold / ff_hot (cmrr bench, extracted core; 59.35 at tt before). Cause, the search for the
+null, the first cut with two 7.0 fF units and the figures: doc/notes/cmrr.md.
