@@ -1,8 +1,10 @@
 # neuramp: a trimmed neural recording channel on IHP SG13G2.
 #   make            netlists, then the channel at the typical corner and its results table
 #   make netlists   xschem netlists of the leaf cells under build/netlists/, the drawn cells' layouts
-#                   and extractions (build/layout/, build/extracted/), and the MIM script
-#                   build/mim_r1.ngs (generated, never committed)
+#                   and extractions (build/layout/, build/extracted/), the MIM script
+#                   build/mim_r1.ngs (and build/mim_r1_pseudores.ngs for the cell alone) and the
+#                   servo bench's split copy of pseudores (build/netlists/pseudores_loop.spice)
+#                   (generated, never committed)
 #   make check      what .ci/run calls: netlists, layouts, pytest, the sign-off runs of each drawn cell
 #                   (signoff/CELL.toml) and of the channel (signoff/neuramp.toml), the pending list
 
@@ -60,6 +62,20 @@ build/mim_r1.ngs: benches/include/mim_r1.awk cells/neuramp.spice $(SIM_NETLISTS)
 	awk -f benches/include/mim_r1.awk cells/neuramp.spice $(SIM_NETLISTS) > $@.tmp && mv $@.tmp $@
 .PHONY: FORCE
 FORCE:
+
+# The servo bench's netlist (design review R38; benches/blocks/pseudores_servo.sp): the pseudores
+# netlist that the benches simulate, with the servo's loop split at D into D and DX (a subckt of its
+# own name, pseudores_loop, which signoff keeps); generated, never committed.
+PSEUDORES_SIM := $(filter %/pseudores.spice,$(SIM_NETLISTS))
+netlists: build/netlists/pseudores_loop.spice
+build/netlists/pseudores_loop.spice: benches/include/servo_loop.awk $(PSEUDORES_SIM)
+	awk -f benches/include/servo_loop.awk $(PSEUDORES_SIM) > $@.tmp && mv $@.tmp $@
+
+# The pseudores bench's MIM script (design review R18, the cell alone as xdut): every MIM unit's
+# series resistor at 1 kOhm, from the netlist simulated; generated, never committed.
+netlists: build/mim_r1_pseudores.ngs
+build/mim_r1_pseudores.ngs: benches/include/mim_r1_cell.awk $(PSEUDORES_SIM)
+	awk -v path=xdut -f benches/include/mim_r1_cell.awk $(PSEUDORES_SIM) > $@.tmp && mv $@.tmp $@
 
 # The behavioural model (architecture, "Model"): model/neuramp.va compiled by OpenVAF into the OSDI
 # library that ngspice loads (osdi build/model/neuramp.osdi); the model bench (signoff/neuramp.toml,

@@ -30,7 +30,7 @@ VSN sn 0 dc {vref} ac 0.5 180 sin({vref} {-amp/2} 1k)
 * The channel's control pin comes from this bench's own source: its dc value (ctrl x VDD) sets the
 * operating point and the AC runs, its PWL the transient (fast end, then the 10 Hz point).
 VCT ctl 0 dc {ctrl*vdd} pwl(0 {cfast*vdd} {tsw} {cfast*vdd} {tsw+tcr} {ctrl*vdd})
-x1 vdd 0 inp inn vref ctl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
+x1 vdd 0 inp inn vref ctl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
 .option method=gear reltol=1e-4
 .control
 set fl_target = 10

@@ -8,7 +8,7 @@
 .nodeset v(x1.xn)={vcm}
 VSP sp 0 dc {vref} ac 0.5
 VSN sn 0 dc {vref} ac 0.5 180
-x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
+x1 vdd 0 inp inn vref vctrl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
 .option method=gear reltol=1e-4
 .control
 set fl_target = 1

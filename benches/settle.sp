@@ -43,7 +43,7 @@ EBT3 b3 0 vdd 0 {floor(bcode/8)-2*floor(bcode/16)}
 * The control pin: its dc value (ctrl x VDD) sets the operating point and the AC runs; in transient it
 * rises with the supply to the fast end, is held there to t1 and then ramps to the 10 Hz point.
 VCT ctl 0 dc {ctrl*vdd} pwl(0 0 {tramp} {cfast*vdd} {t1} {cfast*vdd} {t1+tcr} {ctrl*vdd})
-x1 vdd 0 inp inn vref ctl g0 g1 g2 g3 b0 b1 b2 b3 out neuramp
+x1 vdd 0 inp inn vref ctl fs g0 g1 g2 g3 b0 b1 b2 b3 out neuramp
 * Gear at order 2 at most: at ss_cold the power-up record from discharged nodes stopped with
 * "Timestep too small" in a pseudo-resistor's isolbox diode; with the extracted core it stopped at 1.1 ms
 * until the truncation-error tolerance was tightened too (trtol 1 against 7; doc/notes/settle-ss-cold-timestep.md).

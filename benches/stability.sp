@@ -12,10 +12,10 @@
 VSP sp 0 dc {vref}
 VSN sn 0 dc {vref}
 * The core sits one level down, as in neuramp, so that inner nodes keep the other benches' names.
-.subckt loopdut vdd vss inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn
-xc vdd vss inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn neuramp_core
+.subckt loopdut vdd vss inp inn vref vctrl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn
+xc vdd vss inp inn vref vctrl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn neuramp_core
 .ends loopdut
-x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn loopdut
+x1 vdd 0 inp inn vref vctrl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out xno xn loopdut
 VPRB xn xno dc 0 ac 1
 IPRB 0 xno dc 0 ac 0
 .nodeset v(xn)={vcm} v(xno)={vcm}

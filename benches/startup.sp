@@ -17,7 +17,7 @@
 .param vdd0=0
 VSP sp 0 dc {vref}
 VSN sn 0 dc {vref}
-x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
+x1 vdd 0 inp inn vref vctrl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
 .option method=gear reltol=1e-4
 * The record starts from every node discharged (uic: no operating point at t = 0, where the supply is
 * 0 V and the MIM-loaded nodes would leave ngspice a singular matrix and its transient fallback).

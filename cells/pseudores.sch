@@ -7,8 +7,9 @@ E {}
 C {devices/iopin.sym} -600 -800 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} -600 -760 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} -600 -720 0 0 {name=p3 lab=VCTRL}
-C {devices/iopin.sym} -600 -680 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -600 -640 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} -600 -680 0 0 {name=p4 lab=FS}
+C {devices/iopin.sym} -600 -640 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -600 -600 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=A}
@@ -36,14 +37,14 @@ C {devices/lab_pin.sym} 2720 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l14 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l15 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {PF 0.3/10 um, m = 5 (units of PD's): 1.25 IF into G, IF for MF and IF/4 for MW (long: output resistance, VDD does not move IF); MW's branch small: at 2 IF here the noise at A rose 12% (E's noise doubled into G; doc/notes/out-dc-rest-ff-hot.md)} 2760 -40 0 0 0.2 0.2 {}
+T {PF 0.3/10 um, m = 5 (units of PD's, which carry 2 IF in 8): 1.25 IF into G, IF for MF and IF/4 for MW (long: output resistance, VDD does not move IF); MW's branch small: at 2 IF here the noise at A rose 12% (E's noise doubled into G; doc/notes/out-dc-rest-ff-hot.md)} 2760 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=PFR l=10u w=0.3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l18 sig_type=std_logic lab=GR}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l19 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {PFR 0.3/10 um, m = 4 (as PD): IF into the replica follower MFR} 60 210 0 0 0.2 0.2 {}
+T {PFR 0.3/10 um, m = 4 (half of PD's units): IF into the replica follower MFR} 60 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MFR l=2u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=2p as=2p pd=10.8u ps=10.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l21 sig_type=std_logic lab=GR}
@@ -65,13 +66,13 @@ C {devices/lab_pin.sym} 2720 280 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2680 250 0 0 {name=l31 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 2720 250 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {MX 0.3/10 um, m = 4: servo gain stage, carries IF (m = 1 started the servo late at ss 0 C, E still near VDD 1.1 ms after power-up while RING sat under M, and the settle bench stopped at the crossing x_ss_passives_bcs on a time step too small at the isolbox; m = 4: 71 ms there, doc/notes/out-dc-rest-ff-hot.md); D up -> more IF -> GR up -> MR takes more -> D down} 2760 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=PD l=10u w=0.3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=PD l=10u w=0.3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l34 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l35 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {PD 0.3/10 um, m = 4: diode of the IF mirror, units shared with PF and PFR so that PF passes 1.25 IF (E low impedance: one dominant pole, at D)} 60 460 0 0 0.2 0.2 {}
+T {PD 0.3/10 um, m = 8: diode of the IF mirror at 2 IF, units shared with PF and PFR so that PF passes 1.25 IF; E's pole, one of the servo's two inner ones, sits at twice IF's gm: at m = 4 (IF) the servo's phase margin read 50 deg at ss_cold, VCTRL = 0 (bench servo; doc/notes/pseudores-servo.md)} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=N0 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=4p as=4p pd=20.8u ps=20.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l37 sig_type=std_logic lab=P}
@@ -163,10 +164,10 @@ C {sg13g2_pr/cap_cmim.sym} 900 1650 0 0 {name=CB2 model=cap_cmim w=7.02e-6 l=7.0
 C {devices/lab_pin.sym} 900 1620 0 0 {name=l86 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 900 1680 0 0 {name=l87 sig_type=std_logic lab=M}
 T {CB2 as CB1} 960 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1650 0 0 {name=CD model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1650 0 0 {name=CD model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1620 0 0 {name=l88 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1800 1680 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {CD 30 x 30 um (1.35 pF): servo compensation, dominant pole at D; 10 x 10 um let the servo peak near 1 kHz (the cell alone, end A on 4 pF, tt: 9.8 uVrms at A with 10 x 10, 8.3 with 30 x 30, 8.2 with 40 x 40)} 1860 1610 0 0 0.2 0.2 {}
+T {CD 35 x 35 um (1.8 pF): servo compensation, dominant pole at D: phase margin 68 deg at ss_cold, VCTRL = 0, with PD at 8 units (30 x 30: 62 deg; bench servo, doc/notes/pseudores-servo.md); 10 x 10 um let the servo peak near 1 kHz (the cell alone, end A on 4 pF, tt: 9.8 uVrms at A with 10 x 10, 8.3 with 30 x 30, 8.2 with 40 x 40)} 1860 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MW l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=2p as=2p pd=10.8u ps=10.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 1870 0 0 {name=l90 sig_type=std_logic lab=G}
@@ -189,3 +190,39 @@ C {devices/lab_pin.sym} 1780 1900 0 0 {name=l100 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 1820 1900 0 0 {name=l101 sig_type=std_logic lab=VSS}
 T {NDF 1/10 um, m = 4 (units of MXW's), HV NMOS diode: MF's drain current, so the ring's sink is always a quarter of what MF carries; at the floor, ends at 0.3 V, F sits at 0.16 V (ff_hot) to 0.32 V (ss_cold) and MF keeps 0.22 to 0.27 V; 0.3/10 um units left MF too little at ff_hot (g_cm_ratio 1.51), 1/4 um units leaked enough at ss_cold 0 C before the servo started to pull RING 0.17 V under M, 10/4 um units left F at 36 mV (RING 20 mV low); an LV 2/8 um mirror leaked 39 pA} 1860 1860 0 0 0.2 0.2 {}
 T {pseudores: balanced pseudo-resistor A-M1-M-M2-B, gates at G = M + VSG(MF). A replica servo (MFR, MR, MX) sets IF so that MR (300 x M1) passes ICTL at the same VGS: G of the cell proportional to ICTL/UT in weak inversion, whatever the thresholds. ICTL = IY/37 exp((VL - VCTRL)/(n UT)) from a flipped follower on VL; IY and VL come from the cell's own reference (N0, NL, NY), not from VDD (R20). Top capped by PLIM, floor by PFL. The isolbox's n-ring sits on RING = G - VSG(MW), a diode matched to MF's units at their current (its sink a quarter of MF's own current, mirrored from MF's drain by NDF and MXW): at M's own potential, so the p-well junction carries no leak into M.} -600 -950 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=PI l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=NI l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2200 0 0 {name=PFS l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+N -100 2250 -60 2250 {lab=FS}
+N -60 2200 -60 2250 {lab=FS}
+N -60 2250 -60 2300 {lab=FS}
+N -60 2200 -20 2200 {lab=FS}
+N -60 2300 -20 2300 {lab=FS}
+N 20 2140 20 2170 {lab=VDD}
+N 20 2170 50 2170 {lab=VDD}
+N 50 2170 50 2200 {lab=VDD}
+N 20 2200 50 2200 {lab=VDD}
+N 20 2230 20 2250 {lab=FSB}
+N 20 2250 20 2270 {lab=FSB}
+N 20 2250 140 2250 {lab=FSB}
+N 140 2200 140 2250 {lab=FSB}
+N 140 2200 180 2200 {lab=FSB}
+N 20 2330 20 2360 {lab=VSS}
+N 20 2330 50 2330 {lab=VSS}
+N 50 2300 50 2330 {lab=VSS}
+N 20 2300 50 2300 {lab=VSS}
+N 220 2140 220 2170 {lab=VDD}
+N 220 2170 250 2170 {lab=VDD}
+N 250 2170 250 2200 {lab=VDD}
+N 220 2200 250 2200 {lab=VDD}
+N 220 2230 220 2260 {lab=D}
+C {devices/lab_pin.sym} -100 2250 0 0 {name=l102 sig_type=std_logic lab=FS}
+C {devices/lab_pin.sym} 20 2140 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 2360 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 2140 0 0 {name=l105 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 2260 0 0 {name=l106 sig_type=std_logic lab=D}
+T {PI, NI 0.3/1 um LV inverter: FSB from the static pin FS (low-impedance nodes only); 1 um long for a small off leak at ff 70 C} -100 2100 0 0 0.2 0.2 {}
+T {PFS 0.3/4 um HV PMOS, gate FSB: fast settle (FS high) sources about 0.3 uA (ss_cold) into D, the servo's summing node; the servo then holds MR, and so M1 and M2, at 15x its VCTRL = 0 current (g about 5 nS at ss_cold); off (FS low) it adds no leak that moves the floor (thick oxide)} 300 2170 0 0 0.2 0.2 {}

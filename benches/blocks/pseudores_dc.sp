@@ -13,28 +13,50 @@ pseudores_dc: the pseudo-resistor cell alone: conductance, control range, held c
 *   from 0 and 10 mV and one more run (offset_rf*_residual_fa: the mean current at that third run).
 * - g_held_ratio (R20): VCTRL chosen for 19 pS at 27 C and 1.2 V (the corner's process), then G at
 *   1.08 / 1.32 V and 0 / 70 C: the largest over the smallest.
+* - Fast settle (FS high, design review R37, R44): g_fs_ns at VCTRL = VDD (the worst end), also at
+*   VCTRL = 0 and at the 10 Hz point; for information the current with 50 mV across in FS
+*   (i_fs_50mv_pa), the supply current in FS (idd_fs_na), and the charge that the release of FS (a
+*   10 us edge, VCTRL at the 10 Hz point) leaves on each end (q_release_a_fc, q_release_b_fc): the
+*   current into each end integrated from before the edge until the middle node has relaxed (25 ms,
+*   about five of its time constants at 19 pS). The ends are held by the bench's sources at Vc, not by
+*   12 pF: a series element between a source and an end leaves the fA currents of the other rows to
+*   the last digits of the node voltages (a 1 Ohm resistor moved offset_rf2 from 6.3 to 6.8 mV at
+*   ss_cold), and 12 pF would move an end by about 1 mV, which changes nothing in the cell.
+* Every row but g_fs is taken with FS low.
+* Every MIM unit's series resistor at 1 kOhm (build/mim_r1_pseudores.ngs from `make netlists`, sourced
+* after every reset; design review R18): at 55 mOhm the four end units hang 18 S each on A and B, and
+* the fA currents read through Va and Vb carried rounding errors of about 1 fA (g_min at ff_hot read
+* 0.80 to 0.93 pS with the same node voltages; doc/notes/pseudores-fast-settle.md).
 * gmin 1e-18: ngspice's default 1e-12 S across every junction of the isolbox puts pA on M, 1000x the
 * reverse leak (doc/notes/pseudores-gmin-on-isolbox.md). Node sets: the floating-well loop has a false
 * operating point (doc/notes/pseudores-false-operating-point.md); M and RING at Vc, G 0.35 V above.
 .option gmin=1e-18 method=gear
-.param vcc=0.3 off=0 aa=0.215 ab=0.05 vsig=0
+.param vcc=0.3 off=0 aa=0.215 ab=0.05 vsig=0 dv=0.01 fsv=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vctl vctrl 0 {vdd/2}
 Vcm vc 0 {vcc}
-* DC ends for the conductance (vsig = 0) or driven ends for the offset runs (vsig = 1)
-Va a vc dc {0.005*(1-vsig)+off*vsig} sin({0.005*(1-vsig)+off*vsig} {aa*vsig} 1k)
-Vb b vc dc {-0.005*(1-vsig)} sin({-0.005*(1-vsig)} {ab*vsig} 1k)
-Xdut a b vctrl vdd vss pseudores
+* FS at fsv x VDD (0: low); the release run gives it a falling edge by alter. A pwl written here
+* would put its breakpoints into the offset runs' time steps and move their mean currents: offset_rf2
+* read 6.70 against 6.30 mV at ss_cold with one.
+Vfs fs 0 dc {fsv*vdd}
+* DC ends, dv across (10 mV; 50 mV for i_fs_50mv_pa, 0 in the release run), for the conductance
+* (vsig = 0) or driven ends for the offset runs (vsig = 1)
+Va a vc dc {dv/2*(1-vsig)+off*vsig} sin({dv/2*(1-vsig)+off*vsig} {aa*vsig} 1k)
+Vb b vc dc {-dv/2*(1-vsig)} sin({-dv/2*(1-vsig)} {ab*vsig} 1k)
+Xdut a b vctrl fs vdd vss pseudores
 * The run's temperature (C) as a node voltage, to restore the corner's own after the held-VCTRL runs
 BTC tc 0 v = temper
 .nodeset v(xdut.m)=0.3 v(xdut.g)=0.65 v(xdut.ring)=0.3
 .control
+set mimcell = "$ROOT/build/mim_r1_pseudores.ngs"
+source $mimcell
 op
 let t_corner = v(tc)
 let v_corner = v(vdd)
 * VCTRL sweep at Vc = 0.3 V, 0 to VDD
 let vd = v(vdd)
+set vdds = "$&vd"
 dc Vctl 0 $&vd 0.005
 let gc = (i(vb) - i(va))/2/0.01
 let idd = -i(vdd)
@@ -87,12 +109,14 @@ foreach cas 2 1
   end
   alterparam off = 0
   reset
+  source $mimcell
   alter Vctl dc = $vc10
   tran 2u 40m 0 2u
   meas tran ia_off0 avg i(va) from=35m to=40m
   set si1 = "$&ia_off0"
   alterparam off = 0.01
   reset
+  source $mimcell
   alter Vctl dc = $vc10
   tran 2u 40m 0 2u
   meas tran ia_off10 avg i(va) from=35m to=40m
@@ -101,6 +125,7 @@ foreach cas 2 1
   set so3 = "$&o3"
   alterparam off = $so3
   reset
+  source $mimcell
   alter Vctl dc = $vc10
   tran 2u 40m 0 2u
   meas tran ia_offsec avg i(va) from=35m to=40m
@@ -129,9 +154,63 @@ foreach cas 2 1
 end
 alterparam vsig = 0
 alterparam off = 0
+* fast settle: FS high, 10 mV across, at VCTRL = VDD, 0 and the 10 Hz point
+alterparam fsv = 1
+reset
+source $mimcell
+alter Vctl dc = $vdds
+op
+let gfs = (i(vb) - i(va))/2/0.01*1e9
+let iddfs = -i(vdd)*1e9
+let gmfs = v(xdut.g) - v(xdut.m)
+echo "g_fs_ns = $&gfs"
+echo "idd_fs_na = $&iddfs"
+echo "g_minus_m_fs_v = $&gmfs"
+alter Vctl dc = 0
+op
+let gfs0 = (i(vb) - i(va))/2/0.01*1e9
+echo "g_fs_ctrl0_ns = $&gfs0"
+alter Vctl dc = $vc10
+op
+let gfs10 = (i(vb) - i(va))/2/0.01*1e9
+echo "g_fs_10hz_ns = $&gfs10"
+* 50 mV across in FS, VCTRL = VDD: the current that the cell passes (the weak-inversion channel
+* saturates over a few UT)
+alterparam dv = 0.05
+reset
+source $mimcell
+alter Vctl dc = $vdds
+op
+let ifs = (i(vb) - i(va))/2*1e12
+echo "i_fs_50mv_pa = $&ifs"
+* release of FS at 1 ms (10 us edge), VCTRL at the 10 Hz point, both ends at Vc: the charge that the
+* cell delivers to each end (i(va), the current from A into its source) from 0.9 ms to 25 ms
+alterparam dv = 0
+reset
+source $mimcell
+alter Vctl dc = $vc10
+alter @vfs[pwl] = [ 0 $vdds 1m $vdds 1.01m 0 ]
+tran 2u 25m 0 20u
+meas tran qa_c integ i(va) from=0.9m to=25m
+meas tran qb_c integ i(vb) from=0.9m to=25m
+meas tran qa_2ms integ i(va) from=0.9m to=3m
+let qa = qa_c*1e15
+let qb = qb_c*1e15
+let qa2 = qa_2ms*1e15
+echo "q_release_a_fc = $&qa"
+echo "q_release_b_fc = $&qb"
+echo "q_release_a_2ms_fc = $&qa2"
+let nt = length(v(xdut.g)) - 1
+let gmrel = v(xdut.g)[nt] - v(xdut.m)[nt]
+let mrel = (v(xdut.m)[nt] - v(vc)[nt])*1e3
+echo "g_minus_m_released_v = $&gmrel"
+echo "m_released_mv = $&mrel"
+alterparam fsv = 0
+alterparam dv = 0.01
 * held VCTRL (R20): chosen for 19 pS at 27 C and 1.2 V, then supply and temperature moved
 alterparam vdd = 1.2
 reset
+source $mimcell
 option temp = 27
 dc Vctl 0 1.2 0.002
 let gh = (i(vb) - i(va))/2/0.01
@@ -143,6 +222,7 @@ foreach tk 0 70
   foreach vv 1.08 1.32
     alterparam vdd = $vv
     reset
+    source $mimcell
     option temp = $tk
     alter Vctl dc = $vch
     op

@@ -9,6 +9,8 @@ VDD vdd 0 dc {vdd} ac 0 pwl(0 {vdd0} {tramp} {vdd})
 * VREF comes up with the supply in the same ramp (it is the bench's, from the same rail).
 VREF vref 0 dc {vref} pwl(0 {vref*vdd0/vdd} {tramp} {vref})
 VCTRL vctrl 0 dc {ctrl*vdd}
+* FS (fast settle) low: the channel as it records
+VFS fs 0 dc 0
 VGT0 gt0 0 dc {vdd*(gcode-2*floor(gcode/2))}
 VGT1 gt1 0 dc {vdd*(floor(gcode/2)-2*floor(gcode/4))}
 VGT2 gt2 0 dc {vdd*(floor(gcode/4)-2*floor(gcode/8))}
