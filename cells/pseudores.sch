@@ -24,13 +24,13 @@ C {devices/lab_pin.sym} 920 30 0 0 {name=l6 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l7 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l8 sig_type=std_logic lab=M}
 T {M2 as M1 (balanced: A and B swap roles with the signal's sign)} 960 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MF l=2u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=2p as=2p pd=10.8u ps=10.8u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MF l=1u w=2.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=1p as=1p pd=5.8u ps=5.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l9 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l10 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l11 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l12 sig_type=std_logic lab=G}
-T {MF 5/2 um, m = 4 (units of MW's), well at G, drain into NDF: follower G = M + VSG(IF); wide so that IF is large enough for G to follow M at 1 kHz (99.7% at 19 pS), drain overlap on M only a few fF} 1860 -40 0 0 0.2 0.2 {}
+T {MF 2.5/1 um, m = 4 (units of MW's), well at G, drain into NDF: follower G = M + VSG(IF); W/L of 2.5 a unit so that IF is large enough for G to follow M at 1 kHz; short: its gate (M) to well (G) capacitance carries G's step at the release of FS onto the ends (PFS 0.3/4 um, tt: 14.7 fC an end with 5/2 um units, 61 fF; 8.5 fC with 2.5/1 um; doc/notes/pseudores-fast-settle.md), drain overlap on M only a few fF} 1860 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=PF l=10u w=0.3u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
@@ -45,13 +45,13 @@ C {devices/lab_pin.sym} 20 280 0 0 {name=l18 sig_type=std_logic lab=GR}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l19 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {PFR 0.3/10 um, m = 4 (half of PD's units): IF into the replica follower MFR} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MFR l=2u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=2p as=2p pd=10.8u ps=10.8u
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MFR l=1u w=2.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X ad=1p as=1p pd=5.8u ps=5.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l21 sig_type=std_logic lab=GR}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l24 sig_type=std_logic lab=GR}
-T {MFR as MF (5/2 um, m = 4), gate at VSS: GR = VSG(IF), the drive that MF adds to M} 960 210 0 0 0.2 0.2 {}
+T {MFR as MF (2.5/1 um, m = 4), gate at VSS: GR = VSG(IF), the drive that MF adds to M} 960 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 250 0 0 {name=MR l=4u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=3.6p as=3.6p pd=18.8u ps=18.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1820 220 0 0 {name=l25 sig_type=std_logic lab=D}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l34 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l35 sig_type=std_logic lab=E}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {PD 0.3/10 um, m = 8: diode of the IF mirror at 2 IF, units shared with PF and PFR so that PF passes 1.25 IF; E's pole, one of the servo's two inner ones, sits at twice IF's gm: at m = 4 (IF) the servo's phase margin read 50 deg at ss_cold, VCTRL = 0 (bench servo; doc/notes/pseudores-servo.md)} 60 460 0 0 0.2 0.2 {}
+T {PD 0.3/10 um, m = 8: diode of the IF mirror at 2 IF, units shared with PF and PFR so that PF passes 1.25 IF; E's pole, one of the servo's two inner ones, sits at twice IF's gm: at m = 4 (IF) the servo's phase margin read 50 deg at ss_cold, VCTRL = 0, with MF and MFR at 5/2 um (bench servo; doc/notes/pseudores-servo.md)} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=N0 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=4p as=4p pd=20.8u ps=20.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l37 sig_type=std_logic lab=P}
@@ -164,17 +164,17 @@ C {sg13g2_pr/cap_cmim.sym} 900 1650 0 0 {name=CB2 model=cap_cmim w=7.02e-6 l=7.0
 C {devices/lab_pin.sym} 900 1620 0 0 {name=l86 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 900 1680 0 0 {name=l87 sig_type=std_logic lab=M}
 T {CB2 as CB1} 960 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1650 0 0 {name=CD model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1650 0 0 {name=CD model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1620 0 0 {name=l88 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1800 1680 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {CD 35 x 35 um (1.8 pF): servo compensation, dominant pole at D: phase margin 68 deg at ss_cold, VCTRL = 0, with PD at 8 units (30 x 30: 62 deg; bench servo, doc/notes/pseudores-servo.md); 10 x 10 um let the servo peak near 1 kHz (the cell alone, end A on 4 pF, tt: 9.8 uVrms at A with 10 x 10, 8.3 with 30 x 30, 8.2 with 40 x 40)} 1860 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MW l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=2p as=2p pd=10.8u ps=10.8u
+T {CD 30 x 30 um (1.35 pF): servo compensation, dominant pole at D (bench servo, doc/notes/pseudores-servo.md: phase margin 74 deg or more with PD at 8 units and MF, MFR at 2.5/1 um; 50 deg at ss_cold with PD at 4 units and 5/2 um units); 10 x 10 um let the servo peak near 1 kHz (the cell alone, end A on 4 pF, tt: 9.8 uVrms at A with 10 x 10, 8.3 with 30 x 30, 8.2 with 40 x 40)} 1860 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1900 0 0 {name=MW l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=1p as=1p pd=5.8u ps=5.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 1870 0 0 {name=l90 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l91 sig_type=std_logic lab=RING}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l92 sig_type=std_logic lab=RING}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l93 sig_type=std_logic lab=G}
-T {MW 5/2 um, one unit of MF's four, same well (G), diode: RING = G - VSG(MW) = M when MW carries a quarter of MF's current (the ring held at M: at the floor, ends at 0.3 V, 0.08 mV low at tt, 4.6 mV low at ff 70 C, where MW's VSD is only 80 mV; -0.55 fA an end there against 4.44 fA with the ring on G); drives the ring's junctions, RING follows M through MF and MW} 60 1860 0 0 0.2 0.2 {}
+T {MW 2.5/1 um, one unit of MF's four, same well (G), diode: RING = G - VSG(MW) = M when MW carries a quarter of MF's current (the ring held at M: at the floor, ends at 0.3 V, 0.11 mV low at tt, 4.5 mV low at ff 70 C, where MW's VSD is only 80 mV; -0.55 fA an end there against 4.44 fA with the ring on G); drives the ring's junctions, RING follows M through MF and MW} 60 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1900 0 0 {name=MXW l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 920 1870 0 0 {name=l94 sig_type=std_logic lab=RING}
@@ -189,12 +189,12 @@ C {devices/lab_pin.sym} 1820 1930 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 1900 0 0 {name=l100 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 1820 1900 0 0 {name=l101 sig_type=std_logic lab=VSS}
 T {NDF 1/10 um, m = 4 (units of MXW's), HV NMOS diode: MF's drain current, so the ring's sink is always a quarter of what MF carries; at the floor, ends at 0.3 V, F sits at 0.16 V (ff_hot) to 0.32 V (ss_cold) and MF keeps 0.22 to 0.27 V; 0.3/10 um units left MF too little at ff_hot (g_cm_ratio 1.51), 1/4 um units leaked enough at ss_cold 0 C before the servo started to pull RING 0.17 V under M, 10/4 um units left F at 36 mV (RING 20 mV low); an LV 2/8 um mirror leaked 39 pA} 1860 1860 0 0 0.2 0.2 {}
-T {pseudores: balanced pseudo-resistor A-M1-M-M2-B, gates at G = M + VSG(MF). A replica servo (MFR, MR, MX) sets IF so that MR (300 x M1) passes ICTL at the same VGS: G of the cell proportional to ICTL/UT in weak inversion, whatever the thresholds. ICTL = IY/37 exp((VL - VCTRL)/(n UT)) from a flipped follower on VL; IY and VL come from the cell's own reference (N0, NL, NY), not from VDD (R20). Top capped by PLIM, floor by PFL. The isolbox's n-ring sits on RING = G - VSG(MW), a diode matched to MF's units at their current (its sink a quarter of MF's own current, mirrored from MF's drain by NDF and MXW): at M's own potential, so the p-well junction carries no leak into M.} -600 -950 0 0 0.3 0.3 {}
+T {pseudores: balanced pseudo-resistor A-M1-M-M2-B, gates at G = M + VSG(MF). A replica servo (MFR, MR, MX) sets IF so that MR (300 x M1) passes ICTL at the same VGS: G of the cell proportional to ICTL/UT in weak inversion, whatever the thresholds. ICTL = IY/37 exp((VL - VCTRL)/(n UT)) from a flipped follower on VL; IY and VL come from the cell's own reference (N0, NL, NY), not from VDD (R20). Top capped by PLIM, floor by PFL. FS high (fast settle) adds PFS's current into D, beyond VCTRL's bound, through thick-oxide devices only: nothing new on A, B, M. The isolbox's n-ring sits on RING = G - VSG(MW), a diode matched to MF's units at their current (its sink a quarter of MF's own current, mirrored from MF's drain by NDF and MXW): at M's own potential, so the p-well junction carries no leak into M.} -600 -950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=PI l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=NI l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 2200 0 0 {name=PFS l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2200 0 0 {name=PFS l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N -100 2250 -60 2250 {lab=FS}
 N -60 2200 -60 2250 {lab=FS}
@@ -224,5 +224,5 @@ C {devices/lab_pin.sym} 20 2140 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 2360 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 2140 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 2260 0 0 {name=l106 sig_type=std_logic lab=D}
-T {PI, NI 0.3/1 um LV inverter: FSB from the static pin FS (low-impedance nodes only); 1 um long for a small off leak at ff 70 C} -100 2100 0 0 0.2 0.2 {}
-T {PFS 0.3/4 um HV PMOS, gate FSB: fast settle (FS high) sources about 0.3 uA (ss_cold) into D, the servo's summing node; the servo then holds MR, and so M1 and M2, at 15x its VCTRL = 0 current (g about 5 nS at ss_cold); off (FS low) it adds no leak that moves the floor (thick oxide)} 300 2170 0 0 0.2 0.2 {}
+T {PI, NI 0.3/1 um LV inverter: FSB from the static pin FS; LV on low-impedance nodes only, 1 um long for a small off leak at ff 70 C} -100 2100 0 0 0.2 0.2 {}
+T {PFS 0.3/3 um HV PMOS, gate FSB: fast settle; FS high, it sources 0.5 uA (ss_cold) to 2.9 uA (ff_hot) into D, the servo's summing node, and the servo takes M1 and M2 to 6.4 / 12.7 / 17.6 nS at ss_cold / tt / ff_hot (0.3/4 um: 4.9 nS at ss_cold); at ff_hot the servo rails there (MX in triode, loop gain under 1), G then set by PF's headroom; long, strong inversion: 2.7x over the corners; FS low, it is off (VSG = 0) and the floor does not rise (g_min 0.79 pS at ff_hot; the cell as landed before FS, same bench: 0.82; doc/notes/pseudores-fast-settle.md)} 300 2170 0 0 0.2 0.2 {}

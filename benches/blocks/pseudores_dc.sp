@@ -13,8 +13,10 @@ pseudores_dc: the pseudo-resistor cell alone: conductance, control range, held c
 *   from 0 and 10 mV and one more run (offset_rf*_residual_fa: the mean current at that third run).
 * - g_held_ratio (R20): VCTRL chosen for 19 pS at 27 C and 1.2 V (the corner's process), then G at
 *   1.08 / 1.32 V and 0 / 70 C: the largest over the smallest.
-* - Fast settle (FS high, design review R37, R44): g_fs_ns at VCTRL = VDD (the worst end), also at
-*   VCTRL = 0 and at the 10 Hz point; for information the current with 50 mV across in FS
+* - Fast settle (FS high, design review R37, R44): g_fs_vdd_ns, g_fs_ctrl0_ns, g_fs_10hz_ns at VCTRL =
+*   VDD, 0 and the 10 Hz point, and g_fs_ns, the smallest of the three (the row's figure): in FS, D
+*   sits above T, so at VCTRL = 0 PO and PLIM return part of PFS's current from D to T and the cell
+*   conducts 4% less than at VCTRL = VDD (ss_cold); for information the current with 50 mV across in FS
 *   (i_fs_50mv_pa), the supply current in FS (idd_fs_na), and the charge that the release of FS (a
 *   10 us edge, VCTRL at the 10 Hz point) leaves on each end (q_release_a_fc, q_release_b_fc): the
 *   current into each end integrated from before the edge until the middle node has relaxed (25 ms,
@@ -163,17 +165,27 @@ op
 let gfs = (i(vb) - i(va))/2/0.01*1e9
 let iddfs = -i(vdd)*1e9
 let gmfs = v(xdut.g) - v(xdut.m)
-echo "g_fs_ns = $&gfs"
+echo "g_fs_vdd_ns = $&gfs"
+set sgfs = "$&gfs"
 echo "idd_fs_na = $&iddfs"
 echo "g_minus_m_fs_v = $&gmfs"
 alter Vctl dc = 0
 op
 let gfs0 = (i(vb) - i(va))/2/0.01*1e9
 echo "g_fs_ctrl0_ns = $&gfs0"
+set sgfs0 = "$&gfs0"
 alter Vctl dc = $vc10
 op
 let gfs10 = (i(vb) - i(va))/2/0.01*1e9
 echo "g_fs_10hz_ns = $&gfs10"
+let gfsmin = $sgfs
+if $sgfs0 < gfsmin
+  let gfsmin = $sgfs0
+end
+if gfs10 < gfsmin
+  let gfsmin = gfs10
+end
+echo "g_fs_ns = $&gfsmin"
 * 50 mV across in FS, VCTRL = VDD: the current that the cell passes (the weak-inversion channel
 * saturates over a few UT)
 alterparam dv = 0.05
