@@ -19,7 +19,7 @@ PYTHON ?= python3
 .PHONY: all netlists layout typical check test signoff pending clean
 all: typical
 
-BENCHES := ac biasword hpf noise channel stability startup settle psrr pseudores trim
+BENCHES := ac biasword hpf noise channel stability startup settle psrr pseudores servo trim
 
 # The channel at the typical corner, one bench after another, each printing its rows (schematic).
 typical: netlists

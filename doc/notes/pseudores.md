@@ -1,8 +1,16 @@
 # pseudores: balanced tunable pseudo-resistor (second cut, design review R19, R20, R21, R30, R31)
 
-`.subckt pseudores A B VCTRL VDD VSS` (cells/pseudores.sch). A, B: the two ends, both near VCM
-(0.25..0.37 V); VCTRL: 0..VDD, high conductance at VCTRL = 0; VDD, VSS: supply. No bias port: the
-drive has a reference of its own. Internal nodes M (middle) and G (gate) kept, G above M.
+`.subckt pseudores A B VCTRL FS VDD VSS` (cells/pseudores.sch). A, B: the two ends, both near VCM
+(0.25..0.37 V); VCTRL: 0..VDD, high conductance at VCTRL = 0; FS: fast settle, static 0 or VDD, high
+takes the cell beyond VCTRL's bound (doc/notes/pseudores-fast-settle.md); VDD, VSS: supply. No bias
+port: the drive has a reference of its own. Internal nodes M (middle) and G (gate) kept, G above M.
+
+Since FS (R37, R38, R44): PFS (HV PMOS 0.3/3 um, gate FSB from an LV inverter) adds its current
+into D; PD has eight units (the servo's margin, doc/notes/pseudores-servo.md, bench servo); MF, MFR
+and MW are 2.5/1 um units (a quarter of the gate area at the same W/L: the release charge of FS).
+The pseudores bench sets every MIM unit's R1 to 1 kOhm (a 1 fA rounding error on the ends' currents
+before). The sizes and figures below are of earlier cuts where they differ; README.md and the two
+notes named give those of the cell as it stands.
 
 ## How it works
 - Core: M1 (A-M), M2 (M-B), sg13_hv_nmos 0.3/40 um, bodies on M in a 5 x 10 um isolbox. Gates on
@@ -55,6 +63,11 @@ loss is the cell's series capacitance inside C2 (0.3 pF: C1/C2 falls 20%) and in
 needs one unit less in C2p and in C2n (and k's share of RF2's unit counted) once this cell is in.
 
 ## For the channel
+- FS (c78b00c): no new inner node needs a node set; FSB is the inverter's output. With FS low the
+  fixture's sets hold (bench ac found its true operating point at tt, ss_cold, ff_hot). With FS high
+  the servo sits elsewhere (the cell alone, ends at 0.3 V, bench servo): D at 0.80 / 0.90 / 1.03 V, E
+  at 0.21 V, G - M at 0.63 / 0.60 / 0.53 V at ss_cold / tt / ff_hot; a channel deck run with FS high
+  would set D and U near those (U follows T, about 0.76 V) and G at M + 0.6 V.
 - Node sets: the cell alone needs none (above), but the channel does. A scratch copy of the ac
   deck's operating point (op_find.ngs and its guard, schematic) with only M and G set fails at tt at
   ctrl 0.5 and 1 (transient fallback, G below M). With, on each instance, D = U = 0.5 V, T = 0.72 V
@@ -74,5 +87,5 @@ needs one unit less in C2p and in C2n (and k's share of RF2's unit counted) once
 - The floor spreads 5x over corners (0.07 Hz at ss_cold, 0.35 Hz at ff_hot): it follows IY, which
   spreads 3x each way; under 'about 0.3 Hz' at ss_cold and tt.
 - Supply current follows IY: 72 nA at ff_hot at the 10 Hz point, 127 nA at VCTRL = 0 (tt: 19 / 75).
-- No mismatch run, no noise run of the cell yet; the servo's loop stability is shown only by the
-  transients settling (bench pseudores).
+- No mismatch run, no noise run of the cell yet; the servo's loop stability: bench servo (phase
+  margin 77 deg or more where the loop regulates, doc/notes/pseudores-servo.md).
