@@ -225,4 +225,4 @@ C {devices/lab_pin.sym} 20 2360 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 2140 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 2260 0 0 {name=l106 sig_type=std_logic lab=D}
 T {PI, NI 0.3/1 um LV inverter: FSB from the static pin FS; LV on low-impedance nodes only, 1 um long for a small off leak at ff 70 C} -100 2100 0 0 0.2 0.2 {}
-T {PFS 0.3/3 um HV PMOS, gate FSB: fast settle; FS high, it sources 0.5 uA (ss_cold) to 2.9 uA (ff_hot) into D, the servo's summing node, and the servo takes M1 and M2 to 6.4 / 12.7 / 17.6 nS at ss_cold / tt / ff_hot (0.3/4 um: 4.9 nS at ss_cold); at ff_hot the servo rails there (MX in triode, loop gain under 1), G then set by PF's headroom; long, strong inversion: 2.7x over the corners; FS low, it is off (VSG = 0) and the floor does not rise (g_min 0.79 pS at ff_hot; the cell as landed before FS, same bench: 0.82; doc/notes/pseudores-fast-settle.md)} 300 2170 0 0 0.2 0.2 {}
+T {PFS 0.3/3 um HV PMOS, gate FSB: fast settle; FS high, it sources 0.25 uA (ss_cold) to 0.68 uA (ff_hot) into D, the servo's summing node, and the servo takes M1 and M2 to 6.4 / 12.7 / 17.6 nS at ss_cold / tt / ff_hot (0.3/4 um: 4.9 nS at ss_cold); at ff_hot the servo rails there (MX in triode, loop gain under 1), G then set by PF's headroom; long, strong inversion: 2.7x over the corners; FS low, it is off (VSG = 0) and the floor does not rise (g_min 0.79 pS at ff_hot; the cell as landed before FS, same bench: 0.82; doc/notes/pseudores-fast-settle.md)} 300 2170 0 0 0.2 0.2 {}
