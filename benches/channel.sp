@@ -29,7 +29,7 @@
 .param amp=1m
 VSP sp 0 dc {vref} ac 0.5 sin({vref} {amp/2} 1k)
 VSN sn 0 dc {vref} ac 0.5 180 sin({vref} {-amp/2} 1k)
-x1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
+x1 vdd 0 inp inn vref vctrl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
 .option method=gear reltol=1e-4
 .control
 set fl_target = 10
