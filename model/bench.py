@@ -80,7 +80,7 @@ def model_deck(folder, hdr, ctrl, p, pairs, c2):
         "* model bench: the Verilog-A model at the corner's pins, written by model/bench.py", hdr,
         ".model nrm neuramp_va " + " ".join(f"{k}={v:.8g}" for k, v in p.items()),
         fix, f".param gcode=8 bcode=8 ctrl={ctrl:.6g}", AC_SOURCES,
-        "N1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out nrm",
+        "N1 vdd 0 inp inn vref vctrl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out nrm",
         ".control", *body, ".endc", ".end", ""])
     return run_deck(folder, "model", text)
 

@@ -6,19 +6,20 @@
 //   H(s)      = A(GT) (s/wL)/(1 + s/wL) / (1 + s/wH)
 //   A(GT)     = A_mid k(mid)/k(GT),           k(GT) = C4 + GT Cu         (gain bank in the attenuator)
 //   wH(GT,BT) = wH_mid [k(GT)/k(mid)] [IB(BT)/IB(mid)]^ib_exp,  IB(BT) = bias_fix + BT   (R10)
-//   wL        = 2 pi fl_ref exp(-(V(VCTRL) - vctrl_ref)/vctrl_e)          (pseudo-resistors)
+//   wL        = 2 pi fl_ref exp(-(V(VCTRL) - vctrl_ref)/vctrl_e)          (pseudo-resistors),
+//               2 pi fl_fs with FS high (fast settle: every pseudo-resistor in its fast state, R37)
 //   OUT       = VREF + H vin, limited softly to out_lo..out_hi
 //   I(VDD)    = idd_mid IB(BT)/IB(mid)
-// Trim words are static pins: bit i is 1 when its pin is above VDD/2 (bit 0 the LSB).
+// Trim words and FS are static pins: bit i is 1 when its pin is above VDD/2 (bit 0 the LSB).
 // Default values are the tt figures of the model bench (model/bench.py) or the architecture's
 // budgets; the model bench sets every fitted parameter from the transistors at each corner.
 `include "disciplines.vams"
 `include "constants.vams"
 
-module neuramp_va(VDD, VSS, INP, INN, VREF, VCTRL, GT0, GT1, GT2, GT3, BT0, BT1, BT2, BT3, OUT);
+module neuramp_va(VDD, VSS, INP, INN, VREF, VCTRL, FS, GT0, GT1, GT2, GT3, BT0, BT1, BT2, BT3, OUT);
     inout VDD, VSS, OUT;
-    input INP, INN, VREF, VCTRL, GT0, GT1, GT2, GT3, BT0, BT1, BT2, BT3;
-    electrical VDD, VSS, INP, INN, VREF, VCTRL, GT0, GT1, GT2, GT3, BT0, BT1, BT2, BT3, OUT;
+    input INP, INN, VREF, VCTRL, FS, GT0, GT1, GT2, GT3, BT0, BT1, BT2, BT3;
+    electrical VDD, VSS, INP, INN, VREF, VCTRL, FS, GT0, GT1, GT2, GT3, BT0, BT1, BT2, BT3, OUT;
     electrical x, lo, h;   // x: input with its noise, lo: x low-passed at wL, h: output less VREF
 
     // Midband gain at gcode 8 (V/V): model bench, A-infinity of the transistors at mid codes.
@@ -36,6 +37,10 @@ module neuramp_va(VDD, VSS, INP, INN, VREF, VCTRL, GT0, GT1, GT2, GT3, BT0, BT1,
     parameter real fl_ref = 10.0 from (0:inf);
     parameter real vctrl_ref = 0.4125;
     parameter real vctrl_e = 0.0418 exclude 0;
+    // Lower cutoff with FS high (Hz): the pseudores cell's conductance in its fast state over C2,
+    // G_fs/(2 pi 0.3 pF), with G_fs 12.7 nS at tt (pseudores bench, g_fs_ns, schematic; 6.5 nS at
+    // ss_cold, 17.6 nS at ff_hot). Not fitted by the model bench: the model's rows are at FS low.
+    parameter real fl_fs = 6700.0 from (0:inf);
     // Input-referred noise density sn_white + sn_kf/f + sn_k2/f^2 (V^2/Hz, V^2, V^2 Hz): model bench,
     // the transistors' .noise referred to the input by their gain, fitted over 2 Hz..5 kHz; the 1/f^2
     // term is the pseudo-resistors' (RP's tail in band, architecture, Budgets, noise).
@@ -51,7 +56,7 @@ module neuramp_va(VDD, VSS, INP, INN, VREF, VCTRL, GT0, GT1, GT2, GT3, BT0, BT1,
     // Output resistance of the closed loop (Ohm): low against the 2 pF load.
     parameter real rout = 100.0 from (0:inf);
 
-    real vdd, gt, bt, kratio, iratio, a, wh, wl, v, vo;
+    real vdd, gt, bt, fs, kratio, iratio, a, wh, wl, v, vo;
 
     analog function real bit;      // 1 when the pin is above half the supply, smooth over 20 mV
         input vp, vs;
@@ -75,7 +80,8 @@ module neuramp_va(VDD, VSS, INP, INN, VREF, VCTRL, GT0, GT1, GT2, GT3, BT0, BT1,
         iratio = (bias_fix + bt) / (bias_fix + 8.0);           // IB(BT)/IB(mid)
         a = a_mid / kratio;
         wh = `M_TWO_PI * fh_mid * kratio * pow(iratio, ib_exp);
-        wl = `M_TWO_PI * fl_ref * limexp(-(V(VCTRL, VSS) - vctrl_ref) / vctrl_e);
+        fs = bit(V(FS, VSS), vdd);
+        wl = `M_TWO_PI * ((1.0 - fs) * fl_ref * limexp(-(V(VCTRL, VSS) - vctrl_ref) / vctrl_e) + fs * fl_fs);
 
         // x = vin + vn (a 1 S node: a current noise of S A^2/Hz is S V^2/Hz there)
         I(x) <+ V(x) - V(INP, INN);

@@ -68,11 +68,11 @@ def ngspice(folder: Path, name: str, p: dict, g: int, b: int, sources: str, body
     text = "\n".join([
         f"* trim-yield: model die, written by model/trim_yield.py", f".param vdd={VDD} vref={VREF}",
         ".model nrm neuramp_va " + " ".join(f"{k}={v:.8g}" for k, v in p.items()),
-        "VDD vdd 0 dc {vdd}", "VREF vref 0 dc {vref}", f"VCTRL vctrl 0 dc {p['vctrl_ref']:.6g}",
+        "VDD vdd 0 dc {vdd}", "VREF vref 0 dc {vref}", f"VCTRL vctrl 0 dc {p['vctrl_ref']:.6g}", "VFS fs 0 dc 0",
         *[f"VGT{i} gt{i} 0 dc {VDD * (g >> i & 1)}" for i in range(4)],
         *[f"VBT{i} bt{i} 0 dc {VDD * (b >> i & 1)}" for i in range(4)],
         sources, "RSP sp inp 25k", "RSN sn inn 25k", "CL out 0 2p",
-        "N1 vdd 0 inp inn vref vctrl gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out nrm",
+        "N1 vdd 0 inp inn vref vctrl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out nrm",
         ".control", *body, ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(text)
     r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)

@@ -9,8 +9,11 @@ VDD vdd 0 dc {vdd} ac 0 pwl(0 {vdd0} {tramp} {vdd})
 * VREF comes up with the supply in the same ramp (it is the bench's, from the same rail).
 VREF vref 0 dc {vref} pwl(0 {vref*vdd0/vdd} {tramp} {vref})
 VCTRL vctrl 0 dc {ctrl*vdd}
-* FS (fast settle) low: the channel as it records
-VFS fs 0 dc 0
+* FS (fast settle, a logic pin at 0 or VDD): static at fs x VDD (fs = 0, the channel as it records;
+* fs = 1, the fast state), and in transient a pulse to VDD at tfs for tfsh with edges of tfse (the
+* offset bench's hold; with the default tfs the pulse never comes).
+.param fs=0 tfs=1e3 tfsh=5m tfse=1u
+VFS fs 0 dc {fs*vdd} pulse({fs*vdd} {vdd} {tfs} {tfse} {tfse} {tfsh} {2e3})
 VGT0 gt0 0 dc {vdd*(gcode-2*floor(gcode/2))}
 VGT1 gt1 0 dc {vdd*(floor(gcode/2)-2*floor(gcode/4))}
 VGT2 gt2 0 dc {vdd*(floor(gcode/4)-2*floor(gcode/8))}

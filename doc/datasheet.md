@@ -102,7 +102,7 @@ ranges (ss/ff at 0 and 70 C, 1.08 and 1.32 V, passives against transistors): doc
 ## Behavioural model (model/neuramp.va)
 For the SoC's own simulations: Verilog-A, continuous time, compiled by OpenVAF (`make model` writes
 build/model/neuramp.osdi; load it in ngspice with `osdi build/model/neuramp.osdi` and instance
-`N1 VDD VSS INP INN VREF VCTRL GT0 GT1 GT2 GT3 BT0 BT1 BT2 BT3 OUT neuramp_va`). Its equations,
+`N1 VDD VSS INP INN VREF VCTRL FS GT0 GT1 GT2 GT3 BT0 BT1 BT2 BT3 OUT neuramp_va`). Its equations,
 with each parameter's source beside it, open the file: H(s) = A(GT) (s/wL)/(1 + s/wL)/(1 + s/wH),
 fH following the attenuator and the bias current (R10), fL exponential in VCTRL, input-referred
 white, 1/f and 1/f^2 noise, soft output limits at 0.25 and 0.75 V, supply current following the
