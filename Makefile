@@ -147,6 +147,19 @@ crossings: netlists
 	  grep -i -E "^row .*missed|error|fail" build/crossings/$$c/$$b.log | sed 's/^/  /'; done
 	@! grep -q -v " met " build/crossings/status.txt
 
+# Recovery from a +-50 mV electrode offset step without fast settle, outside CI (design review R37,
+# R47; results and failures in doc/offset-recovery.md): the offset bench with FS left low and a 2.5 s
+# record, at tt, ss_cold and ff_hot, each in its own folder build/offset-nofs/CORNER (never
+# committed), at most CROSS_JOBS at once. The FS rows are not printed by these runs (signoff sim
+# exits 1 then, and the target goes on); the times are t_recover_nofs_pos_ms and t_recover_nofs_neg_ms.
+.PHONY: offset-nofs
+offset-nofs: netlists
+	@mkdir -p build/offset-nofs
+	@for c in tt ss_cold ff_hot; do echo $$c; done | xargs -P $(CROSS_JOBS) -I{} sh -c \
+	  'signoff sim -j 1 --out build/offset-nofs/{} signoff/neuramp.toml offset --corner {} --samples 0 \
+	    --at nofs=1 --at trec=2.5 > build/offset-nofs/{}.log 2>&1; echo "{} exit $$?"'
+	@grep -h "t_recover_nofs\|offset:" build/offset-nofs/*/spec/offset/*/run.log
+
 # Layouts of the core (architecture, "Layout"): each layout/CELL.tcl is a Magic script that places the
 # kit's device generators and writes build/layout/CELL.gds (generated, never committed).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -9,7 +9,8 @@
 * (doc/notes/channel-record-leftover.md).
 * From 51 ms on, every 20 ms (at most 15 times, so a record lasts at most 332 ms), OUT's mean over
 * the last 10 ms (10 whole periods) is set against its mean over the 10 ms window 50 ms earlier: the
-* record is read once the two agree within 0.5 mV. A record that never agrees prints no figure for its
+* record is read once the two agree within 0.5 mV, at the second check at the earliest (so that two
+* moves give the remainder below). A record that never agrees prints no figure for its
 * amplitude and says why. Its mean is then set against the mean of a record with no tone over the same
 * window (the same schedule at the same corner, run after the tone records to the latest reading):
 * the shift under signal is their difference, plus what is left of the approach if it is one
@@ -115,7 +116,7 @@ foreach vpp 0.1 0.3 0.5
     let dmv = (mnow - mprev)*1e3
     let tcms = tc*1e3
     echo "channel record $vpp Vpp: at $&tcms ms OUT's mean moved $&dmv mV over 50 ms"
-    if abs(dmv) lt 0.5
+    if (abs(dmv) lt 0.5) & (k gt 0)
       let done = 1
       * What is left of the approach, if it is one exponential: the ratio q of the last two moves
       * (20 ms apart) gives the remainder, dmv/(q^-2.5 - 1); none if the moves did not shrink with

@@ -9,7 +9,8 @@
 * each printed only if OUT is within the band from then to the record's end and not moving away from
 * VREF over its last 10 ms (|OUT - VREF| at the end no larger than 10 ms before): "and staying
 * there". The row asks 20 ms at most. Without FS the recovery takes seconds (make offset-nofs,
-* outside CI: the same deck with nofs = 1 and a 2 s record).
+* outside CI: the same deck with nofs = 1 and a 2.5 s record, printing t_recover_nofs_pos_ms and
+* t_recover_nofs_neg_ms).
 * Also printed, judged by no row: gcode_trim, bcode_trim, fh_trim_hz, and for each polarity OUT's
 * largest excursion after the release and OUT - VREF at the record's end.
 .include cells/neuramp.spice
@@ -82,10 +83,18 @@ foreach pol 1 -1
     let trms = 0
   end
   if (abs(devend) lt 20) & (abs(devend) le dev10)
-    if $pol = 1
-      echo "t_recover_fs_pos_ms = $&trms"
+    if $nofs_v < 0.5
+      if $pol = 1
+        echo "t_recover_fs_pos_ms = $&trms"
+      else
+        echo "t_recover_fs_neg_ms = $&trms"
+      end
     else
-      echo "t_recover_fs_neg_ms = $&trms"
+      if $pol = 1
+        echo "t_recover_nofs_pos_ms = $&trms"
+      else
+        echo "t_recover_nofs_neg_ms = $&trms"
+      end
     end
   else
     echo "offset: step $pol x 50 mV: OUT is outside the band at the record's end, or moving away from VREF over its last 10 ms: no time is printed"

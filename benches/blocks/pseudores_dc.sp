@@ -51,7 +51,7 @@ Xdut a b vctrl fs vdd vss pseudores
 BTC tc 0 v = temper
 .nodeset v(xdut.m)=0.3 v(xdut.g)=0.65 v(xdut.ring)=0.3
 .control
-set mimcell = "$ROOT/build/mim_r1_pseudores.ngs"
+setcs mimcell = "$ROOT/build/mim_r1_pseudores.ngs"
 source $mimcell
 op
 let t_corner = v(tc)

@@ -12,9 +12,9 @@
 * (ib_sum.ctl). Leaves out_rest (OUT at rest, V) and idd_rest (supply current, A) as variables.
 .include benches/include/ib_sum.ctl
 .control
-set root = "$ROOT"
-set oplog = "run.log"
-set mimscript = "$ROOT/build/mim_r1.ngs"
+setcs root = "$ROOT"
+setcs oplog = "run.log"
+setcs mimscript = "$ROOT/build/mim_r1.ngs"
 set vcm_found = 0.30
 set ds_found = 1
 source $root/benches/include/op_find.ngs
