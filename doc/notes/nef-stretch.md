@@ -3,7 +3,9 @@
 The specification's stretch row asks for a noise efficiency factor below 5 (specification,
 "Requirements"; printed, gates nothing). The noise bench prints it as
 NEF = Vni sqrt(2 Itot / (pi UT 4kT BW)), with Vni the input-referred noise over 1 Hz to 7.5 kHz at
-fL = 1 Hz (the noise row's conditions) and Itot the channel's supply current at rest.
+fL = 1 Hz (the noise row's conditions) and Itot the channel's supply current at rest. Since design
+review R35 Vni is ngspice's input-referred density integrated over the band (inoise_total); the
+table's first four rows were read as output noise over the peak gain, which read about 7% lower.
 
 ## Figures before and after (noise bench, signoff sim, bias and pseudores as schematics)
 
@@ -13,6 +15,8 @@ fL = 1 Hz (the noise row's conditions) and Itot the channel's supply current at 
 | CD 30 x 30 um (kept; signoff sim noise at each corner), tt / ss_cold / ff_hot | 5.61 / 5.40 / 6.11 | 8.33 / 7.85 / 9.16 |
 | the design as landed (MX at four units as well; .ci/run on b48ad4c), tt / ss_cold / ff_hot | 5.61 / 5.40 / 6.13 | 8.33 / 7.85 / 9.19 |
 | attempt 3 on top (bias core at half current, not kept), tt | 5.61 | 8.14 |
+| input-referred density (R35), all cells schematic, before attempt 4, tt | 5.65 | 8.39 |
+| attempt 4 (the OTA's split, tail 5.25x IB, not kept), all cells schematic, tt | 5.18 | 7.70 |
 
 ## Attempts
 
@@ -28,6 +32,24 @@ fL = 1 Hz (the noise row's conditions) and Itot the channel's supply current at 
    at tt (Vni 5.61 uVrms both, 0.5 uA less supply current), ib_ratio 1.0002. Not kept: 2% of NEF
    against a change to the bias core that the bias word's, the start-up and the trim rows would all
    have to be run again for, on a row that gates nothing.
+
+4. The OTA's current split (design review R40; not kept): the tail MT from 4.2x to 5.25x IB (16.8/4
+   ng 8 to 21/4 ng 10 um), the fold sinks MSA/MSB unchanged at 3.2 uA, so the pair takes 2.6 uA a
+   side where it took 2.1 and the cascode branches keep about 0.6 uA in place of 1.1: the supply
+   current unchanged. All four cells as schematics (signoff sim --schematic on a scratch branch, tt,
+   the noise bench measuring the input-referred density as R35 asks): Vni 5.65 -> 5.18 uVrms, NEF
+   8.39 -> 7.70; A0 107.2 dB. Not kept: gm1 rises with the pair's current, so fH at bias code 8 rose
+   to about 9.2 kHz and the bias word that puts fH at 7.5 kHz fell to code 2 at tt (ac bench,
+   bcode_flat), where ff_hot, which trims to code 1 today, would need a code under 0 (R22, R43); Cc
+   would have to grow with it, and the cascode branches at 0.6 uA give the folding nodes less room.
+
+## The floor at this split (R40)
+
+The OTA's white noise alone, 1.714e-15 V2/Hz fitted at tt (design review R40), is 3.59 uVrms over
+1 Hz..7.5 kHz and gives NEF 5.3 at the channel's 11.15 uA: with the input pair at 4.2 uA of the
+channel's 11.2, NEF cannot reach 5 whatever is done to the pseudo-resistors, the capacitors or the
+bias. A larger share of the current in the pair (attempt 4) lowers that floor only as far as fH and
+the bias word's range allow.
 
 ## Analysis
 
