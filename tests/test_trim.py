@@ -1,11 +1,13 @@
 """Tests of the trim procedure (trim/neuramp_trim and python3 -m trim): the record reader, the two-tone
 fit and each of its refusals, the cutoff and A-infinity formulas, and the word search, on records
 written by tests/cases/make_cases.py and on its test channel, which is built from the specification's
-and the architecture's numbers (never from the constants of the code under test). Design review R6,
-R17, R27, R32; issue 4, case 2."""
+and the architecture's numbers (never from the constants of the code under test); and the trim bench's
+own parts that need no simulator: the tester's header and the corner's VREF. Design review R6, R17,
+R27, R32, R41; issue 4, case 2."""
 import math
 import os
 from pathlib import Path
+import re
 import subprocess
 import sys
 
@@ -135,6 +137,101 @@ def test_line_under_one_percent_accepted():
     f = fit_of(t, v + 0.005 * 0.0495 * np.sin(2 * np.pi * 2e3 * t))
     assert f.line_name == "2 x f1"
     assert f.line_v == pytest.approx(0.005 * 0.0495, rel=0.02)
+
+
+# ---- the limits at their edges (R41) ----
+
+@pytest.mark.parametrize("name, near", [("small_tone_1k.csv", 1000), ("small_tone_7k5.csv", 7500)])
+def test_tone_under_the_floor_refused_as_missing(name, near):
+    # 0.5 mV, between a tenth of the 1 mV floor and the floor, at either tone.
+    with pytest.raises(RecordError, match=rf"missing tone: about .*\b0\.50\d mV near {near} Hz"):
+        fit_two_tones(read_record(CASES / name), VREF)
+
+
+@pytest.mark.parametrize("a1, a2", [(0.9e-3, 0.0495), (0.070, 0.9e-3)])
+def test_tone_just_under_the_floor_refused(a1, a2):
+    with pytest.raises(RecordError, match="missing tone"):
+        fit_of(*mc.tones(a1, a2))
+
+
+@pytest.mark.parametrize("a1, a2", [(1.1e-3, 0.0495), (0.070, 1.1e-3)])
+def test_tone_just_over_the_floor_accepted(a1, a2):
+    f = fit_of(*mc.tones(a1, a2))
+    assert f.amp1 == pytest.approx(a1, rel=1e-3)
+    assert f.amp2 == pytest.approx(a2, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, line", [("line_small_7k5.csv", r"2 x f1"), ("line_small_1k.csv", r"1 f2 - 1 f1")])
+def test_line_over_one_percent_of_the_smaller_tone_refused(name, line):
+    # Tones of 70 and 20 mV, each order; the line at 1.2% of the 20 mV tone is 0.34% of the 70 mV one.
+    with pytest.raises(RecordError, match=rf"structured line in the residual: {line} at 0\.240 mV, "
+                                          r"1\.20% of the smaller tone"):
+        fit_two_tones(read_record(CASES / name), VREF)
+
+
+@pytest.mark.parametrize("a1, a2, f_line, name", [(0.070, 0.020, 2e3, "2 x f1"),
+                                                  (0.020, 0.070, 6.5e3, "1 f2 - 1 f1")])
+def test_line_under_one_percent_of_the_smaller_tone_accepted(a1, a2, f_line, name):
+    t, v = mc.tones(a1, a2)
+    f = fit_of(t, v + 0.008 * 0.020 * np.sin(2 * np.pi * f_line * t + 0.4))
+    assert f.line_name == name
+    assert f.line_v == pytest.approx(0.008 * 0.020, rel=0.02)
+
+
+def test_clock_at_the_limit_accepted():
+    f = fit_two_tones(read_record(CASES / "clock_at_limit.csv"), VREF)
+    assert f.f1 == pytest.approx(1001.0, abs=1e-3)
+    assert f.f2 == pytest.approx(7507.5, abs=1e-3)
+    assert f.amp1 == pytest.approx(0.070, rel=1e-4)
+    assert f.amp2 == pytest.approx(0.0495, rel=1e-4)
+
+
+def test_clock_past_the_limit_refused():
+    with pytest.raises(RecordError, match=r"tester clock off: .* \+0\.101% and \+0\.101% .*\(at most 0\.1%\)"):
+        fit_two_tones(read_record(CASES / "clock_past_limit.csv"), VREF)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_clock_limit_both_ways(sign):
+    """0.100% off is accepted and 0.101% refused, the clock fast and slow: the limit is at most 0.1%,
+    judged at the message's resolution (three decimals of a percent)."""
+    e = sign * 0.00100
+    f = fit_of(*mc.tones(0.070, 0.0495, f1=1e3 * (1 + e), f2=7.5e3 * (1 + e)))
+    assert f.f1 == pytest.approx(1e3 * (1 + e), abs=1e-3)
+    e = sign * 0.00101
+    with pytest.raises(RecordError, match=rf"\{'+' if sign > 0 else '-'}0\.101% and "):
+        fit_of(*mc.tones(0.070, 0.0495, f1=1e3 * (1 + e), f2=7.5e3 * (1 + e)))
+
+
+@pytest.mark.parametrize("which", [1, 2])
+def test_clock_off_at_one_tone_alone_refused(which):
+    # The worst of the two tones decides, whichever it is.
+    f1, f2 = (1e3 * 1.0015, 7.5e3) if which == 1 else (1e3, 7.5e3 * 1.0015)
+    with pytest.raises(RecordError, match=r"tester clock off.*\+0\.150%"):
+        fit_of(*mc.tones(0.070, 0.0495, f1=f1, f2=f2))
+
+
+def test_clock_verdict_agrees_with_its_message():
+    """Around the limit, 0.0990% to 0.1012% off in steps of 0.0001%, fast and slow, both tones or one:
+    a refused record's message shows a tone over 0.1%, and an accepted record's fitted tones print
+    within it (R41: a record exactly 0.1% off was refused with +0.100% against at most 0.1%)."""
+    t = mc.times()
+    for k in range(990, 1013):
+        for sign in (+1, -1):
+            for both in (True, False):
+                e = sign * k * 1e-6
+                f1, f2 = 1e3 * (1 + e), 7.5e3 * (1 + e if both else 1)
+                try:
+                    f = fit_of(*mc.tones(0.070, 0.0495, f1=f1, f2=f2, t=t))
+                except RecordError as err:
+                    shown = [float(x) for x in re.findall(r"([+-]\d+\.\d+)% and ([+-]\d+\.\d+)%",
+                                                         str(err))[0]]
+                    assert max(map(abs, shown)) > 0.1, (k, sign, both, str(err))
+                    assert k >= 1005, (k, sign, both, str(err))
+                else:
+                    shown = [float(f"{(f.f1 / 1e3 - 1) * 100:+.3f}"), float(f"{(f.f2 / 7.5e3 - 1) * 100:+.3f}")]
+                    assert max(map(abs, shown)) <= 0.1, (k, sign, both, shown)
+                    assert k <= 1005, (k, sign, both, shown)
 
 
 # ---- noise (R27; issue 4, case 2) ----
@@ -388,6 +485,17 @@ def test_cli_with_a_tester_driver(tmp_path):
     assert (out / "trim_codes.txt").read_text().startswith(f"gcode = {g}\nbcode = {b}\n")
 
 
+def test_cli_with_the_stand_in_tester(tmp_path):
+    # The datasheet's --driver example: make_cases.py standing in for the tester (test die A).
+    out = tmp_path / "o"
+    p = cli("--vin1", "0.35e-3", "--vin2", "0.25e-3",
+            "--driver", f"{sys.executable} tests/cases/make_cases.py die_a {{gcode}} {{bcode}} {{out}}",
+            "--out", out)
+    assert p.returncode == 0, p.stderr
+    g, b = mc.Channel(**mc.DIE_A).best()
+    assert (out / "trim_codes.txt").read_text().startswith(f"gcode = {g}\nbcode = {b}\n")
+
+
 def test_cli_fit_and_bad_arguments():
     p = cli("--fit", CASES / "good.csv", CASES / "noisy.csv")
     assert p.returncode == 0 and p.stdout.count("tones ") == 2
@@ -395,3 +503,199 @@ def test_cli_fit_and_bad_arguments():
     assert p.returncode == 2 and "gap" in p.stderr
     p = cli("--records", CASES / "die_a", "--vin1", "0", "--vin2", "1e-3", "--out", "/nonexistent/x")
     assert p.returncode != 0 and "positive" in p.stderr
+
+
+def _logging_driver(tmp_path):
+    """A tester command that notes each call in calls.txt, then writes the record of test die A."""
+    driver = tmp_path / "tester.py"
+    driver.write_text(
+        "import sys\n"
+        f"sys.path.insert(0, {str(CASES)!r})\n"
+        "import make_cases as mc\n"
+        "g, b, out = int(sys.argv[1]), int(sys.argv[2]), sys.argv[3]\n"
+        f"open({str(tmp_path / 'calls.txt')!r}, 'a').write(f'{{g}} {{b}}\\n')\n"
+        "mc.write(out, *mc.Channel(**mc.DIE_A).record(g, b, mc.VIN1, mc.VIN2))\n")
+    return f"{sys.executable} {driver} {{gcode}} {{bcode}} {{out}}"
+
+
+def test_cli_logging_driver_is_called(tmp_path):
+    # The driver of the tests below, once with a good --out: it is called, and the trim ends.
+    p = cli("--driver", _logging_driver(tmp_path), "--vin1", mc.VIN1, "--vin2", mc.VIN2, "--out", tmp_path / "o")
+    assert p.returncode == 0, p.stderr
+    assert len((tmp_path / "calls.txt").read_text().splitlines()) == 5
+
+
+@pytest.mark.parametrize("source", ["driver", "records"])
+def test_cli_out_naming_a_file_exits_2_before_any_record(tmp_path, source):
+    # R41: --out naming an existing file ended in a traceback after the search.
+    out = tmp_path / "codes.txt"
+    out.write_text("not a folder\n")
+    src = (["--driver", _logging_driver(tmp_path)] if source == "driver"
+           else ["--records", CASES / "die_a"])
+    for o in (out, out / "die_7"):
+        p = cli(*src, "--vin1", mc.VIN1, "--vin2", mc.VIN2, "--out", o)
+        assert p.returncode == 2, p.stderr
+        assert "is a file, not a folder" in p.stderr and "no record taken" in p.stderr
+        assert "Traceback" not in p.stderr and p.stdout == ""
+    assert not (tmp_path / "calls.txt").exists()
+    assert out.read_text() == "not a folder\n"
+
+
+@pytest.mark.parametrize("how", ["on PATH", "as a path"])
+def test_cli_driver_program_missing_exits_2(tmp_path, how):
+    # R41: a driver whose program does not exist ended in a traceback at the first record.
+    prog = "nokit_tester" if how == "on PATH" else str(tmp_path / "nokit_tester")
+    p = cli("--driver", f"{prog} --gcode {{gcode}} --bcode {{bcode}} --out {{out}}",
+            "--vin1", mc.VIN1, "--vin2", mc.VIN2, "--out", tmp_path / "o")
+    assert p.returncode == 2, p.stderr
+    assert prog in p.stderr and "no record taken" in p.stderr
+    assert "Traceback" not in p.stderr and p.stdout == ""
+    assert not (tmp_path / "o").exists()
+
+
+@pytest.mark.parametrize("driver, words", [
+    ("{x} {gcode} {bcode} {out}", "lacks|a field other"),
+    ("PROG {gcode} {bcode}", "lacks {out}"),
+    ("PROG {gcode} {out}", "lacks {bcode}"),
+    ("PROG {gcode} {bcode} {out} {x}", "a field other"),
+    ("PROG '{gcode} {bcode} {out}", "does not parse"),
+])
+def test_cli_driver_that_cannot_run_exits_2(tmp_path, driver, words):
+    driver = driver.replace("PROG", f"{sys.executable} {tmp_path / 'tester.py'}")
+    _logging_driver(tmp_path)
+    p = cli("--driver", driver, "--vin1", mc.VIN1, "--vin2", mc.VIN2, "--out", tmp_path / "o")
+    assert p.returncode == 2 and re.search(words, p.stderr), p.stderr
+    assert "Traceback" not in p.stderr
+    assert not (tmp_path / "calls.txt").exists() and not (tmp_path / "o").exists()
+
+
+# ---- the trim bench's parts that need no simulator (trim/bench.py; R41) ----
+
+# A made-up corner's header, as signoff writes it: the kit's model lines for process sf and passives
+# res bcs, cap wcs, at 55 C and 1.14 V, VREF 0.62 V.
+MADE_UP_HEADER = """* x_made_up
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_sf
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_sf
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
+.option seed=1 reltol=1e-4
+.temp 55
+.param vdd=1.14
+.param vref=0.62
+"""
+# The same at the tester's 27 C and 1.2 V, written out (not made by the code under test).
+MADE_UP_AT_TESTER = MADE_UP_HEADER.replace(".temp 55\n", ".temp 27\n").replace(".param vdd=1.14\n", ".param vdd=1.2\n")
+MADE_UP_VREF = 0.62
+
+
+@pytest.fixture
+def made_up_corner(tmp_path, monkeypatch):
+    import trim.bench as bench
+    hdr = tmp_path / "header.spice"
+    hdr.write_text(MADE_UP_HEADER)
+    for k, v in dict(HEADER=hdr, DIR=tmp_path, CORNER="x_made_up", PROCESS="sf", TEMP="55",
+                     VDD="1.14", VREF=str(MADE_UP_VREF), NETLIST=tmp_path / "cells.spice").items():
+        monkeypatch.setenv(f"SIGNOFF_{k}", str(v))
+    return bench
+
+
+def test_tester_header_of_a_made_up_corner(made_up_corner):
+    """27 C and 1.2 V in place of the corner's own 55 C and 1.14 V; every other line (the model lines
+    of process and passives, options, VREF) kept as it was, in its order."""
+    text = made_up_corner.tester_header()
+    assert text == MADE_UP_AT_TESTER
+    lines = text.splitlines()
+    assert lines.count(".temp 27") == 1 and lines.count(".param vdd=1.2") == 1
+    assert ".temp 55" not in lines and ".param vdd=1.14" not in lines
+
+
+def test_corner_header_at_its_own_conditions_unchanged(made_up_corner):
+    assert made_up_corner.header(55, 1.14) == MADE_UP_HEADER
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda h: h.replace(".temp 55\n", ""), "one .temp line"),
+    (lambda h: h + ".temp 27\n", "one .temp line"),
+    (lambda h: h.replace(".param vdd=1.14\n", ""), "one vdd parameter"),
+    (lambda h: h.replace(".param vdd=1.14\n", ".param vdd=1.14\n.param vdd=1.2\n"), "one vdd parameter"),
+])
+def test_tester_header_of_a_garbled_header_fails(made_up_corner, edit, words):
+    Path(os.environ["SIGNOFF_HEADER"]).write_text(edit(MADE_UP_HEADER))
+    with pytest.raises(made_up_corner.SimError, match=words):
+        made_up_corner.tester_header()
+
+
+def test_tester_header_without_a_header_fails(made_up_corner, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    with pytest.raises(made_up_corner.SimError, match="none.spice"):
+        made_up_corner.tester_header()
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(made_up_corner.SimError, match="SIGNOFF_HEADER is not set"):
+        made_up_corner.tester_header()
+
+
+def test_corner_vref(made_up_corner, monkeypatch):
+    assert made_up_corner.corner_vref() == MADE_UP_VREF
+    for bad, words in (("0.5V", "not a number"), ("nan", "not finite"), ("0", "must be positive"),
+                       ("-0.5", "must be positive"), ("", "SIGNOFF_VREF is not set")):
+        monkeypatch.setenv("SIGNOFF_VREF", bad)
+        with pytest.raises(made_up_corner.SimError, match=words):
+            made_up_corner.corner_vref()
+    monkeypatch.delenv("SIGNOFF_VREF")
+    with pytest.raises(made_up_corner.SimError, match="SIGNOFF_VREF is not set"):
+        made_up_corner.corner_vref()
+
+
+def _bench_without_simulator(bench, monkeypatch, tmp_path):
+    """The trim bench's main() with its simulations replaced: the VCTRL search returns 0.35 x VDD, a
+    record is test die A's (the bench's own drive, 0.35 mV each tone) around the made-up corner's VREF,
+    the final AC returns fixed figures. Returns the headers each was given."""
+    seen = {"ctrl": [], "record": [], "final": []}
+    die = mc.Channel(**mc.DIE_A)
+    vin = bench.TONE_OUT_V / bench.A_NOM
+    monkeypatch.setattr(bench, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(bench, "mim_script", lambda folder: None)
+
+    def find_ctrl(folder, hdr, g, b, tag):
+        seen["ctrl"].append(hdr)
+        return 0.35
+
+    def record(folder, hdr, ctrl, g, b, tag):
+        seen["record"].append(hdr)
+        t, v = die.record(g, b, vin, vin)
+        path = tmp_path / f"rec_g{g}_b{b}.csv"
+        mc.write(path, t, v - mc.VREF + MADE_UP_VREF)
+        return path, 1e-3, 1.2e-3
+
+    def final_ac(folder, hdr, g, b):
+        seen["final"].append(hdr)
+        return dict(gain_1k_db=45.95, gain_peak_db=46.0, fh_hz=7450.0, fh_first_order_hz=7440.0,
+                    fl_hz=10.0, ib_ratio=1.0, ctrl=0.35)
+
+    for name, f in (("find_ctrl", find_ctrl), ("record", record), ("final_ac", final_ac)):
+        monkeypatch.setattr(bench, name, f)
+    return seen, die
+
+
+def test_bench_records_at_the_tester_conditions(made_up_corner, monkeypatch, tmp_path, capsys):
+    """R41: every record and the tester's VCTRL search at 27 C and 1.2 V with the made-up corner's
+    model lines; the final check at the corner's own 55 C and 1.14 V; the records read around the
+    corner's VREF (0.62 V: read around 0.5 V they would be clipped); the words of die A."""
+    seen, die = _bench_without_simulator(made_up_corner, monkeypatch, tmp_path)
+    assert made_up_corner.main() == 0, capsys.readouterr().err
+    out = capsys.readouterr().out
+    assert seen["ctrl"] == [MADE_UP_AT_TESTER]
+    assert len(seen["record"]) >= 3 and all(h == MADE_UP_AT_TESTER for h in seen["record"])
+    assert seen["final"] == [MADE_UP_HEADER]
+    g, b = die.best()
+    assert f"\ngcode = {g}\n" in out and f"\nbcode = {b}\n" in out
+
+
+def test_bench_without_vref_fails_before_any_record(made_up_corner, monkeypatch, tmp_path, capsys):
+    seen, _ = _bench_without_simulator(made_up_corner, monkeypatch, tmp_path)
+    monkeypatch.delenv("SIGNOFF_VREF")
+    assert made_up_corner.main() == 1
+    assert "SIGNOFF_VREF is not set" in capsys.readouterr().err
+    assert seen == {"ctrl": [], "record": [], "final": []}

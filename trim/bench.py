@@ -2,9 +2,11 @@
 
 Run by signoff as a command bench (signoff/neuramp.toml, bench "trim"), once per corner, from the
 project's root, with SIGNOFF_HEADER (models and corner), SIGNOFF_NETLIST (the four leaf cells),
-SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set (architecture, "Trim procedure"):
+SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_VREF (the corner's params) set (architecture,
+"Trim procedure"); without one of them it fails, saying which.
 
-1. Tester conditions: the corner's process and passives at 27 C and 1.2 V. VCTRL for fL near 10 Hz
+1. Tester conditions (tester_header): the corner's header with its model lines for process and
+   passives kept, and its temperature and supply replaced by 27 C and 1.2 V. VCTRL for fL near 10 Hz
    by an AC bisection like the benches' (find_ctrl below); then two-tone transients (1 kHz and
    7.5 kHz, each 70 mV at OUT before the roll-off, summed peak under 0.15 V), each recorded for 20 ms
    after 2 ms of settling (R27: at least 16 ms). ngspice's devices are silent in transient: each record deck first
@@ -12,7 +14,7 @@ SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set (architecture, "Trim procedure"):
    to the record's Nyquist frequency, about 1 mVrms at OUT) is added to the record by numpy, an
    estimate of a real die's noise; the noisy record is written as the tester's CSV and read by the
    trim procedure's own reader. The procedure fits each record (noise-aware refusals, fitted tone
-   frequencies and mains), picks the gain word on A_inf, then the bias word on fH.
+   frequencies and mains, VREF the corner's), picks the gain word on A_inf, then the bias word on fH.
 2. The corner's own supply and temperature, at the picked words, VCTRL found again for fL = 10 Hz:
    AC gives gain_1k_db, gain_peak_db and fh_hz (the -3 dB point above the peak); gcode and bcode.
    Also printed, judged by no row: fh_first_order_hz (the first-order cutoff fitted to the 1 kHz and
@@ -44,7 +46,6 @@ from trim.neuramp_trim import RecordError, fit_two_tones, read_record, trim, wri
 ROOT = Path.cwd().resolve()
 TESTER_TEMP_C = 27.0
 TESTER_VDD_V = 1.2
-VREF_V = 0.5
 A_NOM = 200.0                # channel gain used only to size the tones
 TONE_OUT_V = 0.07            # each tone's amplitude at OUT
 T_SETTLE_S = 2e-3
@@ -83,14 +84,55 @@ def mim_script(folder: Path) -> Path:
     return out
 
 
+def corner_env(name: str) -> str:
+    """SIGNOFF_<name>, which signoff sets for a command bench; a plain failure when it is not set."""
+    v = os.environ.get(f"SIGNOFF_{name}", "").strip()
+    if not v:
+        raise SimError(f"SIGNOFF_{name} is not set (signoff sets it for a command bench from the corner)")
+    return v
+
+
+def corner_number(name: str) -> float:
+    """SIGNOFF_<name> as a number (the corner's VDD, TEMP, or one of its params such as VREF)."""
+    v = corner_env(name)
+    try:
+        x = float(v)
+    except ValueError:
+        raise SimError(f"SIGNOFF_{name} is not a number: {v!r}") from None
+    if not math.isfinite(x):
+        raise SimError(f"SIGNOFF_{name} is not finite: {v!r}")
+    return x
+
+
+def corner_vref() -> float:
+    """VREF of the corner (SIGNOFF_VREF, from the corner's params in signoff/neuramp.limits.toml): the
+    level around which the procedure reads the records (its clip rule), as the decks take {vref}
+    from the corner's header."""
+    v = corner_number("VREF")
+    if v <= 0:
+        raise SimError(f"SIGNOFF_VREF is {v:g} V: VREF must be positive")
+    return v
+
+
 def header(temp_c: float, vdd_v: float) -> str:
-    """The corner's header with its temperature and supply replaced by the given ones."""
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    """The corner's header (SIGNOFF_HEADER) with its temperature and supply replaced by the given ones;
+    every other line (the model lines of process and passives, options, other parameters) kept."""
+    path = corner_env("HEADER")
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise SimError(f"SIGNOFF_HEADER {path}: {e}") from e
     text, nt = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp_c:g}", text)
     text, nv = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd_v:g}", text)
     if nt != 1 or nv != 1:
         raise SimError("SIGNOFF_HEADER: expected one .temp line and one vdd parameter")
     return text
+
+
+def tester_header() -> str:
+    """The tester's header: the corner's process and passives at the tester's 27 C and 1.2 V, whatever
+    the corner's own temperature and supply (specification: the words are chosen there)."""
+    return header(TESTER_TEMP_C, TESTER_VDD_V)
 
 
 def op_check(folder: Path, name: str) -> str:
@@ -331,15 +373,17 @@ def final_ac(folder: Path, hdr: str, gcode: int, bcode: int) -> dict:
 
 
 def main() -> int:
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    corner_vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"trim: tester at {TESTER_TEMP_C:g} C and {TESTER_VDD_V:g} V on corner "
           f"{os.environ.get('SIGNOFF_CORNER', '?')}'s process and passives")
     try:
+        folder = Path(corner_env("DIR")).resolve()
+        corner_temp = corner_number("TEMP")
+        corner_vdd = corner_number("VDD")
+        vref = corner_vref()
+        print(f"trim: VREF {vref:g} V (the corner's)")
         spiceinit(folder)
         mim_script(folder)
-        tester = header(TESTER_TEMP_C, TESTER_VDD_V)
+        tester = tester_header()
         ctrl = find_ctrl(folder, tester, 8, 8, "tester")
         vin = TONE_OUT_V / A_NOM
 
@@ -352,7 +396,7 @@ def main() -> int:
             print(f"trim: record gcode {g} bcode {b}: {added * 1e3:.4f} mVrms of seeded noise added "
                   f"(.noise of this deck: {total * 1e3:.4f} mVrms at OUT, 1 Hz to {0.5e-3 / T_STEP_S:g} kHz; "
                   "an estimate, ngspice's devices are silent in transient)")
-            return fit_two_tones(read_record(path), VREF_V)
+            return fit_two_tones(read_record(path), vref)
 
         res = trim(measure, vin, vin)
         for line in res.log:

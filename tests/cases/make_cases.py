@@ -1,6 +1,7 @@
 """Generator of the trim procedure's test inputs in tests/cases/ (every .csv here and under die_*/ is its
 output; rerun `python3 tests/cases/make_cases.py` to write them again), and the synthetic test channel
-that tests/test_trim.py uses.
+that tests/test_trim.py uses. `python3 tests/cases/make_cases.py die_a GCODE BCODE OUT` stands in for
+a tester: it writes test die A's record at those words to OUT (the datasheet's --driver example).
 
 The test channel is built from the specification's and the architecture's numbers, never from the
 constants of the code under test (trim/neuramp_trim):
@@ -17,26 +18,34 @@ constants of the code under test (trim/neuramp_trim):
   drift, as the tester's CSV (header time_s,out_v).
 
 Files written:
-  good.csv          70 mV at 1 kHz, 49.5 mV at 7.5 kHz, offset +3 mV, drift +0.5 V/s, no noise
-  swapped.csv       the same amplitudes with the tones' frequencies exchanged
-  noisy.csv         good.csv with 1 mVrms of noise (seed 11)
-  whitespace.csv    good.csv with a whitespace-separated header and rows, and a third column
-  clipped.csv       tones of 150 mV and 130 mV, OUT cut at VREF +- 0.25 V
-  short.csv         good.csv cut to its first 4 ms (the old bench's length)
-  missing_tone.csv  the 1 kHz tone alone
-  clock_off.csv     good.csv with both tones 0.2% high (a tester clock 0.2% off)
-  mains.csv         good.csv with 30 mV of 50 Hz and 10 mV of 100 Hz
-  harmonic.csv      good.csv with its 2 kHz harmonic at 1.5% of the smaller tone
-  intermod.csv      good.csv with an intermodulation line at 6.5 kHz, 1.5% of the smaller tone
-  noise.csv         good.csv with 4 mVrms of noise
-  gap.csv           good.csv with 0.1 ms of samples missing at 10 ms
-  garbled.csv       good.csv with one field not a number
-  badbyte.csv       good.csv with one byte that is not ASCII
-  no_header.csv     good.csv without its header
-  die_a/            the records the search asks of test die A (ratio error +0.2 dB, process 1.1x
-                    fast, vin1 0.35 mV, vin2 0.25 mV, 1 mVrms of noise), g{gcode}_b{bcode}.csv
-  die_refused/      the record at the middle words of die A, clipped (drive 3x too large): the
-                    search's first record, so the only one there
+  good.csv              70 mV at 1 kHz, 49.5 mV at 7.5 kHz, offset +3 mV, drift +0.5 V/s, no noise
+  swapped.csv           the same amplitudes with the tones' frequencies exchanged
+  noisy.csv             good.csv with 1 mVrms of noise (seed 11)
+  whitespace.csv        good.csv with a whitespace-separated header and rows, and a third column
+  clipped.csv           tones of 150 mV and 130 mV, OUT cut at VREF +- 0.25 V
+  short.csv             good.csv cut to its first 4 ms (the old bench's length)
+  missing_tone.csv      the 1 kHz tone alone
+  clock_off.csv         good.csv with both tones 0.2% high (a tester clock 0.2% off)
+  mains.csv             good.csv with 30 mV of 50 Hz and 10 mV of 100 Hz
+  harmonic.csv          good.csv with its 2 kHz harmonic at 1.5% of the smaller tone
+  intermod.csv          good.csv with an intermodulation line at 6.5 kHz, 1.5% of the smaller tone
+  noise.csv             good.csv with 4 mVrms of noise
+  small_tone_1k.csv     0.5 mV at 1 kHz (under the 1 mV floor, over a tenth of it), 49.5 mV at 7.5 kHz
+  small_tone_7k5.csv    70 mV at 1 kHz, 0.5 mV at 7.5 kHz
+  line_small_7k5.csv    70 mV at 1 kHz, 20 mV at 7.5 kHz, the 2 kHz harmonic at 1.2% of the smaller
+                        tone (0.24 mV, 0.34% of the larger)
+  line_small_1k.csv     20 mV at 1 kHz, 70 mV at 7.5 kHz, the 6.5 kHz intermodulation line at 1.2% of
+                        the smaller tone
+  clock_at_limit.csv    good.csv with both tones 0.100% high (1001 Hz, 7507.5 Hz): accepted
+  clock_past_limit.csv  good.csv with both tones 0.101% high (1001.01 Hz, 7507.575 Hz): refused
+  gap.csv               good.csv with 0.1 ms of samples missing at 10 ms
+  garbled.csv           good.csv with one field not a number
+  badbyte.csv           good.csv with one byte that is not ASCII
+  no_header.csv         good.csv without its header
+  die_a/                the records the search asks of test die A (ratio error +0.2 dB, process 1.1x
+                        fast, vin1 0.35 mV, vin2 0.25 mV, 1 mVrms of noise), g{gcode}_b{bcode}.csv
+  die_refused/          the record at the middle words of die A, clipped (drive 3x too large): the
+                        search's first record, so the only one there
 """
 import math
 from pathlib import Path
@@ -157,6 +166,14 @@ def main():
     write(HERE / "harmonic.csv", t, v + 0.015 * 0.0495 * np.sin(2 * np.pi * 2e3 * t + 0.2))
     write(HERE / "intermod.csv", t, v + 0.015 * 0.0495 * np.sin(2 * np.pi * 6.5e3 * t + 0.9))
     write(HERE / "noise.csv", t, v + shaped_noise(len(t), 4e-3, 7.5e3, FS, 12))
+    write(HERE / "small_tone_1k.csv", *tones(0.5e-3, 0.0495))
+    write(HERE / "small_tone_7k5.csv", *tones(0.070, 0.5e-3))
+    t2, v2 = tones(0.070, 0.020)
+    write(HERE / "line_small_7k5.csv", t2, v2 + 0.012 * 0.020 * np.sin(2 * np.pi * 2e3 * t2 + 0.2))
+    t2, v2 = tones(0.020, 0.070)
+    write(HERE / "line_small_1k.csv", t2, v2 + 0.012 * 0.020 * np.sin(2 * np.pi * 6.5e3 * t2 + 0.9))
+    write(HERE / "clock_at_limit.csv", *tones(0.070, 0.0495, f1=1e3 * 1.001, f2=7.5e3 * 1.001))
+    write(HERE / "clock_past_limit.csv", *tones(0.070, 0.0495, f1=1e3 * 1.00101, f2=7.5e3 * 1.00101))
     keep = (t < 10e-3) | (t >= 10.1e-3)
     write(HERE / "gap.csv", t[keep], v[keep])
     text = write(HERE / "garbled.csv", t, v)
@@ -190,5 +207,18 @@ def main():
     print(f"die A: gcode {res.gcode} bcode {res.bcode} in {res.records} records; best {die.best()}")
 
 
+def stand_in_tester(argv):
+    """die_a GCODE BCODE OUT: test die A's record at those words (its drives VIN1, VIN2) to OUT."""
+    if len(argv) != 4 or argv[0] != "die_a":
+        sys.exit("usage: make_cases.py [die_a GCODE BCODE OUT]")
+    g, b = int(argv[1]), int(argv[2])
+    if not (0 <= g <= 15 and 0 <= b <= 15):
+        sys.exit(f"words out of range: gcode {g}, bcode {b}")
+    write(argv[3], *Channel(**DIE_A).record(g, b, VIN1, VIN2))
+
+
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) > 1:
+        stand_in_tester(sys.argv[1:])
+    else:
+        main()

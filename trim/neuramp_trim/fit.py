@@ -12,7 +12,8 @@ squares. A record is refused, each by its own message:
 - clipped: OUT beyond VREF +- 0.2 V (R6);
 - missing a tone: a tone's amplitude under 1 mV;
 - tester clock off: a tone fitted more than 0.1% from its nominal frequency (R27: 1% off gives fH
-  -24%);
+  -24%), judged on the error as the message prints it, in percent to three decimals: +0.100% is
+  accepted, +0.101% refused (so the message and the verdict never disagree at the limit);
 - mains: over 20 mV of 50 or 60 Hz at OUT (R32; fitted, 10 mV at the worst phase moved G1k by
   0.031 dB when only offset and drift were);
 - structured line: a line left in the residual at a harmonic of either tone, an intermodulation
@@ -36,6 +37,7 @@ CLIP_V = 0.2            # largest |OUT - VREF| a usable record may reach (R6)
 MIN_SPAN_S = 16e-3      # record length (R27)
 MIN_TONE_V = 1e-3       # a tone under this amplitude at OUT is missing
 MAX_CLOCK_ERR = 1e-3    # a tone fitted further than this from its nominal: tester clock off (R27)
+CLOCK_DECIMALS = 3      # the clock error is printed and judged in percent to this many decimals
 CLOCK_SCAN = 0.03       # each tone is looked for within +-3% of its nominal
 MAINS_HZ = (50.0, 100.0, 60.0, 120.0)   # fitted (R32)
 MAX_MAINS_V = 20e-3     # amplitude of the mains fundamental at OUT (R32)
@@ -145,10 +147,11 @@ def fit_two_tones(rec: Record, vref: float, f1: float = F1_HZ, f2: float = F2_HZ
 
     sol = least_squares(res, x0=[g1, g2], method="lm", x_scale=[1.0, 1.0], diff_step=1e-10)
     fit1, fit2 = (float(f) for f in sol.x)
-    e1, e2 = fit1 / f1 - 1, fit2 / f2 - 1
-    if max(abs(e1), abs(e2)) > MAX_CLOCK_ERR:
+    # Each error as the message prints it; the verdict is taken on those printed figures.
+    p1, p2 = (f"{e * 100:+.{CLOCK_DECIMALS}f}" for e in (fit1 / f1 - 1, fit2 / f2 - 1))
+    if max(abs(float(p1)), abs(float(p2))) > MAX_CLOCK_ERR * 100:
         raise RecordError(f"tester clock off: tones fitted at {fit1:.3f} Hz and {fit2:.3f} Hz, "
-                          f"{e1 * 100:+.3f}% and {e2 * 100:+.3f}% from {f1:g} and {f2:g} Hz "
+                          f"{p1}% and {p2}% from {f1:g} and {f2:g} Hz "
                           f"(at most {MAX_CLOCK_ERR * 100:g}%)")
     x = tones(sol.x)
     c, *_ = np.linalg.lstsq(x, y, rcond=None)
