@@ -5,6 +5,8 @@
 #                   build/mim_r1.ngs (generated, never committed)
 #   make check      what .ci/run calls: netlists, layouts, pytest, the sign-off runs of each drawn cell
 #                   (signoff/CELL.toml) and of the channel (signoff/neuramp.toml), the pending list
+#   make venv       build/venv, the Python of the trim procedure and the tests (made by the targets
+#                   that need it)
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -12,30 +14,50 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ota caparray pseudores bias
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-PYTHON ?= python3
 
-.PHONY: all netlists layout typical check test signoff pending clean
+# The trim procedure, the trim and model benches and the tests run in a virtual environment,
+# build/venv, with numpy, scipy and pytest from PyPI, made by the first target that needs it from
+# the python3 found on PATH (which needs its venv module: Debian's python3-venv). Its bin comes first
+# on PATH in every recipe, since signoff runs those benches as `python3 -m trim.bench` and
+# `python3 -m model.bench`. `make clean` removes it with the rest of build/.
+BASE_PYTHON := $(shell command -v python3)
+VENV := build/venv
+VENV_PACKAGES := numpy scipy pytest
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+
+.PHONY: all netlists layout typical check test signoff pending clean venv
 all: typical
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	@test -n "$(BASE_PYTHON)" || { echo "no python3 on PATH to make $(VENV) from"; exit 1; }
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV) || { echo "$(BASE_PYTHON) -m venv failed (Debian: python3-venv)"; exit 1; }
+	$(VENV)/bin/pip install -q --no-cache-dir $(VENV_PACKAGES)
+	$(VENV)/bin/python3 -c 'import numpy, scipy, pytest'
+	echo "$(VENV_PACKAGES)" > $@
 
 BENCHES := ac biasword hpf noise channel stability startup settle psrr pseudores trim
 
 # The channel at the typical corner, one bench after another, each printing its rows (schematic).
-typical: netlists
+typical: netlists venv
 	@for b in $(BENCHES); do signoff sim signoff/neuramp.toml $$b --corner tt --samples 0 || exit 1; done
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off; its last line is the verdict (only SIGNOFF PASS is signed off), then the
 # pending list (rows not met yet and parts not built yet).
-signoff: netlists
+signoff: netlists venv
 	signoff run signoff/neuramp.toml
 
 pending:
 	@echo "== signoff/pending: not met, or not built yet =="
 	@cat signoff/pending
 
-check: netlists
+check: netlists venv
 	$(MAKE) test
 	@status=0; for c in $(DRAWN); do signoff run signoff/$$c.toml || status=$$?; done; \
 	  signoff run signoff/neuramp.toml || status=$$?; \
@@ -82,7 +104,7 @@ SEED ?= 1
 NOISE_VRMS ?= 1e-3,0
 YIELD_RUNS := tt:tt:own ss:ss_cold:tester ss:ss_cold:own ff:ff_hot:tester ff:ff_hot:own
 .PHONY: trim-yield
-trim-yield: netlists
+trim-yield: netlists venv
 	@for r in $(YIELD_RUNS); do set -- $$(echo $$r | tr : ' '); \
 	  at=""; [ $$3 = tester ] && at="--at temp=27 --at vdd=1.2"; out=build/signoff/model_$$1_$$3; \
 	  [ $$1 = tt ] && out=build/signoff/model_tt; \
@@ -152,9 +174,10 @@ layout-png: $(LAYOUTS)
 
 # The datasheet's curves, outside CI (doc/img/curve_*.png, committed): the runs under build/curves/
 # (signoff sim on benches/curves.toml, extracted core), then doc/curves.py draws them. Needs
-# matplotlib and numpy (CURVES_PYTHON: a Python that has them). A run that misses a row still draws
-# (signoff sim exits 1 then, hence the '-'); a run that leaves no data stops doc/curves.py.
-CURVES_PYTHON ?= $(PYTHON)
+# matplotlib and numpy (CURVES_PYTHON: a Python that has them; by default the python3 that comes first
+# on PATH without build/venv, since the venv has no matplotlib). A run that misses a row still draws (signoff sim exits 1
+# then, hence the '-'); a run that leaves no data stops doc/curves.py.
+CURVES_PYTHON ?= $(BASE_PYTHON)
 .PHONY: curves
 curves: netlists
 	-signoff sim -j 1 --out build/curves/gain_curve benches/curves.toml gain_curve --corner tt --samples 0

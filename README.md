@@ -74,8 +74,11 @@ pictures: doc/img/ota_layout.png, doc/img/caparray_layout.png (`make layout-png`
 status: doc/design_review.rst; design notes and each failure met, with its cause and fix: doc/notes/.
 
 ## Setting up and running
-Tools it needs: ngspice, xschem, Magic, KLayout, OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's
-sign-off command. Only a last line of SIGNOFF PASS is signed off.
+Tools it needs: ngspice, xschem, Magic, KLayout, Netgen, OpenVAF, the IHP SG13G2 kit under $PDK_ROOT
+(default /opt/pdk), `signoff`, the project's sign-off command, make, and python3 with its venv module
+(Debian: python3-venv). Only a last line of SIGNOFF PASS is signed off. Nothing else to set up: the
+first target that needs Python makes build/venv (numpy, scipy and pytest from PyPI, so the first run
+needs the network) and every target runs with its bin first on PATH.
 
     make         # netlists, layouts, extractions, then every bench at the typical corner with its rows
     make check   # what CI runs: the same builds, pytest, signoff run on signoff/ota.toml,
@@ -85,4 +88,7 @@ sign-off command. Only a last line of SIGNOFF PASS is signed off.
     make curves      # outside CI: the datasheet's curves (doc/img/curve_*.png; needs matplotlib)
     make trim-yield  # outside CI: the trim procedure on model dies (doc/trim-yield.md)
 
-`make` and the trim bench need python3 with numpy and scipy (.ci/run makes a venv with them).
+`make venv` makes build/venv alone; `make clean` removes it with the rest of build/. The trim procedure
+on its own (`python3 -m trim`, doc/datasheet.md) needs a Python with numpy and scipy, such as
+build/venv/bin/python3. `make curves` draws with the python3 found on PATH without the venv
+(CURVES_PYTHON), which needs matplotlib.
