@@ -42,28 +42,98 @@ discharged nodes take seconds to reach their operating point at a low fL.
    start of the supply ramp at tt / ss_cold / ff_hot (settle bench, extracted core, the CI run below;
    row 200 ms).
 
-## Trim at wafer probe (the trim procedure, trim/; design review R6, R12, R17, R27, R32)
-1. Power up as above; set VCTRL for fL near 10 Hz.
+## Trim at wafer probe (the trim procedure, trim/; design review R6, R12, R17, R27, R32, R41)
+The words are chosen at 27 C and VDD 1.2 V, VREF 0.5 V. The trim bench does the same on each corner's
+process and passives, with ngspice as the tester (VREF the corner's, 0.5 V at every corner).
+1. Power up as above; set VCTRL for fL near 10 Hz (below).
 2. Set the gain word and the bias word to 8. Drive INP - INN with two tones at once, 1 kHz and
-   7.5 kHz, the summed output peak at most 0.15 V, and record OUT for at least 16 ms (the trim bench
-   records 20 ms) as a CSV file whose header names its columns (time and OUT; comma or whitespace).
-3. The procedure fits both tones with their frequencies, an offset and a drift, 50 and 60 Hz mains and
-   their second harmonics. It refuses, each with its own message, a record that is clipped, short,
-   missing a tone, broken by a gap, undecodable, from a tester clock over 0.1 % off, with mains over
-   its bound, a harmonic or intermodulation line over 1 % of the smaller tone, or noise over about
-   3 mVrms. It computes A-infinity = G1k sqrt(1 + (1 kHz/fH)^2) and steps the gain word until
-   A-infinity is nearest 46.045 dB; then, with that gain word, the bias word whose fH (from G7.5k/G1k
-   and the first-order roll-off) is nearest 7.5 kHz. Each step asks the tester for one more record.
-4. It writes the two codes; the probe floor stores them.
+   7.5 kHz, each 0.35 mV in amplitude (peak of the differential input; 70 mV at OUT before the
+   roll-off, the summed output peak about 0.12 V, at most 0.15 V). The drives may differ: the
+   procedure is given both. The tester's clock must hold both tones within 0.1 % of 1 kHz and 7.5 kHz.
+3. Record OUT, the tones having run at least 2 ms (the trim bench's settling), for at least 16 ms
+   (the trim bench records 20 ms), evenly sampled at 100 kS/s or faster (the trim bench: 1 MS/s;
+   the test records: 100 kS/s). The procedure refuses a record sampled slower than 4 samples a
+   period of 7.5 kHz (a step over 33.3 us), or with a step over 1.5 times its median step (a gap).
+4. The procedure fits both tones with their frequencies, an offset and a drift, 50 and 60 Hz mains and
+   their second harmonics. It refuses, each with its own message, a record that is clipped (OUT
+   beyond VREF +- 0.2 V), short, missing a tone (a tone under 1 mV at OUT), broken by a gap,
+   undecodable, from a tester clock over 0.1 % off (judged as printed, in percent to three decimals:
+   0.100 % is accepted, 0.101 % refused), with over 20 mV of mains, a harmonic or intermodulation
+   line over 1 % of the smaller tone, or noise over 3 mVrms. It computes A-infinity =
+   G1k sqrt(1 + (1 kHz/fH)^2) and steps the gain word until A-infinity is nearest 46.045 dB; then,
+   with that gain word, the bias word whose fH (from G7.5k/G1k and the first-order roll-off) is
+   nearest 7.5 kHz. Each step asks the tester for one more record (the trim bench took 5 at tt).
+5. It writes the two codes; the probe floor stores them.
 
-The floor runs it as `python3 -m trim` (Python 3 with numpy and scipy):
+**The record** is an ASCII CSV file. Lines that start with # are comments. The first other line is a
+header naming the columns: time in seconds (t, time or time_s) and OUT in volts (out, vout, out_v or
+v(out)), in any case; other columns are allowed and not read. Fields are separated by commas, or by
+whitespace (the header's separator holds for the whole file); one row a sample, time increasing. A
+field that is not a number, a row of another width, a non-finite value or a byte that is not ASCII
+is refused. The first lines of tests/cases/good.csv:
 
-    python3 -m trim --driver "TESTER --gcode {gcode} --bcode {bcode} --out {out}" --out DIE_FOLDER
-    python3 -m trim --records RECORD_FOLDER --out DIE_FOLDER     # from files already recorded
-    python3 -m trim --fit RECORD.csv ...                         # fit records alone, no search
+    # written by tests/cases/make_cases.py
+    time_s,out_v
+    2.000000e-03,5.638012e-01
+    2.010000e-03,5.733496e-01
 
-It writes DIE_FOLDER/trim_codes.txt and trim_fit.log (every record's fit); on a refused or missing
-record it exits non-zero, names the record and writes nothing. Example records: tests/cases/.
+**Setting VCTRL for fL near 10 Hz** (step 1). A tester has no AC analysis; the trim bench finds this
+VCTRL by an AC bisection in ngspice (the -3 dB point below the response's peak, kept within 20 % of
+10 Hz). On the floor, with tones instead (a procedure; no bench has run it on the channel):
+- Words at 8 and 8. Drive a 10 Hz tone and the 1 kHz tone together, each 0.35 mV.
+- Set VCTRL to 0.25 VDD. Wait until OUT's mean has settled (the DC loop's time constant is about
+  67 ms at fL = 10 Hz; the channel bench waits for two means 50 ms apart to agree within 2 mV), then
+  record OUT for at least 0.2 s (two periods of 10 Hz) and fit both tones' amplitudes, with an
+  offset, a drift and the mains lines.
+- With r = A(10 Hz)/A(1 kHz), a first-order high-pass gives fL = 10 Hz x sqrt(1/r^2 - 1): r is 0.707
+  at fL = 10 Hz, under it when fL is higher. The 1 kHz gain stands for the passband: the response's
+  peak lies 0.044 to 0.058 dB above it at the three corners (ac bench, peak minus 1 kHz), which
+  moves fL by under 2 % near 10 Hz. Far from 10 Hz r nears 0 or 1 and that fL is rough; only its
+  side of 10 Hz counts there.
+- Read again at 0.50 VDD (the trim bench's first two points; fL falls as VCTRL rises, and every
+  crossing's 10 Hz point lies between 0.30 and 0.40 VDD, below). Bisect between the two on the side
+  of 10 Hz, as the trim bench bisects on its AC reading, until fL is within 20 % of 10 Hz. Near
+  10 Hz fL changes by a factor e for about 0.03 VDD (trim bench at tt, tester's search: 30.1 Hz at
+  0.3125 VDD, 10.2 Hz at 0.3438 VDD, 3.26 Hz at 0.375 VDD), so 20 % of fL is about 6 mV of VCTRL at
+  1.2 V: the tester's VCTRL source needs steps of 5 mV or finer, and six bisections of 0.25 VDD.
+- The trim itself hardly depends on fL: a first-order high-pass at 10 Hz lowers the 1 kHz gain by
+  0.0004 dB, and fL 20 % off moves that by under 0.0002 dB.
+
+VCTRL for fL = 10 Hz over supply and temperature: at each of the eight crossings of ss and ff with
+0 and 70 C and 1.08 and 1.32 V, fL reads 11.9 Hz or more at 0.3 VDD and 7.85 Hz or less at 0.4 VDD
+(hpf grids at mid codes, doc/crossings.md, design review R12's table: the second crossings run,
+extracted core, before the pseudores cell's last change), so the point lies between 0.30 and
+0.40 VDD; interpolated in ln fL between those two grid points, from 0.30 VDD (ss, 1.32 V) to
+0.39 VDD (ff, 70 C, 1.08 V), that is 0.39 to 0.43 V. The trim bench at tt (27 C, 1.2 V) kept
+0.344 VDD, fL 10.2 Hz (`signoff sim signoff/neuramp.toml trim --corner tt --samples 0` with trim/
+as in commit 6da6cc8, extracted core).
+
+**Commands.** The floor runs the procedure as `python3 -m trim` from the project's root, with a Python 3
+that has numpy and scipy (`make venv` makes build/venv/bin/python3; put build/venv/bin first on PATH):
+
+    python3 -m trim --vin1 0.35e-3 --vin2 0.35e-3 --driver "TESTER --gcode {gcode} --bcode {bcode} --out {out}" --out DIE_FOLDER
+    python3 -m trim --vin1 0.35e-3 --vin2 0.25e-3 --records tests/cases/die_a --out build/trim/die_a
+    python3 -m trim --vin1 0.35e-3 --vin2 0.25e-3 --driver "python3 tests/cases/make_cases.py die_a {gcode} {bcode} {out}" --out build/trim/die_a_driver
+    python3 -m trim --fit tests/cases/good.csv tests/cases/noisy.csv tests/cases/clock_off.csv
+
+--vin1 and --vin2 are the 1 kHz and 7.5 kHz tones' input amplitudes in volts (peak of INP - INN), as
+the tester drives them. --driver is the tester's command: the procedure fills in the words and the
+path of the record to write, runs it, and reads that record. --records reads recorded files instead,
+DIR/g{gcode}_b{bcode}.csv (--name changes the pattern). --fit fits records alone, without a search.
+--vref gives VREF if it is not 0.5 V. The procedure writes DIE_FOLDER/trim_codes.txt (gcode and
+bcode) and trim_fit.log (every record's fit) and exits 0. A refused or missing record, or a failed
+tester command: a message on stderr naming the record, exit status 2, nothing written. Checked
+before any record is taken, each with a message and exit status 2: an OUT that already holds codes
+or is a file, and a --driver that lacks {gcode}, {bcode} or {out} or whose program is not found.
+
+The second to fourth commands use the project's own records and a stand-in for the tester (test die
+A of tests/cases/make_cases.py, drives 0.35 and 0.25 mV). Each was run as written in a fresh clone
+of commit 934ea87 with an empty HOME, after `make venv` (Python 3.13.5, numpy 2.5.5, scipy 1.18.1),
+2026-12-23: --records and --driver each ended in gcode 11, bcode 5 (A-infinity 46.0454 dB, fH
+7456.1 Hz, 5 records), exit status 0, die A's nearest words; --fit printed the fits of good.csv and
+noisy.csv and refused clock_off.csv (tones +0.200 % off), exit status 2. The first command, with no
+program TESTER on that machine, exited 2 before any record ("--driver's program TESTER is not found
+on PATH"). tests/test_trim.py runs the --records and --driver forms on every `make check`.
 
 ## Figures
 Every figure below comes from one run: `.ci/run` on commit b48ad4c in a fresh clone with an empty
