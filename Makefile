@@ -17,11 +17,11 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
 # The trim procedure, the trim and model benches and the tests run in a virtual environment,
 # build/venv, with numpy, scipy and pytest from PyPI, made by the first target that needs it from
-# the python3 found on PATH (which needs its venv module: Debian's python3-venv). Its bin comes first
-# on PATH in every recipe, since signoff runs those benches as `python3 -m trim.bench` and
-# `python3 -m model.bench`. `make clean` removes it with the rest of build/.
-BASE_PYTHON := $(shell command -v python3)
+# the python3 found on PATH without build/venv/bin (which needs its venv module: Debian's
+# python3-venv). Its bin comes first on PATH in every recipe, since signoff runs those benches as
+# `python3 -m trim.bench` and `python3 -m model.bench`. `make clean` removes it with build/.
 VENV := build/venv
+BASE_PYTHON := $(shell PATH='$(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))' command -v python3)
 VENV_PACKAGES := numpy scipy pytest
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
@@ -174,9 +174,9 @@ layout-png: $(LAYOUTS)
 
 # The datasheet's curves, outside CI (doc/img/curve_*.png, committed): the runs under build/curves/
 # (signoff sim on benches/curves.toml, extracted core), then doc/curves.py draws them. Needs
-# matplotlib and numpy (CURVES_PYTHON: a Python that has them; by default the python3 that comes first
-# on PATH without build/venv, since the venv has no matplotlib). A run that misses a row still draws (signoff sim exits 1
-# then, hence the '-'); a run that leaves no data stops doc/curves.py.
+# matplotlib and numpy (CURVES_PYTHON: a Python that has them; by default the python3 that comes
+# first on PATH without build/venv, which has no matplotlib). A run that misses a row still draws
+# (signoff sim exits 1 then, hence the '-'); a run that leaves no data stops doc/curves.py.
 CURVES_PYTHON ?= $(BASE_PYTHON)
 .PHONY: curves
 curves: netlists
