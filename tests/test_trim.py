@@ -648,6 +648,22 @@ def test_corner_vref(made_up_corner, monkeypatch):
         made_up_corner.corner_vref()
 
 
+def test_op_check_keeps_the_paths_case(made_up_corner, monkeypatch, tmp_path):
+    # ngspice's set lowercases its value: a project or run folder named with capitals (mktemp -d
+    # gives /tmp/tmp.Lf7kq8ad30) would name no folder. setcs keeps it.
+    bench = made_up_corner
+    monkeypatch.setattr(bench, "ROOT", tmp_path / "Clone" / "N")
+    (bench.ROOT / "benches/include").mkdir(parents=True)
+    (bench.ROOT / "benches/include/op_check.ctl").write_text(
+        (ROOT / "benches/include/op_check.ctl").read_text())
+    run = tmp_path / "Run_X"
+    lines = bench.op_check(run, "fl_Tester").splitlines()
+    assert f'setcs root = "{bench.ROOT}"' in lines
+    assert f'setcs oplog = "{run / "fl_Tester.log"}"' in lines
+    assert f'setcs mimscript = "{run / "mim_r1.ngs"}"' in lines
+    assert not [line for line in lines if re.match(r"set (root|oplog|mimscript) ", line)]
+
+
 def _bench_without_simulator(bench, monkeypatch, tmp_path):
     """The trim bench's main() with its simulations replaced: the VCTRL search returns 0.35 x VDD, a
     record is test die A's (the bench's own drive, 0.35 mV each tone) around the made-up corner's VREF,

@@ -137,11 +137,13 @@ def tester_header() -> str:
 
 def op_check(folder: Path, name: str) -> str:
     """The channel benches' operating-point part (benches/include/op_check.ctl) with its paths set
-    for this run: the project's root, this deck's own log and the MIM script made for this run."""
+    for this run: the project's root, this deck's own log and the MIM script made for this run.
+    Each by setcs: ngspice's set lowercases its value, and a path such as /tmp/tmp.Lf7kq8ad30 then
+    names no folder (doc/notes/trim-edges-r41.md)."""
     text = (ROOT / "benches/include/op_check.ctl").read_text()
-    for old, new in ((r'(?m)^set root = .*$', f'set root = "{ROOT}"'),
-                     (r'(?m)^set oplog = .*$', f'set oplog = "{folder / (name + ".log")}"'),
-                     (r'(?m)^set mimscript = .*$', f'set mimscript = "{folder / "mim_r1.ngs"}"')):
+    for old, new in ((r'(?m)^set(?:cs)? root = .*$', f'setcs root = "{ROOT}"'),
+                     (r'(?m)^set(?:cs)? oplog = .*$', f'setcs oplog = "{folder / (name + ".log")}"'),
+                     (r'(?m)^set(?:cs)? mimscript = .*$', f'setcs mimscript = "{folder / "mim_r1.ngs"}"')):
         text, n = re.subn(old, new.replace("\\", "\\\\"), text)
         if n != 1:
             raise SimError(f"op_check.ctl: expected one line matching {old!r}")
