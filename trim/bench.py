@@ -139,7 +139,7 @@ def op_check(folder: Path, name: str) -> str:
     """The channel benches' operating-point part (benches/include/op_check.ctl) with its paths set
     for this run: the project's root, this deck's own log and the MIM script made for this run.
     Each by setcs: ngspice's set lowercases its value, and a path such as /tmp/tmp.Lf7kq8ad30 then
-    names no folder (doc/notes/trim-edges-r41.md)."""
+    names no folder (doc/notes/bench-setcs-path-case.md)."""
     text = (ROOT / "benches/include/op_check.ctl").read_text()
     for old, new in ((r'(?m)^set(?:cs)? root = .*$', f'setcs root = "{ROOT}"'),
                      (r'(?m)^set(?:cs)? oplog = .*$', f'setcs oplog = "{folder / (name + ".log")}"'),
