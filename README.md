@@ -78,7 +78,9 @@ Tools it needs: ngspice, xschem, Magic, KLayout, Netgen, OpenVAF, the IHP SG13G2
 (default /opt/pdk), `signoff`, the project's sign-off command, make, and python3 with its venv module
 (Debian: python3-venv). Only a last line of SIGNOFF PASS is signed off. Nothing else to set up: the
 first target that needs Python makes build/venv (numpy, scipy and pytest from PyPI, so the first run
-needs the network) and every target runs with its bin first on PATH.
+needs the network) and every target runs with its bin first on PATH. Until the deck benches' shared
+operating-point part keeps the case of its paths, clone into a path without capital letters (a
+clone under /tmp/tmp.Lf7kq8ad30 stops at its first bench: doc/notes/bench-setcs-path-case.md).
 
     make         # netlists, layouts, extractions, then every bench at the typical corner with its rows
     make check   # what CI runs: the same builds, pytest, signoff run on signoff/ota.toml,
