@@ -13,7 +13,8 @@ lowercase (such as /work/...) hides it. The trim bench and the model bench wrote
 into their decks (trim/bench.py, op_check()).
 
 Fix: in trim/bench.py, op_check() writes `setcs root`, `setcs oplog` and `setcs mimscript` (and
-accepts either form in op_check.ctl); tests/test_trim.py holds it. The trim bench then ran in a clone
+accepts either form in op_check.ctl); tests/test_trim.py holds it (test_op_check_keeps_the_paths_case
+fails on a scratch copy whose op_check() writes set again). The trim bench then ran in a clone
 under /tmp/tmp.eZ9Lh1225R (`signoff sim signoff/neuramp.toml trim --corner tt --samples 0`, commit
 0b064c8). Open: benches/include/op_check.ctl itself (every deck bench) needs `setcs` on its root and
 mimscript lines; not changed here (benches/ belong to the benches' owner). Until then a clone must

@@ -28,8 +28,8 @@ Fix (trim/, tests/):
   intermodulation line at 1.2% of the 20 mV tone, 0.34% of the 70 mV one), clock_at_limit.csv
   (+0.100%) and clock_past_limit.csv (+0.101%).
 
-Mutants run (each on a scratch copy of trim/ and tests/, never committed; pytest on the copy), each
-failed by the tests named:
+Mutants run (each on a scratch copy of trim/, tests/ and benches/, never committed; pytest on the
+copy, whose unchanged baseline passes 104 of 104), each failed by the tests named:
 - tone floor 0.1 mV: test_tone_under_the_floor_refused_as_missing (both files),
   test_tone_just_under_the_floor_refused (0.9 mV at either tone).
 - line limit over the larger tone: test_line_over_one_percent_of_the_smaller_tone_refused (both).
