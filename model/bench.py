@@ -105,9 +105,11 @@ def noise_fit(folder):
 
 
 def main() -> int:
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     try:
+        # A missing or garbled variable of signoff's fails the bench with its name (KeyError,
+        # ValueError below), never a traceback.
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
         if not OSDI.exists():
             raise SimError(f"{OSDI} is missing: make model")
         spiceinit(folder)
