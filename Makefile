@@ -41,7 +41,7 @@ $(VENV)/installed:
 	$(VENV)/bin/python3 -c 'import numpy, scipy, pytest'
 	echo "$(VENV_PACKAGES)" > $@
 
-BENCHES := ac biasword hpf noise channel stability startup settle psrr cmrr offset pseudores servo trim
+BENCHES := ac passband biasword hpf noise channel stability startup settle psrr cmrr offset pseudores servo trim
 
 # The channel at the typical corner, one bench after another, each printing its rows (schematic).
 typical: netlists venv
@@ -138,7 +138,7 @@ build/netlists/%.spice: cells/%.sch
 # Crossings of the specification's ranges, outside CI (doc/crossings.md; corners in
 # benches/crossings.toml): each block's shortest bench once at each crossing, schematic, no mismatch.
 # bias: biasword (4.6 s at tt, against startup's 18.7 s); ota: stability; pseudores: pseudores; the
-# channel with caparray: ac, and hpf for the lower cutoff's range. The last three corners and hpf at
+# channel with caparray: ac and passband, and hpf for the lower cutoff's range. The last three corners and hpf at
 # ff_hot complete the pairs for fL at a held VCTRL over 0..70 C (design review R12).
 # At most CROSS_JOBS simulations at once (the machine is shared), each on one core and in its own
 # folder build/crossings/CORNER/BENCH (signoff's --out), its output in build/crossings/CORNER/BENCH.log;
@@ -148,7 +148,7 @@ build/netlists/%.spice: cells/%.sch
 CROSS_CONFIG := benches/crossings.toml
 CROSS_CORNERS := x_ss_0c_108 x_ff_70c_108 x_ff_0c_132 x_ss_70c_132 x_ff_passives_wcs x_ss_passives_bcs \
   x_ss_70c_108 x_ss_0c_132 x_ff_0c_108
-CROSS_BENCHES := biasword stability pseudores ac hpf
+CROSS_BENCHES := biasword stability pseudores ac passband hpf
 CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(c):$(b))) ff_hot:hpf
 CROSS_JOBS := 2
 
