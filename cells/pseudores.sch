@@ -189,12 +189,10 @@ C {devices/lab_pin.sym} 1820 1930 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 1900 0 0 {name=l100 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 1820 1900 0 0 {name=l101 sig_type=std_logic lab=VSS}
 T {NDF 1/10 um, m = 4 (units of MXW's), HV NMOS diode: MF's drain current, so the ring's sink is always a quarter of what MF carries; at the floor, ends at 0.3 V, F sits at 0.16 V (ff_hot) to 0.32 V (ss_cold) and MF keeps 0.22 to 0.27 V; 0.3/10 um units left MF too little at ff_hot (g_cm_ratio 1.51), 1/4 um units leaked enough at ss_cold 0 C before the servo started to pull RING 0.17 V under M, 10/4 um units left F at 36 mV (RING 20 mV low); an LV 2/8 um mirror leaked 39 pA} 1860 1860 0 0 0.2 0.2 {}
-T {pseudores: balanced pseudo-resistor A-M1-M-M2-B, gates at G = M + VSG(MF). A replica servo (MFR, MR, MX) sets IF so that MR (300 x M1) passes ICTL at the same VGS: G of the cell proportional to ICTL/UT in weak inversion, whatever the thresholds. ICTL = IY/37 exp((VL - VCTRL)/(n UT)) from a flipped follower on VL; IY and VL come from the cell's own reference (N0, NL, NY), not from VDD (R20). Top capped by PLIM, floor by PFL. FS high (fast settle) adds PFS's current into D, beyond VCTRL's bound, through thick-oxide devices only: nothing new on A, B, M. The isolbox's n-ring sits on RING = G - VSG(MW), a diode matched to MF's units at their current (its sink a quarter of MF's own current, mirrored from MF's drain by NDF and MXW): at M's own potential, so the p-well junction carries no leak into M.} -600 -950 0 0 0.3 0.3 {}
+T {pseudores: balanced pseudo-resistor A-M1-M-M2-B, gates at G = M + VSG(MF). A replica servo (MFR, MR, MX) sets IF so that MR (300 x M1) passes ICTL at the same VGS: G of the cell proportional to ICTL/UT in weak inversion, whatever the thresholds. ICTL = IY/37 exp((VL - VCTRL)/(n UT)) from a flipped follower on VL; IY and VL come from the cell's own reference (N0, NL, NY), not from VDD (R20). Top capped by PLIM, floor by PFL. FS high (fast settle): ICTL at PLIM's cap whatever VCTRL (PB, MS2) and MF driven at three times MFR's current (PFX): about 3x the top end, 4 to 5 nS, through thick-oxide switches only: nothing new on A, B, M or D. The isolbox's n-ring sits on RING = G - VSG(MW), a diode matched to MF's units at their current (its sink a quarter of MF's own current, mirrored from MF's drain by NDF and MXW): at M's own potential, so the p-well junction carries no leak into M.} -600 -950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=PI l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=NI l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 2200 0 0 {name=PFS l=3u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N -100 2250 -60 2250 {lab=FS}
 N -60 2200 -60 2250 {lab=FS}
@@ -208,21 +206,46 @@ N 20 2200 50 2200 {lab=VDD}
 N 20 2230 20 2250 {lab=FSB}
 N 20 2250 20 2270 {lab=FSB}
 N 20 2250 140 2250 {lab=FSB}
-N 140 2200 140 2250 {lab=FSB}
-N 140 2200 180 2200 {lab=FSB}
 N 20 2330 20 2360 {lab=VSS}
 N 20 2330 50 2330 {lab=VSS}
 N 50 2300 50 2330 {lab=VSS}
 N 20 2300 50 2300 {lab=VSS}
-N 220 2140 220 2170 {lab=VDD}
-N 220 2170 250 2170 {lab=VDD}
-N 250 2170 250 2200 {lab=VDD}
-N 220 2200 250 2200 {lab=VDD}
-N 220 2230 220 2260 {lab=D}
 C {devices/lab_pin.sym} -100 2250 0 0 {name=l102 sig_type=std_logic lab=FS}
 C {devices/lab_pin.sym} 20 2140 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 2360 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 2140 0 0 {name=l105 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 2260 0 0 {name=l106 sig_type=std_logic lab=D}
 T {PI, NI 0.3/1 um LV inverter: FSB from the static pin FS; LV on low-impedance nodes only, 1 um long for a small off leak at ff 70 C} -100 2100 0 0 0.2 0.2 {}
-T {PFS 0.3/3 um HV PMOS, gate FSB: fast settle; FS high, it sources 0.25 uA (ss_cold) to 0.68 uA (ff_hot) into D, the servo's summing node, and the servo takes M1 and M2 to 6.4 / 12.7 / 17.6 nS at ss_cold / tt / ff_hot (0.3/4 um: 4.9 nS at ss_cold); at ff_hot the servo rails there (MX in triode, loop gain under 1), G then set by PF's headroom; long, strong inversion: 2.7x over the corners; FS low, it is off (VSG = 0) and the floor does not rise (g_min 0.79 pS at ff_hot; the cell as landed before FS, same bench: 0.82; doc/notes/pseudores-fast-settle.md)} 300 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2600 0 0 {name=PB l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.8p as=0.8p pd=4.8u ps=4.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 320 2570 0 0 {name=l105 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 320 2630 0 0 {name=l106 sig_type=std_logic lab=U}
+C {devices/lab_pin.sym} 320 2600 0 0 {name=l107 sig_type=std_logic lab=T}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2600 0 0 {name=PSM l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.4p as=0.4p pd=2.8u ps=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 620 2570 0 0 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 2600 0 0 {name=l109 sig_type=std_logic lab=VDD}
+N 620 2630 620 2770 {lab=SM}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2800 0 0 {name=MS2 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.24p as=0.24p pd=2u ps=2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=l110 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 620 2830 0 0 {name=l111 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2450 0 0 {name=PFX l=5u w=0.3u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 920 2420 0 0 {name=l113 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 2450 0 0 {name=l114 sig_type=std_logic lab=E}
+C {devices/lab_pin.sym} 920 2450 0 0 {name=l115 sig_type=std_logic lab=VDD}
+N 920 2480 920 2570 {lab=GX}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2600 0 0 {name=PSG l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.12p as=0.12p pd=1.4u ps=1.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {devices/lab_pin.sym} 920 2630 0 0 {name=l116 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 920 2600 0 0 {name=l117 sig_type=std_logic lab=VDD}
+T {Fast settle (FS high, doc/notes/pseudores-fast-settle.md): the cell's own top end, made VCTRL-free and boosted 3x. PB puts ICTL at PLIM's cap, MS2 lets T supply it, PFX and PSG drive MF at 3 IF against MFR's IF, so G - M = GR + n UT ln 3. Nothing new on A, B, M or D; thick-oxide switches, LV only in the inverter.} 1200 2330 0 0 0.25 0.25 {}
+T {PB 2/1 um HV PMOS, gate FSB, across PO (T to U), well at T: FS high, ICTL goes to PLIM's cap (the cell's top end, near 1 nS) whatever VCTRL; off at VSG = T - VDD, so the floor does not rise} 1200 2410 0 0 0.2 0.2 {}
+T {PSM 1/1 um HV PMOS, gate FSB: switches MS2 in with FS only, so the follower's X stays under T at the floor (MS's own range)} 1200 2450 0 0 0.2 0.2 {}
+T {MS2 0.6/10 um HV PMOS, a second shunt of the flipped follower in FS: MS alone ran out at PLIM's cap (X at 0.02 V, T 45 mV low at ss_cold) and the FS conductance rose 1.7x from 1.08 to 1.32 V} 1200 2490 0 0 0.2 0.2 {}
+T {PFX 0.3/5 um, m = 5 (each two PF units in W/L): 2.5 IF more into G in FS, MF then carries 3 IF against MFR's IF (k = 3: about 3x the top end's conductance); L 5 um, a quarter of the gate area of ten 0.3/10 units on E, whose pole is the servo's (ten units: 70.6 deg at ss_cold, ctrl 0)} 1200 2530 0 0 0.2 0.2 {}
+T {PSG 0.3/2 um HV PMOS, gate FSB, well at VDD: connects PFX to G in FS; off (VSG = 0) it leaks under 1% of the floor's IF into G at ff 70 C} 1200 2570 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 140 2250 0 1 {name=l118 sig_type=std_logic lab=FSB}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=l119 sig_type=std_logic lab=FSB}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=l120 sig_type=std_logic lab=FSB}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l121 sig_type=std_logic lab=FSB}

@@ -14,9 +14,9 @@ pseudores_dc: the pseudo-resistor cell alone: conductance, control range, held c
 * - g_held_ratio (R20): VCTRL chosen for 19 pS at 27 C and 1.2 V (the corner's process), then G at
 *   1.08 / 1.32 V and 0 / 70 C: the largest over the smallest.
 * - Fast settle (FS high, design review R37, R44): g_fs_vdd_ns, g_fs_ctrl0_ns, g_fs_10hz_ns at VCTRL =
-*   VDD, 0 and the 10 Hz point, and g_fs_ns, the smallest of the three (the row's figure): in FS, D
-*   sits above T, so at VCTRL = 0 PO and PLIM return part of PFS's current from D to T and the cell
-*   conducts 4% less than at VCTRL = VDD (ss_cold); for information the current with 50 mV across in FS
+*   VDD, 0 and the 10 Hz point, and g_fs_ns, the smallest of the three (the row's figure): in FS, PB
+*   bypasses PO, so at VCTRL = 0 PO conducts beside it and the cell conducts 2% more than at VCTRL =
+*   VDD (ss_cold), the smallest; for information the current with 50 mV across in FS
 *   (i_fs_50mv_pa), the supply current in FS (idd_fs_na), and the charge that the release of FS (a
 *   10 us edge, VCTRL at the 10 Hz point) leaves on each end (q_release_a_fc, q_release_b_fc): the
 *   current into each end integrated from before the edge until the middle node has relaxed (25 ms,

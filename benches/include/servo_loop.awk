@@ -3,7 +3,7 @@
 # Input: the pseudores netlist that the benches simulate: xschem's (build/netlists/pseudores.spice) or,
 # once the cell is drawn, signoff's extraction (build/extracted/pseudores.spice), where device names
 # change but the labelled net D keeps its name. Every MOS gate on D (the servo's gain stage MX, the
-# only gate there) moves to a new net DX; all else on D (MR's drain, CD, PLIM, PFL, PFS) stays. D and
+# only gate there) moves to a new net DX; all else on D (MR's drain, CD, PLIM, PFL) stays. D and
 # DX become the subcircuit's last two ports, so that the bench puts its probe between them.
 # Output: one .subckt pseudores_loop A B VCTRL FS VDD VSS D DX ... .ends. Run by the Makefile (rule
 # build/netlists/pseudores_loop.spice); generated, never committed. Exits 1 if the cell, or a gate
