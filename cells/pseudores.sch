@@ -224,7 +224,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 C {devices/lab_pin.sym} 620 2570 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 2600 0 0 {name=l109 sig_type=std_logic lab=VDD}
 N 620 2630 620 2770 {lab=SM}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2800 0 0 {name=MS2 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.24p as=0.24p pd=2u ps=2u
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2800 0 0 {name=MS2 l=45u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.24p as=0.24p pd=2u ps=2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 580 2800 0 0 {name=l110 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 2830 0 0 {name=l111 sig_type=std_logic lab=T}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 920 2600 0 0 {name=l117 sig_type=std_logic lab=VDD}
 T {Fast settle (FS high, doc/notes/pseudores-fast-settle.md): the cell's own top end, made VCTRL-free and boosted 3x. PB puts ICTL at PLIM's cap, MS2 lets T supply it, PFX and PSG drive MF at 3 IF against MFR's IF, so G - M = GR + n UT ln 3. Nothing new on A, B, M or D; thick-oxide switches, LV only in the inverter.} 1200 2330 0 0 0.25 0.25 {}
 T {PB 2/1 um HV PMOS, gate FSB, across PO (T to U), well at T: FS high, ICTL goes to PLIM's cap (the cell's top end, near 1 nS) whatever VCTRL; off at VSG = T - VDD, so the floor does not rise} 1200 2410 0 0 0.2 0.2 {}
 T {PSM 1/1 um HV PMOS, gate FSB: switches MS2 in with FS only, so the follower's X stays under T at the floor (MS's own range)} 1200 2450 0 0 0.2 0.2 {}
-T {MS2 0.6/10 um HV PMOS, a second shunt of the flipped follower in FS: MS alone ran out at PLIM's cap (X at 0.02 V, T 45 mV low at ss_cold) and the FS conductance rose 1.7x from 1.08 to 1.32 V} 1200 2490 0 0 0.2 0.2 {}
+T {MS2 0.6/45 um HV PMOS, a second shunt of the flipped follower in FS only: without it MS ran out at PLIM's cap (X at 0.02 V, T 45 mV low at ss_cold); weak on purpose: 0.6/10 um gave 5.04 nS at ss_cold, where the channel's loop is slowest (phase margin 58.2 deg at gcode 0, bcode 0), 0.6/45 um 3.99 nS} 1200 2490 0 0 0.2 0.2 {}
 T {PFX 0.3/5 um, m = 5 (each two PF units in W/L): 2.5 IF more into G in FS, MF then carries 3 IF against MFR's IF (k = 3: about 3x the top end's conductance); L 5 um, a quarter of the gate area of ten 0.3/10 units on E, whose pole is the servo's (ten units: 70.6 deg at ss_cold, ctrl 0)} 1200 2530 0 0 0.2 0.2 {}
 T {PSG 0.3/2 um HV PMOS, gate FSB, well at VDD: connects PFX to G in FS; off (VSG = 0) it leaks under 1% of the floor's IF into G at ff 70 C} 1200 2570 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 2250 0 1 {name=l118 sig_type=std_logic lab=FSB}
