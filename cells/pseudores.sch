@@ -244,7 +244,7 @@ T {PB 2/1 um HV PMOS, gate FSB, across PO (T to U), well at T: FS high, ICTL goe
 T {PSM 1/1 um HV PMOS, gate FSB: switches MS2 in with FS only, so the follower's X stays under T at the floor (MS's own range)} 1200 2450 0 0 0.2 0.2 {}
 T {MS2 0.6/45 um HV PMOS, a second shunt of the flipped follower in FS only: without it MS ran out at PLIM's cap (X at 0.02 V, T 45 mV low at ss_cold); weak on purpose: 0.6/10 um gave 5.04 nS at ss_cold, where the channel's loop is slowest (phase margin 58.2 deg at gcode 0, bcode 0), 0.6/45 um 3.99 nS} 1200 2490 0 0 0.2 0.2 {}
 T {PFX 0.3/5 um, m = 5 (each two PF units in W/L): 2.5 IF more into G in FS, MF then carries 3 IF against MFR's IF (k = 3: about 3x the top end's conductance); L 5 um, a quarter of the gate area of ten 0.3/10 units on E, whose pole is the servo's (ten units: 70.6 deg at ss_cold, ctrl 0)} 1200 2530 0 0 0.2 0.2 {}
-T {PSG 0.3/2 um HV PMOS, gate FSB, well at VDD: connects PFX to G in FS; off (VSG = 0) it leaks under 1% of the floor's IF into G at ff 70 C} 1200 2570 0 0 0.2 0.2 {}
+T {PSG 0.3/2 um HV PMOS, gate FSB, well at VDD: connects PFX to G in FS; off at VSG = 0, 2 um long: g_min at ff_hot 0.000792 nS, as before FS (0.000791)} 1200 2570 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 140 2250 0 1 {name=l118 sig_type=std_logic lab=FSB}
 C {devices/lab_pin.sym} 280 2600 0 0 {name=l119 sig_type=std_logic lab=FSB}
 C {devices/lab_pin.sym} 580 2600 0 0 {name=l120 sig_type=std_logic lab=FSB}

@@ -9,7 +9,7 @@ none of it.
 
 ## The bench (bench servo, benches/blocks/pseudores_servo.sp)
 Tian's method in Middlebrook's double-injection form, as benches/stability.sp does at the channel
-level: a zero-valued probe at D, VPRB (0 V) between D (the return: MR's drain, CD, PLIM, PFL, PFS)
+level: a zero-valued probe at D, VPRB (0 V) between D (the return: MR's drain, CD, PLIM, PFL)
 and DX (MX's gate, the forward side), IPRB (0 A) into DX; two AC runs from 1 mHz to 1 GHz; T = (Tv Ti
 - 1)/(Tv + Ti + 2). The cell alone, both ends at 0.3 V, the corner's supply, VCTRL at ctrl x VDD and
 FS at fs x VDD; row servo_pm at ctrl 0 and 1 and fs 0 and 1 (signoff/neuramp.toml).
@@ -27,18 +27,23 @@ The other way, a probe drawn into the schematic, would put an ideal source into 
 Where |T| stays under 1 at every frequency the loop cannot ring (Nyquist; the open loop is stable),
 and the bench prints servo_fc_hz = 0 and servo_pm_deg = 180 with a line that says so; servo_t0_db
 and servo_tmax_db are printed in every run. That happens at ff_hot at VCTRL = 0 (PLIM, the limiter,
-in triode holds D: |T| at most -1.4 dB) and with FS high (D at 1.03 V, MX in triode: -4.1 dB); there
-the servo is at a bound, not regulating.
+in triode holds D: |T| at most -1.4 dB); there the servo is at a bound, not regulating. With FS high
+(the cell's own top end since 4457239, doc/notes/pseudores-fast-settle.md) at ff_hot |T| is under 1 at
+DC (-6 dB) and peaks just over 1 (0.02 to 0.18 dB) near 100 kHz, so a crossing is found with a wide
+margin. (The first cut's FS, PFS into D, had D at 1.03 V and MX in triode there: -4.1 dB.)
 
-## Figures (`signoff sim signoff/neuramp.toml servo --corner C --samples 0 --at ctrl=X --at fs=Y`, schematic through the generated copy, cell at c78b00c)
+## Figures (`signoff sim signoff/neuramp.toml servo --corner C --samples 0`, each row's four ends, schematic through the generated copy, cell at 4457239)
 | corner | ctrl 0, FS low | ctrl 1, FS low | ctrl 0, FS high | ctrl 1, FS high |
 |---|---|---|---|---|
-| ss_cold, pm deg / fc Hz / T0 dB | 76.9 / 67.3k / 13.3 | 81.8 / 29.0 / 32.8 | 79.7 / 194k / 29.2 | 77.0 / 202k / 28.5 |
-| tt | 92.4 / 74.4k / 3.9 | 85.0 / 53.5 / 31.4 | 106.1 / 173k / 10.3 | 102.6 / 180k / 9.4 |
-| ff_hot | no crossing (T0 -1.4) | 87.7 / 86.3 / 29.1 | no crossing (T0 -4.1) | no crossing (T0 -4.6) |
+| ss_cold, pm deg / fc Hz / T0 dB | 74.7 / 67.2k / 13.3 | 81.3 / 29.0 / 32.8 | 74.9 / 91.2k / 9.8 | 74.1 / 91.1k / 10.3 |
+| tt | 89.7 / 74.7k / 3.9 | 84.6 / 53.4 / 31.4 | 87.6 / 98.9k / -0.7 | 87.2 / 98.9k / -0.4 |
+| ff_hot | no crossing (T0 -1.4) | 87.5 / 85.8 / 29.0 | 116.9 / 101k / -6.1 | 133.7 / 90.8k / -5.9 |
 
+The first cut (c78b00c, PFS into D): 76.9 / 81.8 / 79.7 / 77.0 deg at ss_cold, 92.4 / 85.0 / 106.1 /
+102.6 at tt, ff_hot 87.7 at ctrl 1 FS low and no crossing otherwise. PFX's five gates on E cost
+about 2 deg at ss_cold (ten 0.3/10 um units cost 6, fifteen 10).
 fc spans four decades with VCTRL (gm of MR goes with ICTL); the inner poles go with IF, so the
-margin moves little. T0 is low at the top end (PLIM in triode at D) and in FS at tt and ff_hot.
+margin moves little. T0 is low at the top end and in FS (PLIM in triode at D).
 
 ## Failure: 50 deg at ss_cold
 Seen (bench servo, ss_cold, the cell with FS as first drawn: PD four units, MF and MFR 5/2 um, CD

@@ -5,8 +5,9 @@
 takes the cell beyond VCTRL's bound (doc/notes/pseudores-fast-settle.md); VDD, VSS: supply. No bias
 port: the drive has a reference of its own. Internal nodes M (middle) and G (gate) kept, G above M.
 
-Since FS (R37, R38, R44): PFS (HV PMOS 0.3/3 um, gate FSB from an LV inverter) adds its current
-into D; PD has eight units (the servo's margin, doc/notes/pseudores-servo.md, bench servo); MF, MFR
+Since FS (R37, R38, R44): FS high takes the cell to its own top end whatever VCTRL (PB across PO,
+MS2 beside MS) and drives MF at three times MFR's current (PFX, PSG), about 3x g_max, 3.5 to 5.6 nS
+(doc/notes/pseudores-fast-settle.md; the first cut's PFS into D is gone); PD has eight units (the servo's margin, doc/notes/pseudores-servo.md, bench servo); MF, MFR
 and MW are 2.5/1 um units (a quarter of the gate area at the same W/L: the release charge of FS).
 The pseudores bench sets every MIM unit's R1 to 1 kOhm (a 1 fA rounding error on the ends' currents
 before). The sizes and figures below are of earlier cuts where they differ; README.md and the two
@@ -63,11 +64,11 @@ loss is the cell's series capacitance inside C2 (0.3 pF: C1/C2 falls 20%) and in
 needs one unit less in C2p and in C2n (and k's share of RF2's unit counted) once this cell is in.
 
 ## For the channel
-- FS (c78b00c): no new inner node needs a node set; FSB is the inverter's output. With FS low the
-  fixture's sets hold (bench ac found its true operating point at tt, ss_cold, ff_hot). With FS high
-  the servo sits elsewhere (the cell alone, ends at 0.3 V, bench servo): D at 0.80 / 0.90 / 1.03 V, E
-  at 0.21 V, G - M at 0.63 / 0.60 / 0.53 V at ss_cold / tt / ff_hot; a channel deck run with FS high
-  would set D and U near those (U follows T, about 0.76 V) and G at M + 0.6 V.
+- FS (4457239): no new inner node needs a node set; FSB is the inverter's output, SM and GX (MS2's
+  and PFX's switched nodes) sit at a rail or follow T and G. With FS high the servo sits as at its top
+  end (the cell alone, ends at 0.3 V, bench servo): D at 0.68 / 0.65 / 0.57 V, G - M at 0.61 / 0.54 /
+  0.43 V at ss_cold / tt / ff_hot. The stability bench with FS high found its true operating point at
+  the first try (family 1 of op_try.ngs, vcm 0.3 V) at all three corners and all four word ends.
 - Node sets: the cell alone needs none (above), but the channel does. A scratch copy of the ac
   deck's operating point (op_find.ngs and its guard, schematic) with only M and G set fails at tt at
   ctrl 0.5 and 1 (transient fallback, G below M). With, on each instance, D = U = 0.5 V, T = 0.72 V
