@@ -25,7 +25,10 @@ VTST tst 0 {tstep}
 VNOFS nofs 0 {nofs}
 VTREC trec 0 {trec}
 x1 vdd 0 inp inn vref vctrl fs gt0 gt1 gt2 gt3 bt0 bt1 bt2 bt3 out neuramp
-.option method=gear reltol=1e-4
+* Gear at order 2 at most and a tight truncation-error tolerance, as the settle bench: at FS's edge
+* the record stopped with "Timestep too small" in a pseudo-resistor's isolbox diode (ff_hot, a cut of
+* the cell with MS2 at 0.6/20 um; doc/notes/settle-ss-cold-timestep.md).
+.option method=gear maxord=2 reltol=1e-4 trtol=1
 .control
 set fl_target = 10
 .endc

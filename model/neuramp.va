@@ -38,9 +38,9 @@ module neuramp_va(VDD, VSS, INP, INN, VREF, VCTRL, FS, GT0, GT1, GT2, GT3, BT0, 
     parameter real vctrl_ref = 0.4125;
     parameter real vctrl_e = 0.0418 exclude 0;
     // Lower cutoff with FS high (Hz): the pseudores cell's conductance in its fast state over C2,
-    // G_fs/(2 pi 0.3 pF), with G_fs 12.7 nS at tt (pseudores bench, g_fs_ns, schematic; 6.5 nS at
-    // ss_cold, 17.6 nS at ff_hot). Not fitted by the model bench: the model's rows are at FS low.
-    parameter real fl_fs = 6700.0 from (0:inf);
+    // G_fs/(2 pi 0.3 pF), with G_fs 4.77 nS at tt (pseudores bench, g_fs_ns, schematic; 3.99 nS at
+    // ss_cold, 3.96 nS at ff_hot). Not fitted by the model bench: the model's rows are at FS low.
+    parameter real fl_fs = 2530.0 from (0:inf);
     // Input-referred noise density sn_white + sn_kf/f + sn_k2/f^2 (V^2/Hz, V^2, V^2 Hz): model bench,
     // the transistors' .noise referred to the input by their gain, fitted over 2 Hz..5 kHz; the 1/f^2
     // term is the pseudo-resistors' (RP's tail in band, architecture, Budgets, noise).
