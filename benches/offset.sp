@@ -6,9 +6,10 @@
 * electrode +-25 mV, a 10 us edge) reaches INP and INN through their 25 kOhm sources; 1 ms later FS
 * goes high for 5 ms (1 us edges) and is released; the record runs to 60 ms after the step.
 * t_recover_fs_pos_ms, t_recover_fs_neg_ms: from the step to the last time OUT leaves 20 mV of VREF,
-* each printed only if OUT is within the band from then to the record's end and not moving away from
-* VREF over its last 10 ms (|OUT - VREF| at the end no larger than 10 ms before): "and staying
-* there". The row asks 20 ms at most. Without FS the recovery takes seconds (make offset-nofs,
+* each printed only if OUT is within the band from then to the record's end (40 ms past the row's
+* 20 ms) and, over the record's last 10 ms, either moves towards its own rest (the operating point at
+* these words, itself within the band) or moves so little that five times that move (the next 50 ms
+* at the same pace) keeps it in the band: "and staying there". The row asks 20 ms at most. Without FS the recovery takes seconds (make offset-nofs,
 * outside CI: the same deck with nofs = 1 and a 2.5 s record, printing t_recover_nofs_pos_ms and
 * t_recover_nofs_neg_ms).
 * Also printed, judged by no row: gcode_trim, bcode_trim, fh_trim_hz, and for each polarity OUT's
@@ -61,6 +62,9 @@ foreach pol 1 -1
     alterparam tfs = $tfs_v
   end
   source $root/benches/include/op_again.ngs
+  * OUT at rest at these words and this VCTRL (the operating point just found), where OUT returns to.
+  let orest = v(out)
+  set orest_v = "$&orest"
   save v(out) v(vref)
   tran 10u $tend_v 0 20u
   let n = length(time)
@@ -76,16 +80,24 @@ foreach pol 1 -1
   let tlast = vecmax(time*outside)
   let trms = (tlast - $tst_v)*1e3
   let devend = dev[n-1]*1e3
+  * Staying there: OUT moves on towards its own rest (|OUT - rest| at the end no larger than 10 ms
+  * before; the rest itself within the band), or its last 10 ms' move, five times over, keeps it in.
+  let drest = abs(v(out) - $orest_v)
   let w10 = (time gt (time[n-1] - 10.5m)) & (time lt (time[n-1] - 9.5m))
-  let dev10 = vecmax(adev*w10)*1e3
+  let dr10 = vecmax(drest*w10)*1e3
+  let drend = drest[n-1]*1e3
+  let restmv = ($orest_v - v(vref)[n-1])*1e3
   let trel = $tfs_v + 5m
   let rel = time gt trel
   let pk = vecmax(adev*rel)*1e3
-  echo "offset: step $pol x 50 mV: OUT leaves 20 mV of VREF last at $&trms ms after the step, at most $&pk mV after the release, $&devend mV at the record's end ($&dev10 mV 10 ms before)"
+  echo "offset: step $pol x 50 mV: OUT leaves 20 mV of VREF last at $&trms ms after the step, at most $&pk mV after the release, $&devend mV at the record's end (from its rest, which is $&restmv mV from VREF: $&drend mV at the end, $&dr10 mV 10 ms before)"
   if tlast lt $tst_v
     let trms = 0
   end
-  if (abs(devend) lt 20) & (abs(devend) le dev10)
+  let mv10 = abs(drend - dr10)
+  let proj = abs(devend) + 5*mv10
+  let stays = (drend le dr10) | (proj lt 20)
+  if (abs(devend) lt 20) & stays & (abs(restmv) lt 20)
     if $nofs_v < 0.5
       if $pol = 1
         echo "t_recover_fs_pos_ms = $&trms"
@@ -100,7 +112,7 @@ foreach pol 1 -1
       end
     end
   else
-    echo "offset: step $pol x 50 mV: OUT is outside the band at the record's end, or moving away from VREF over its last 10 ms: no time is printed"
+    echo "offset: step $pol x 50 mV: OUT is outside the band at the record's end, or moving away from its rest fast enough to leave it within 50 ms: no time is printed"
   end
   delete all
 end
