@@ -38,10 +38,12 @@ EBT2 b2 0 vdd 0 {floor(bcode/4)-2*floor(bcode/8)}
 EBT3 b3 0 vdd 0 {floor(bcode/8)-2*floor(bcode/16)}
 * The control pin at ctrl x VDD, following the supply (the operating point and AC runs: the same).
 ECT ctl 0 vdd 0 {ctrl}
-* FS follows the supply from the start of the ramp until t1, then falls within 1 us (the SoC's logic
-* pin); it is low at time 0, so the operating point and the AC search have FS low.
-* (VFSW's PWL gives the solver its breakpoints at the edges.)
-VFSW fsw 0 dc 0 pwl(0 0 1u 1 {t1} 1 {t1+1u} 0)
+* FS rises to VDD over 10 us once the supply has ramped (the SoC's logic pin after its power-on
+* reset), is held until t1, then falls within 1 us; it is low at time 0, so the operating point and
+* the AC search have FS low. (FS following the supply from t = 0 stopped every corner's record at
+* 10 ns, a time step too small in an isolbox diode: doc/notes/settle-ss-cold-timestep.md. VFSW's PWL
+* gives the solver its breakpoints at the edges.)
+VFSW fsw 0 dc 0 pwl(0 0 {tramp} 0 {tramp+10u} 1 {t1} 1 {t1+1u} 0)
 BFS fsx 0 v = v(vdd)*v(fsw)
 x1 vdd 0 inp inn vref ctl fsx g0 g1 g2 g3 b0 b1 b2 b3 out neuramp
 * Gear at order 2 at most: at ss_cold the power-up record from discharged nodes stopped with
@@ -59,6 +61,10 @@ source $root/benches/include/op_again.ngs
 save v(out) v(vref)
 tran 10u 100m 0 50u uic
 let n = length(time)
+if n lt 2
+  echo "settle: the first transient gave no record (see the solver's message above): no time is printed"
+  quit 1
+end
 let tendr = time[n-1]
 if tendr lt 100m
   echo "settle: the first transient stopped short of 100 ms (see the solver's message above): no time is printed"
@@ -93,6 +99,10 @@ source $root/benches/include/op_again.ngs
 save v(out) v(vref)
 tran 10u $tend_v 0 50u uic
 let n = length(time)
+if n lt 2
+  echo "settle: the second transient gave no record (see the solver's message above): no time is printed"
+  quit 1
+end
 let tendr = time[n-1]
 if tendr lt $tend_v
   echo "settle: the second transient stopped short of $tend_v s (see the solver's message above): no time is printed"

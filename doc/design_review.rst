@@ -2,7 +2,8 @@ Design review of the plan and of the first landed design
 ========================================================
 
 The findings of the design review (R1 to R17 on the plan, R18 to R28 on the first landed design,
-R29 to R33 on the plan as changed), and the three cases of the second review of the plan ("Cases
+R29 to R33 on the plan as changed, R34 to R43 on the signed-off channel, R44 to R48 on the plan as
+changed for fast settle, common mode, gain reach and CI), and the three cases of the second review of the plan ("Cases
 from a second review of the plan"), each in brief, with the run that covers it and its status on the
 channel as built. Every status names its run: a bench of signoff/neuramp.toml in ``make check``
 (``signoff run signoff/neuramp.toml``) of ``.ci/run`` on commit b48ad4c in a fresh clone, with the
@@ -79,6 +80,38 @@ R31  major     ends driven in antiphase hide rectification /    pseudores offset
 R32  major     mains pickup biases the gain                     tests/test_trim.py                 met: 50/60 Hz and second harmonics fitted, refused over 20 mV; worst-
                                                                                                    phase cases (tests/test_trim.py)
 R33  minor     a +-3% trimmed-fH row is tighter than its parts  trim bcode at every corner 2..13   open: bcode 6 / 12 / 1 (trim); ff_hot at 1 (pending fh-centre-R22)
+R34  major     OUT shift rows read a slow leftover / records    channel out_dc_mv, out_dc_0p1_mv,  met: 3.49 / 3.34 / 2.18 mV at 0.5 Vpp (channel); the leftover was the bench's pin step (doc/notes/channel-record-leftover.md)
+               from the 10 Hz operating point, each set          out_dc_0p3_mv, out_notone_mv
+               against a no-tone record on the same schedule
+R35  major     noise read as output noise over the peak gain /  noise vni_uvrms (inoise_total)     met: 5.65 / 5.59 / 6.29 uVrms (noise, input-referred)
+               the input-referred density integrated
+R36  major     undrawn cells and nets carry no wire loads;      issue "bias and pseudores drawn"   open: issue 14 (the next work)
+               the isolbox too small / draw them, estimates
+R37  major     blind for up to 1.7 s after a 50 mV offset       offset t_recover_fs_pos_ms,        partly met: +50 mV 2.96 / 3.39 / 3.13 ms, -50 mV 4.64 / 5.03 ms at tt / ss_cold; open (pending): -50 mV 33.8 ms at ff_hot and 22.7..47.6 ms in 3 of 10 samples (offset; doc/notes/offset-recovery-fs.md); without FS 684..1932 ms (doc/offset-recovery.md)
+               step / FS input, the cells' own fast state       t_recover_fs_neg_ms (corners and
+                                                                10 samples); make offset-nofs
+R38  major     the pseudores servo's stability not shown /      servo servo_pm_deg (ctrl 0/1,      met: 74.1 deg worst (servo, four ends at three corners; at ff_hot three ends have no crossing)
+               loop gain by a probe at its summing node         fs 0/1)
+R39  minor     CMRR 59 dB, unknown below fL / cmrr bench        cmrr cmrr_50_db (row), 30          met: 82.5 / 83.4 / 79.7 dB at 50 Hz (cmrr); 70.0..84.2 dB over 30 samples; cmrr_1_db printed
+                                                                samples and cmrr_1_db printed
+R40  minor     NEF out of reach at this split, not the          noise nef (stretch);               stated, attempt 4 on the split (not kept): Vni 5.18 uVrms, NEF 7.70 at tt (doc/notes/nef-stretch.md); NEF 8.39 / 8.13 / 9.42 (noise)
+               architecture / stated, one attempt on the split  doc/notes/nef-stretch.md
+R41  minor     the trim procedure's gaps / a case each; the     tests/test_trim.py                 met: a case each (tests/test_trim.py, 104 pass); the datasheet's commands run as written
+               datasheet's commands run as written
+R42  minor     a new user's make stops at the trim bench /      a fresh clone's make with an       met: make made its venv and ran to its table in a fresh clone with an empty HOME (doc/notes/setup-venv.md)
+               make makes its venv                              empty HOME
+R43  minor     the gain word's headroom on one side / centre    issue "bias and pseudores drawn",  open: issue 14 (gain word reach row)
+               the bank                                         item 5
+R44  major     the cells' fast end cannot recover in 20 ms /    pseudores g_fs_ns; stability_fs;   met: g_fs 4.77 / 3.99 / 3.96 nS (pseudores); stability with FS high 61.8 deg worst (stability_fs); recovery as R37
+               FS a state of its own, thick-oxide switches      servo at fs 1; offset rows
+R45  major     XP and XN loaded alike give 59.1 dB / XN about   cmrr cmrr_50_db                    met: as R39 (CXN, two 6.3 fF units on XN, doc/notes/cmrr.md)
+               15 fF more to VREF (CXN)
+R46  major     a reach row at mid bias code has no room /       issue "bias and pseudores drawn"   open: issue 14
+               reach on A-infinity at the trimmed bias word
+R47  minor     a no-FS record costs 10 CPU min a corner /       make offset-nofs                   met: make offset-nofs, 43 CPU min, recorded (doc/offset-recovery.md)
+               outside CI, recorded
+R48  minor     releasing FS as soon as OUT enters the band      settle t_settle_ms (FS held until  met: 20 / 28 / 17 ms (settle, FS released after 10 ms in the band)
+               fails / held until 10 ms in the band             10 ms in the band); offset rows
 ==== ========= ================================================ ================================== ===========================================
 
 Cases of the second review of the plan

@@ -323,11 +323,14 @@ def record(folder: Path, hdr: str, ctrl: float, gcode: int, bcode: int, seed_tag
         if old.exists():
             old.unlink()
     f_hi = 0.5 / T_STEP_S
+    # .noise leaves its integrated plot current and its spectrum the plot before it; their numbers
+    # follow every plot made since the last start (an operating point tried again after a reset
+    # shifted them at ss_cold), so they are reached by position, not by name.
     body = [f"noise v(out) vsp2 dec 20 1 {f_hi:g}",
-            "setplot noise1",
-            f"wrdata {name}_noise.dat onoise_spectrum",
-            "let ont = noise2.onoise_total",
+            "let ont = onoise_total",
             'echo "onoise_total = $&ont"',
+            "setplot previous",
+            f"wrdata {name}_noise.dat onoise_spectrum",
             f"tran {T_STEP_S:g} {T_SETTLE_S + T_RECORD_S:g} {T_SETTLE_S:g} {T_STEP_S:g}",
             "linearize v(out)",
             f"wrdata {raw.name} v(out)"]

@@ -28,19 +28,43 @@ The output sits at VREF and drives a 2 pF sampling load.
 | VSS | supply | 0 V | ground and substrate |
 | INP, INN | analog in | VREF +- the signal; DC-free (capacitive inputs) | electrode, through its 25 kOhm |
 | VREF | analog in | 0.5 V from the SoC | output's DC level and the array's reference |
-| VCTRL | analog in | 0 V .. VDD | lower cutoff: 0 V is the fast end (fL about 360..590 Hz), VDD the slow end (fL 0.1..0.5 Hz); fL = 10 Hz near 0.32..0.37 VDD (corner) |
+| VCTRL | analog in | 0 V .. VDD | lower cutoff: 0 V is the fast end (fL about 360..560 Hz), VDD the slow end (fL 0.1..0.5 Hz); fL = 10 Hz near 0.32..0.37 VDD (corner) |
+| FS | digital in | 0 / VDD | fast settle: high, every pseudo-resistor goes to a state of its own whatever VCTRL (4.0 to 4.8 nS a cell, fL about 2 kHz); low for recording |
 | GT3..GT0 | digital in | 0 / VDD | gain word (GT0 the LSB): each code moves the gain by about -0.05 dB |
 | BT3..BT0 | digital in | 0 / VDD | bias word (BT0 the LSB): IB = IB(8) (20.5 + code)/28.5, so fH moves about 3.6 % a code |
 | OUT | analog out | VREF +- 0.25 V | output into a 2 pF load |
 
-## Power-up sequence (design review R26)
-The pseudo-resistors pass at most a few tens of pA, so the input nodes of a channel powered from
-discharged nodes take seconds to reach their operating point at a low fL.
-1. Ramp VDD (the settle bench ramps it in 100 us) with VCTRL at 0 V, the fast end.
-2. Hold VCTRL at 0 V until OUT has stayed within 20 mV of VREF for 10 ms (read at 1 ms steps).
-3. Ramp VCTRL to the wanted fL (1 ms); the channel is settled at fL = 10 Hz 42 / 82 / 28 ms after the
-   start of the supply ramp at tt / ss_cold / ff_hot (settle bench, extracted core, the CI run below;
-   row 200 ms).
+## Power-up sequence (design review R26, R48)
+The pseudo-resistors pass at most a few tens of pA at a low fL, so the input nodes of a channel
+powered from discharged nodes take seconds to reach their operating point without help.
+1. Ramp VDD (the settle bench ramps it in 100 us) with VCTRL at its working value (for example the
+   10 Hz point) and the words set.
+2. Raise FS once the supply is up (the settle bench: 10 us after the ramp) and hold it until OUT has
+   stayed within 20 mV of VREF for 10 ms (read at 1 ms steps); release it then, not as soon as OUT
+   enters the band (R48).
+3. The channel is settled at fL = 10 Hz 20 / 28 / 17 ms after the start of the supply ramp at tt /
+   ss_cold / ff_hot (settle bench, the CI run below; row 200 ms).
+Without FS, VCTRL held at 0 V (its fast end) in place of FS in step 2 and then moved to the working
+value in 1 ms does the same more slowly: 42 / 82 / 28 ms in the CI run on b48ad4c, before FS existed.
+
+## Electrode offsets and stimulation artefacts (FS; design review R37, R44, R47)
+An electrode offset step or a stimulation artefact charges the input capacitors; the pseudo-resistors
+then pass the charge back at a few pA, and the channel stays at a rail for seconds. Hold FS high for
+5 ms, starting about 1 ms after the artefact, then release it. Offset bench (trimmed words, fL =
+10 Hz, a +-50 mV differential step with a 10 us edge through the 25 kOhm sources, FS held 5 ms from
+1 ms after it; OUT within 20 mV of VREF and staying there, row 20 ms; the CI run below):
+
+| step | tt | ss_cold | ff_hot | 10 mismatch samples at tt |
+|---|---|---|---|---|
+| +50 mV, ms | 2.96 | 3.39 | 3.13 | 2.6 .. 3.8 |
+| -50 mV, ms | 4.64 | 5.03 | **33.8** (not met) | 4.5 .. 8.1 in seven, **22.7 .. 47.6** in three (not met) |
+
+Releasing FS moves OUT by about +10 to +14 mV (the cells' gate charge on TAP), which the -50 mV step's
+own slow tail adds to; where that passes 20 mV, OUT comes back within 20 mV over the next 15 to 40 ms
+(signoff/pending; doc/notes/offset-recovery-fs.md). Without FS the same steps take 684 / 1932 ms at
+tt, 562 / 1162 ms at ss_cold and 366 / 1282 ms at ff_hot (+50 / -50 mV; `make offset-nofs`, outside
+CI, doc/offset-recovery.md). With FS high the channel's phase margin is at least 61.8 deg at the ends
+of both words (row 60 deg) and the pseudo-resistors' servo's at least 74.1 deg.
 
 ## Trim at wafer probe (the trim procedure, trim/; design review R6, R12, R17, R27, R32, R41)
 The words are chosen at 27 C and VDD 1.2 V, VREF 0.5 V. The trim bench does the same on each corner's

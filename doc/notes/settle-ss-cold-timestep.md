@@ -10,3 +10,13 @@ Attempts (the first 20 ms of the same record, build-only copies of the bench, ss
 3. Gear integration limited to order 2 (.option maxord=2), steps as before: went through 20 ms.
 Fix: maxord=2 in the settle bench (the cheaper of the two that passed). Whole bench at ss_cold:
 t_fast_ms 109, t_settle_ms 110 (row: at most 200 ms).
+
+## With FS (the power-up sequence of design review R48)
+Seen (.ci/run in a fresh clone, commit 4288e12): the settle bench, with FS following the supply from
+t = 0 as a logic pin of the SoC, stopped at 10 ns at every corner ("Timestep too small ... trouble
+with x1.xc.xrf1.xd1.xdpwdnw:dinner", the isolbox's p-well diode of RF1), both records; the same bench
+had run at tt with the first FS cut. With the second cut (PB, PSM, MS2, PFX, PSG switched by FSB) the
+cells' switches are driven from a few hundred microvolts of supply, and neither gmin 1e-15 nor a 1 us
+first step helped (scratch copies at tt). Fix (bench): FS rises over 10 us once the supply has
+ramped, as the SoC's logic does after its power-on reset: the record runs at tt (t_settle_ms 20).
+The bench also stops with an error, not a garbled figure, when a transient gives no record at all.
