@@ -66,7 +66,7 @@ foreach pol 1 -1
   let orest = v(out)
   set orest_v = "$&orest"
   save v(out) v(vref)
-  tran 10u $tend_v 0 20u
+  tran 10u $tend_v 0 50u
   let n = length(time)
   if time[n-1] lt $tend_v
     echo "offset: the record at step $pol x 50 mV stopped short (see the solver's message above): no figure"

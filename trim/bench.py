@@ -53,7 +53,10 @@ T_SETTLE_S = 2e-3
 # channel's own .noise at tt (1.18 mVrms at OUT, 11 uV/sqrt(Hz) at 1 kHz) 16 ms gave 3 sigma 0.0366 dB
 # over 60 seeds against 0.0375 dB: 20 ms for margin (doc/notes/trim-noise-aware.md).
 T_RECORD_S = 20e-3
-T_STEP_S = 1e-6
+# The record's step, 500 kS/s (67 samples a period of 7.5 kHz; the procedure asks at least 4): 1 us
+# before the offset and cmrr benches came into CI, whose time this pays for (the trim at tt read the
+# same words and figures with either, signoff sim on commit 566c4f7's netlists).
+T_STEP_S = 2e-6
 FL_TARGET_HZ = 10.0
 FL_TOL = 0.2              # the VCTRL search must land within 20% of the target fL
 # A run that reports any of these failed, whatever ngspice's exit status.

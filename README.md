@@ -20,53 +20,63 @@ layouts of the core: layout/ota.tcl, layout/caparray.tcl (Magic).
 Benches: benches/ (plain ngspice decks); the trim procedure: trim/ (Python, `python3 -m trim`);
 the behavioural model: model/neuramp.va (Verilog-A, OpenVAF) and its bench model/bench.py; tests: tests/.
 
-## Status: the channel meets every row at three corners, its core drawn and extracted
-`signoff run signoff/neuramp.toml` ends in SIGNOFF PASS (41 of 41 rows, 3 of 3 planted faults caught),
-as do signoff/ota.toml and signoff/caparray.toml. The core is drawn: layout/ota.tcl and
-layout/caparray.tcl are Magic scripts that place the kit's device generators and route them by hand;
-each passes signoff's DRC and LVS and its block row in its own configuration. Every channel bench
-simulates their C-only extractions with the bias and pseudores cells as schematics (transistors),
-from a true operating point (benches/include/op_*.ngs: every MIM unit's series resistor at 1 kOhm from
-a script generated from the simulated netlists, extracted ones included; node sets; a guard that
-refuses a transient fallback or a false state). Figures below: extracted core, from `.ci/run` on
-commit b48ad4c in a fresh clone with an empty HOME (`signoff run signoff/neuramp.toml`, run folders
-build/signoff/neuramp/spec/BENCH/CORNER), trimmed figures at the words that the trim bench picked at
-that corner (20 ms noisy records, the complete trim procedure). Not met: signoff/pending (CI prints
-it): the stretch row NEF and design review R22's fH centring, both shown out of reach by three
-recorded attempts. Crossings of the ranges (ss and ff at 0 and 70 C and 1.08 and 1.32 V, passives
-against transistors): doc/crossings.md.
+## Status: every row met at three corners but the -50 mV offset recovery at ff_hot and over mismatch
+`signoff run signoff/neuramp.toml` ends in SIGNOFF OPEN: every row is met at three corners except
+two, which stand in signoff/pending (CI prints it) after four recorded attempts: the recovery from a
+-50 mV electrode offset step with FS held 5 ms reads 33.8 ms at ff_hot and 22.7 to 47.6 ms in three
+of ten mismatch samples at tt, against 20 ms (doc/notes/offset-recovery-fs.md); 3 of 3 planted
+faults are caught. signoff/ota.toml and signoff/caparray.toml end in SIGNOFF PASS. The core is drawn:
+layout/ota.tcl and layout/caparray.tcl are Magic scripts that place the kit's device generators and
+route them by hand; each passes signoff's DRC and LVS and its block row in its own configuration.
+Every channel bench simulates their C-only extractions with the bias and pseudores cells as
+schematics (transistors), from a true operating point (benches/include/op_*.ngs: every MIM unit's
+series resistor at 1 kOhm from a script generated from the simulated netlists, extracted ones
+included; node sets; a guard that refuses a transient fallback or a false state). Figures below:
+extracted core, from `.ci/run` on commit 566c4f7 in a fresh clone with an empty HOME (`signoff run
+signoff/neuramp.toml`, run folders build/signoff/neuramp/spec/BENCH/CORNER), trimmed figures at the
+words that the trim bench picked at that corner (20 ms noisy records, the complete trim procedure).
+Also pending: the stretch row NEF and design review R22's fH centring, both shown out of reach by
+three recorded attempts. Crossings of the ranges (ss and ff at 0 and 70 C and 1.08 and 1.32 V,
+passives against transistors): doc/crossings.md, run before the FS and CMRR changes.
 
 | figure (row) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| gain at 1 kHz after trim, dB (45.85..46.15) | 45.948 | 45.943 | 45.953 | trim |
-| gain at the peak after trim, dB (45.85..46.15) | 46.003 | 45.994 | 46.009 | trim |
-| fH after trim, Hz (6750..8250) | 7446 | 7268 | 7563 | trim |
-| trim words gcode / bcode | 10 / 6 | 10 / 12 | 10 / 1 | trim |
-| gain at mid codes, 1 kHz, dB | 46.212 | 46.140 | 46.265 | ac |
-| gain at codes 0 / 15, 1 kHz, dB | 46.619 / 45.870 | 46.543 / 45.802 | 46.675 / 45.921 | ac |
-| peak minus 1 kHz at fL 10 Hz, fH nearest 7.5 kHz, dB (<= 0.075) | 0.046 | 0.044 | 0.058 | ac |
-| A0, OTA's pins in the probe run, fL 10 Hz, dB (>= 96) | 103.6 | 104.8 | 99.3 | ac |
-| lowest / highest fL, Hz (<= 1 / >= 200) | 0.240 / 492.9 | 0.106 / 370.7 | 0.498 / 583.3 | hpf |
-| OUT at rest minus VREF, worst over the pin, mV (<= 20) | 0.10 | 0.15 | 2.54 | hpf |
-| the same at 1.08 V, mV (<= 20) | 0.08 | 0.15 | 3.64 | hpf |
-| input noise 1 Hz..7.5 kHz, uVrms (<= 7) | 5.61 | 5.40 | 6.13 | noise |
-| whole channel, transient gain, dB (45.5..46.5 tt; 45..47) | 46.061 | 46.019 | 46.080 | channel |
-| THD at 0.5 Vpp, dB (<= -46) | -67.7 | -66.2 | -66.3 | channel |
-| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp, mV (<= 20) | 8.2 / 10.1 / 14.5 | 5.6 / 7.6 / 11.5 | 2.6 / 4.4 / 6.2 | channel |
-| supply power, uW (<= 24, tt) | 13.38 | 9.55 | 19.56 | channel |
-| phase margin, worst of 8 word and pin ends, deg (>= 60) | 77.8 | 80.6 | 78.9 | stability |
-| power-up to settled at 10 Hz, ms (<= 200) | 42 | 82 | 28 | settle |
-| PSRR at 1 kHz, dB (stretch, >= 60) | 63.9 | 62.0 | 65.8 | psrr |
-| NEF (stretch, < 5; out of reach, doc/notes/nef-stretch.md) | 8.33 | 7.85 | 9.19 | noise |
-| pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 5.21 / 0.50 | 6.33 / 0.71 | 6.88 / 0.50 | pseudores |
-| pseudores floor g_min, pS (<= 0.95); held ratio (<= 3) | 0.53; 1.42 | 0.29; 1.31 | 0.85; 1.64 | pseudores |
+| gain at 1 kHz after trim, dB (45.85..46.15) | 45.982 | 45.973 | 45.933 | trim |
+| gain at the peak after trim, dB (45.85..46.15) | 46.042 | 46.034 | 45.996 | trim |
+| fH after trim, Hz (6750..8250) | 7633 | 7414 | 7513 | trim |
+| trim words gcode / bcode | 9 / 7 | 9 / 13 | 10 / 1 | trim |
+| gain at mid codes, 1 kHz, dB | 46.173 | 46.108 | 46.196 | ac |
+| gain at codes 0 / 15, 1 kHz, dB | 46.580 / 45.831 | 46.511 / 45.770 | 46.606 / 45.852 | ac |
+| peak minus 1 kHz at fL 10 Hz, fH nearest 7.5 kHz, dB (<= 0.075) | 0.060 | 0.058 | 0.063 | passband |
+| A0, OTA's pins in the probe run, fL 10 Hz, dB (>= 96) | 103.6 | 104.8 | 99.3 | passband |
+| lowest / highest fL, Hz (<= 1 / >= 200) | 0.231 / 494.6 | 0.103 / 363.9 | 0.477 / 560.8 | hpf |
+| OUT at rest minus VREF, worst over the pin, mV (<= 20) | 0.09 | 0.06 | 2.68 | hpf |
+| the same at 1.08 V, mV (<= 20) | 0.16 | 0.06 | 3.64 | hpf |
+| input-referred noise 1 Hz..7.5 kHz, uVrms (<= 7) | 5.65 | 5.59 | 6.29 | noise |
+| whole channel, transient gain, dB (45.5..46.5 tt; 45..47) | 46.036 | 45.995 | 46.061 | channel |
+| THD at 0.5 Vpp, dB (<= -46) | -68.4 | -66.1 | -66.3 | channel |
+| OUT mean shift at 0.1 / 0.3 / 0.5 Vpp against a no-tone record, mV (<= 20) | 0.84 / 1.57 / 3.49 | 0.33 / 1.33 / 3.34 | 0.26 / 0.98 / 2.18 | channel |
+| supply power, uW (<= 24, tt) | 13.38 | 9.55 | 19.58 | channel |
+| phase margin, worst of 8 word and pin ends, deg (>= 60) | 80.6 | 81.5 | 82.2 | stability |
+| the same with FS high, worst of 4 word ends, deg (>= 60) | 61.8 | 63.0 | 67.2 | stability |
+| pseudores servo's phase margin, worst of VCTRL 0 / VDD, FS low / high, deg (>= 60) | 84.6 | 74.1 | 87.5 (three ends with no crossing) | servo |
+| power-up to settled at 10 Hz with FS, ms (<= 200) | 20 | 28 | 17 | settle |
+| recovery from +50 / -50 mV with FS held 5 ms, ms (<= 20) | 2.96 / 4.64 | 3.39 / 5.03 | 3.13 / 33.8 (pending) | offset |
+| CMRR at 50 Hz, fL 1 Hz, dB (>= 60) | 82.5 | 83.4 | 79.7 | cmrr |
+| PSRR at 1 kHz, dB (stretch, >= 60) | 63.9 | 62.1 | 65.8 | psrr |
+| NEF (stretch, < 5; out of reach, doc/notes/nef-stretch.md) | 8.39 | 8.13 | 9.42 | noise |
+| pseudores offsets RF2 / RF1, mV (<= 10 / 5) | 3.69 / 0.36 | 3.58 / 0.43 | 6.45 / 0.35 | pseudores |
+| pseudores floor g_min, pS (<= 0.95); held ratio (<= 3) | 0.41; 1.43 | 0.20; 1.31 | 0.79; 1.64 | pseudores |
+| pseudores with FS high, nS (>= 3.2) | 4.77 | 3.99 | 3.96 | pseudores |
 | bias word ends, IB over nominal; largest step | 0.740 / 1.282; 4.88 % | same | same | biasword |
-| Verilog-A model's fH against the transistors', % (<= 5) | 0.95 | 0.97 | 1.04 | model |
+| Verilog-A model's fH against the transistors', % (<= 5) | 0.83 | 0.87 | 0.91 | model |
 
-Mismatch (ac at tt, 30 fixed-seed samples, extracted core, every sample from a true operating point):
-gain_sigma 0.0081 dB (row 0.3 dB); OUT at rest minus VREF, worst sample 7.07 mV (sample 30; row 20
-mV). Planted faults, each caught: no_startup_release (inject_pct 229..380 %), bias_bit2_half (model
-fH error 6.7..7.7 %), bias_word_reversed (24.5..24.7 %). The drawn core (signoff run on each
+Mismatch (at tt, fixed-seed samples, 30 for ac and cmrr and 10 for offset, extracted core, every
+sample from a true operating point):
+gain_sigma 0.0071 dB (row 0.3 dB); OUT at rest minus VREF, worst sample 7.26 mV (row 20 mV); CMRR at
+50 Hz 70.0 .. 84.2 dB (printed); recovery with FS held 5 ms +50 mV 2.6 .. 3.8 ms, -50 mV 4.5 .. 47.6 (three over 20) ms (10 samples,
+row 20 ms; pending). Planted faults, each caught: no_startup_release (inject_pct 229..380 %),
+bias_bit2_half (model fH error 6.7..7.6 %), bias_word_reversed (24.5..24.7 %). The drawn core (signoff run on each
 configuration): ota 32960 um2, its open-loop gain alone (ota_ol) 103.6 / 104.7 / 99.3 dB at tt /
 ss_cold / ff_hot (row 90 dB, doc/notes/ota-layout.md); caparray 74360 um2, gain at code 8 around an
 ideal amplifier 46.071 / 46.063 / 46.082 dB (row 45.81..46.11, doc/notes/caparray-layout.md). Layout
@@ -85,6 +95,7 @@ benches keep the case of their paths (doc/notes/bench-setcs-path-case.md).
     make check   # what CI runs: the same builds, pytest, signoff run on signoff/ota.toml,
                  # signoff/caparray.toml and signoff/neuramp.toml, the pending list
     make crossings   # outside CI: the shortest benches at the crossings (doc/crossings.md)
+    make offset-nofs # outside CI: recovery from an offset step without FS (doc/offset-recovery.md)
     make layout-png  # the layouts' pictures in doc/img
     make curves      # outside CI: the datasheet's curves (doc/img/curve_*.png; needs matplotlib)
     make trim-yield  # outside CI: the trim procedure on model dies (doc/trim-yield.md)

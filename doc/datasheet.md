@@ -75,7 +75,7 @@ process and passives, with ngspice as the tester (VREF the corner's, 0.5 V at ev
    roll-off, the summed output peak about 0.12 V, at most 0.15 V). The drives may differ: the
    procedure is given both. The tester's clock must hold both tones within 0.1 % of 1 kHz and 7.5 kHz.
 3. Record OUT, the tones having run at least 2 ms (the trim bench's settling), for at least 16 ms
-   (the trim bench records 20 ms), evenly sampled at 100 kS/s or faster (the trim bench: 1 MS/s;
+   (the trim bench records 20 ms), evenly sampled at 100 kS/s or faster (the trim bench: 500 kS/s;
    the test records: 100 kS/s). The procedure refuses a record sampled slower than 4 samples a
    period of 7.5 kHz (a step over 33.3 us), or with a step over 1.5 times its median step (a gap).
 4. The procedure fits both tones with their frequencies, an offset and a drift, 50 and 60 Hz mains and
@@ -160,8 +160,9 @@ program TESTER on that machine, exited 2 before any record ("--driver's program 
 on PATH"). tests/test_trim.py runs the --records and --driver forms on every `make check`.
 
 ## Figures
-Every figure below comes from one run: `.ci/run` on commit b48ad4c in a fresh clone with an empty
-HOME, 2026-12-23, whose `make check` is `signoff run signoff/neuramp.toml` (SIGNOFF PASS; run folders
+Every figure below comes from one run: `.ci/run` on commit 566c4f7 in a fresh clone with an empty
+HOME, 2026-12-23, whose `make check` is `signoff run signoff/neuramp.toml` (SIGNOFF OPEN: every row
+met but the two -50 mV recovery rows on signoff/pending; run folders
 build/signoff/neuramp/spec/BENCH/CORNER), with the core (ota and caparray) simulated as its C-only
 extracted layout and the bias and pseudores cells as schematics ("extracted core"). Corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot (ff, 1.32 V, 70 C, passives bcs).
@@ -169,29 +170,35 @@ Margin: to the nearer limit, at the worst corner.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | margin | source, run |
 |---|---|---|---|---|---|---|
-| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.948 | 45.943 | 45.953 | 0.093 dB | extracted core, trim |
-| gain at the peak after trim, dB | 45.85..46.15 | 46.003 | 45.994 | 46.009 | 0.141 dB | extracted core, trim |
-| upper cutoff after trim, Hz | 6750..8250 | 7446 | 7268 | 7563 | 518 Hz | extracted core, trim |
-| lowest lower cutoff, Hz | <= 1 | 0.240 | 0.106 | 0.498 | 0.50 Hz | extracted core, hpf |
-| highest lower cutoff, Hz | >= 200 | 492.9 | 370.7 | 583.3 | 171 Hz | extracted core, hpf |
-| input noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 5.61 | 5.40 | 6.13 | 0.87 uVrms | extracted core, noise (.noise) |
-| THD, 1 kHz, 0.5 Vpp into 2 pF, fL 10 Hz, dB | <= -46 | -67.7 | -66.2 | -66.3 | 20.2 dB | extracted core, channel (transient) |
-| gain sigma before trim, dB | <= 0.3 | 0.0081 | | | 0.29 dB | extracted core, ac, 30 fixed-seed samples at tt |
-| supply power, uW | <= 24 (tt) | 13.38 | 9.55 | 19.56 | 10.6 uW | extracted core, channel |
-| whole channel at mid codes, dB | 45.5..46.5 (tt); 45..47 | 46.061 | 46.019 | 46.080 | 0.44 dB | extracted core, channel (transient) |
-| phase margin, worst of 8 word and pin ends, deg | >= 60 | 77.8 | 80.6 | 78.9 | 17.8 deg | extracted core, stability |
+| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.982 | 45.973 | 45.933 | 0.083 dB | extracted core, trim |
+| gain at the peak after trim, dB | 45.85..46.15 | 46.042 | 46.034 | 45.996 | 0.108 dB | extracted core, trim |
+| upper cutoff after trim, Hz | 6750..8250 | 7633 | 7414 | 7513 | 617 Hz | extracted core, trim |
+| lowest lower cutoff, Hz | <= 1 | 0.231 | 0.103 | 0.477 | 0.52 Hz | extracted core, hpf |
+| highest lower cutoff, Hz | >= 200 | 494.6 | 363.9 | 560.8 | 164 Hz | extracted core, hpf |
+| input-referred noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 5.65 | 5.59 | 6.29 | 0.71 uVrms | extracted core, noise (.noise, inoise) |
+| THD, 1 kHz, 0.5 Vpp into 2 pF, fL 10 Hz, dB | <= -46 | -68.4 | -66.1 | -66.3 | 20.1 dB | extracted core, channel (transient) |
+| gain sigma before trim, dB | <= 0.3 | 0.0071 | | | 0.29 dB | extracted core, ac, 30 fixed-seed samples at tt |
+| supply power, uW | <= 24 (tt) | 13.38 | 9.55 | 19.58 | 10.6 uW | extracted core, channel |
+| whole channel at mid codes, dB | 45.5..46.5 (tt); 45..47 | 46.036 | 45.995 | 46.061 | 0.46 dB | extracted core, channel (transient) |
+| phase margin, worst of 8 word and pin ends, deg | >= 60 | 80.6 | 81.5 | 82.2 | 20.6 deg | extracted core, stability |
 | bias start-up, us | <= 200 | 1.51 | 1.98 | 1.29 | 198 us | extracted core, startup (1 us ramp) |
-| model's fH against the transistors', % | <= 5 | 0.95 | 0.97 | 1.04 | 4.0 % | model bench (model against extracted core) |
-| noise efficiency factor (stretch) | < 5 | 8.33 | 7.85 | 9.19 | missed (out of reach, doc/notes/nef-stretch.md) | extracted core, noise |
-| supply rejection at 1 kHz, dB (stretch) | > 60 | 63.9 | 62.0 | 65.8 | 2.0 dB | extracted core, psrr |
+| model's fH against the transistors', % | <= 5 | 0.83 | 0.87 | 0.91 | 4.1 % | model bench (model against extracted core) |
+| noise efficiency factor (stretch) | < 5 | 8.39 | 8.13 | 9.42 | missed (out of reach, doc/notes/nef-stretch.md) | extracted core, noise |
+| supply rejection at 1 kHz, dB (stretch) | > 60 | 63.9 | 62.1 | 65.8 | 2.1 dB | extracted core, psrr |
 
 Project rows (design review), same run: A0 103.6 / 104.8 / 99.3 dB (>= 96); peak minus 1 kHz at fL
-10 Hz 0.046 / 0.044 / 0.058 dB (<= 0.075); OUT at rest, worst over VCTRL, 0.10 / 0.15 / 2.54 mV, and
-at 1.08 V 0.08 / 0.15 / 3.64 mV (<= 20; ff at 70 C and 1.08 V read 20.96 mV before the pseudores
-cells' isolbox ring was held at M's potential, doc/notes/out-dc-rest-ff-hot.md); OUT's mean shift
-under a 0.5 Vpp signal 14.5 / 11.5 / 6.2 mV (<= 20); OUT at rest over the 30 mismatch samples, worst
-7.07 mV (<= 20); power-up to settled at the 10 Hz point 42 / 82 / 28 ms (<= 200). Crossings of the
-ranges (ss/ff at 0 and 70 C, 1.08 and 1.32 V, passives against transistors): doc/crossings.md.
+10 Hz 0.060 / 0.058 / 0.063 dB (<= 0.075; passband bench); OUT at rest, worst over VCTRL, 0.09 / 0.06
+/ 2.68 mV, and at 1.08 V 0.16 / 0.06 / 3.64 mV (<= 20); OUT's mean shift under a 0.5 Vpp signal,
+against a record with no tone on the same schedule, 3.49 / 3.34 / 2.18 mV (<= 20; the earlier
+14.5 / 11.5 / 6.2 mV held a leftover of the bench's own pin step, doc/notes/channel-record-leftover.md);
+OUT at rest over the 30 mismatch samples, worst 7.26 mV (<= 20); power-up to settled at the 10 Hz
+point with FS 20 / 28 / 17 ms (<= 200); CMRR at 50 Hz with fL near 1 Hz 82.5 / 83.4 / 79.7 dB (>= 60),
+70.0 to 84.2 dB over 30 samples, and at 1 Hz about 54 dB at tt (cmrr_1_db, printed); the
+pseudo-resistor with FS high 4.77 / 3.99 / 3.96 nS (>= 3.2); phase margin with FS high, worst of the
+word ends, 61.8 / 63.0 / 67.2 deg (>= 60); the pseudo-resistors' servo 84.6 / 74.1 / 87.5 deg (>= 60,
+worst of VCTRL 0 and VDD with FS low and high; at ff_hot three of the four have no gain crossing);
+recovery from an offset step, above. Crossings of the ranges (ss/ff at 0 and 70 C, 1.08 and 1.32 V,
+passives against transistors): doc/crossings.md, run before FS and the CMRR balance, not rerun.
 
 ## Behavioural model (model/neuramp.va)
 For the SoC's own simulations: Verilog-A, continuous time, compiled by OpenVAF (`make model` writes
@@ -201,14 +208,16 @@ with each parameter's source beside it, open the file: H(s) = A(GT) (s/wL)/(1 + 
 fH following the attenuator and the bias current (R10), fL exponential in VCTRL, input-referred
 white, 1/f and 1/f^2 noise, soft output limits at 0.25 and 0.75 V, supply current following the
 bias word. Defaults are the tt figures; the model bench (model/bench.py, in CI) sets them from the
-transistors at each corner and compares: fH within 0.95 / 0.97 / 1.04 % of the transistors' at
-tt / ss_cold / ff_hot over the trimmed codes and both ends of both words (row 5 %), gain within
-0.006 dB (the CI run above). The model is silent in transient (ngspice): add noise to a record by hand.
+transistors at each corner and compares: fH within 0.83 / 0.87 / 0.91 % of the transistors' at
+tt / ss_cold / ff_hot over the trimmed codes and both ends of both words (row 5 %) (the CI run
+above). FS high sets fL to fl_fs (2.53 kHz, the cell's 4.77 nS at tt over C2; not fitted per corner). The model is silent in transient (ngspice): add noise to a record by hand.
 Trim yield on model dies (`make trim-yield`): doc/trim-yield.md.
 
 ## Curves
 Drawn by doc/curves.py from the runs of `make curves` (signoff sim on benches/curves.toml, extracted
-core, 2026-12-23); each title names its bench.
+core, 2026-12-23, on commit 5ab10ba: the pseudores cell before FS and before its follower units were
+cut to 2.5/1 um; not redrawn since, so they show the cell as it was then, not the figures
+above); each title names its bench.
 
 ![gain against frequency at the gain word's ends](img/curve_gain.png)
 
@@ -226,7 +235,9 @@ went from 10 x 10 to 30 x 30 um (doc/notes/nef-stretch.md).
 ## Layout
 The core is drawn (Magic scripts layout/ota.tcl and layout/caparray.tcl, the kit's device
 generators): ota 32960 um2, caparray 74360 um2; each passes the kit's DRC and netgen LVS
-(signoff/ota.toml, signoff/caparray.toml). The bias and pseudores cells are not drawn yet: the
+(signoff/ota.toml, signoff/caparray.toml); the array carries two 2 x 2 um units from XN to VREF,
+the extra capacitance on XN that nulls the topology's common-mode term (design review R45,
+doc/notes/cmrr.md). The bias and pseudores cells are not drawn yet: the
 pseudores cell's isolbox p-well, once drawn around two 0.3/40 um devices, is larger than the 10 x 5
 um instanced in the schematic, and its junction then larger; its ring sits at M's own potential, so
 this shows in OUT at rest far less than it did with the ring on G.
