@@ -6,7 +6,7 @@ R29 to R33 on the plan as changed, R34 to R43 on the signed-off channel, R44 to 
 changed for fast settle, common mode, gain reach and CI), and the three cases of the second review of the plan ("Cases
 from a second review of the plan"), each in brief, with the run that covers it and its status on the
 channel as built. Every status names its run: a bench of signoff/neuramp.toml in ``make check``
-(``signoff run signoff/neuramp.toml``) of ``.ci/run`` on commit 566c4f7 in a fresh clone, with the
+(``signoff run signoff/neuramp.toml``) of ``.ci/run`` on commit d8d59a9 in a fresh clone, with the
 core (ota, caparray) simulated as its extracted layout and the bias and pseudores cells as
 schematics; three figures are tt / ss_cold / ff_hot. Statuses without a figure of this state are as
 before (schematic). Rows not met are on signoff/pending with their figures.
@@ -29,14 +29,14 @@ R5   major     gain bank outside the attenuator / moved in      ac gain_code0/7/
                                                                                                    over the schematic (doc/notes/caparray-layout-gain-shift.md)
 R6   major     trim accepts a clipped record / refusals         tests/test_trim.py                 met: 104 tests pass (pytest), every refusal by its own case
                                                                                                    (tests/test_trim.py)
-R7   major     constant gm with the HV pair                     trim fh_hz at every corner         met: 7633 / 7414 / 7513 Hz (trim)
+R7   major     constant gm with the HV pair                     trim fh_hz at every corner         met: 7633 / 7414 / 7468 Hz (trim)
 R8   major     an injector that never lets go passes /          startup inject_pct; planted fault  met: 7.2e-5 % worst (startup); fault no_startup_release caught in CI
                inject_pct and a fault without the release       no_startup_release
 R9   minor     noise and bias-step budgets                      noise row; ac ib_step_max_pct      met: 6.29 uVrms worst (noise, input-referred), 4.88 % (biasword)
 R10  major     model fH ignores the gain word                   model bench                        met: fh_error_pct 0.83 / 0.87 / 0.91 % (model bench); faults
                                                                                                    bias_bit2_half (6.7..7.6 %) and bias_word_reversed (24.5..24.7 %) caught
 R11  major     THD budget                                       channel thd_db                     met: -66.1 dB worst (channel)
-R12  major     gain window after trim / A-infinity search       trim bench; tests/test_trim.py     met: gain_1k 45.933..45.982, peak 45.996..46.042 dB (trim); fL at a
+R12  major     gain window after trim / A-infinity search       trim bench; tests/test_trim.py     met: gain_1k 45.973..45.982, peak 46.034..46.045 dB (trim); fL at a
                                                                                                    held VCTRL 1.05..1.41x over 0..70 C for fL 3..120 Hz (crossings, hpf
                                                                                                    grid)
 R13  major     OUT follower at the swing's bottom               channel out_dc_mv, thd_db at       met at ss_cold 3.34 mV, -66.1 dB (channel)
@@ -87,7 +87,7 @@ R35  major     noise read as output noise over the peak gain /  noise vni_uvrms 
                the input-referred density integrated
 R36  major     undrawn cells and nets carry no wire loads;      issue "bias and pseudores drawn"   open: issue 14 (the next work)
                the isolbox too small / draw them, estimates
-R37  major     blind for up to 1.7 s after a 50 mV offset       offset t_recover_fs_pos_ms,        partly met: +50 mV 2.96 / 3.39 / 3.13 ms, -50 mV 4.64 / 5.03 ms at tt / ss_cold; open (pending): -50 mV 33.8 ms at ff_hot and 22.7..47.6 ms in 3 of 10 samples (offset; doc/notes/offset-recovery-fs.md); without FS 684..1932 ms (doc/offset-recovery.md)
+R37  major     blind for up to 1.7 s after a 50 mV offset       offset t_recover_fs_pos_ms,        partly met: +50 mV 2.93 / 3.39 / 3.12 ms, -50 mV 4.62 / 5.01 ms at tt / ss_cold; open (pending): -50 mV 33.8 ms at ff_hot and 22.7..47.6 ms in 3 of 10 samples (offset; doc/notes/offset-recovery-fs.md); without FS 684..1932 ms (doc/offset-recovery.md)
                step / FS input, the cells' own fast state       t_recover_fs_neg_ms (corners and
                                                                 10 samples); make offset-nofs
 R38  major     the pseudores servo's stability not shown /      servo servo_pm_deg (ctrl 0/1,      met: 74.1 deg worst (servo, four ends at three corners; at ff_hot three ends have no crossing)

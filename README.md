@@ -32,7 +32,7 @@ Every channel bench simulates their C-only extractions with the bias and pseudor
 schematics (transistors), from a true operating point (benches/include/op_*.ngs: every MIM unit's
 series resistor at 1 kOhm from a script generated from the simulated netlists, extracted ones
 included; node sets; a guard that refuses a transient fallback or a false state). Figures below:
-extracted core, from `.ci/run` on commit 566c4f7 in a fresh clone with an empty HOME (`signoff run
+extracted core, from `.ci/run` on commit d8d59a9 in a fresh clone with an empty HOME (`signoff run
 signoff/neuramp.toml`, run folders build/signoff/neuramp/spec/BENCH/CORNER), trimmed figures at the
 words that the trim bench picked at that corner (20 ms noisy records, the complete trim procedure).
 Also pending: the stretch row NEF and design review R22's fH centring, both shown out of reach by
@@ -41,10 +41,10 @@ passives against transistors): doc/crossings.md, run before the FS and CMRR chan
 
 | figure (row) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| gain at 1 kHz after trim, dB (45.85..46.15) | 45.982 | 45.973 | 45.933 | trim |
-| gain at the peak after trim, dB (45.85..46.15) | 46.042 | 46.034 | 45.996 | trim |
-| fH after trim, Hz (6750..8250) | 7633 | 7414 | 7513 | trim |
-| trim words gcode / bcode | 9 / 7 | 9 / 13 | 10 / 1 | trim |
+| gain at 1 kHz after trim, dB (45.85..46.15) | 45.982 | 45.973 | 45.981 | trim |
+| gain at the peak after trim, dB (45.85..46.15) | 46.042 | 46.034 | 46.045 | trim |
+| fH after trim, Hz (6750..8250) | 7633 | 7414 | 7468 | trim |
+| trim words gcode / bcode | 9 / 7 | 9 / 13 | 9 / 1 | trim |
 | gain at mid codes, 1 kHz, dB | 46.173 | 46.108 | 46.196 | ac |
 | gain at codes 0 / 15, 1 kHz, dB | 46.580 / 45.831 | 46.511 / 45.770 | 46.606 / 45.852 | ac |
 | peak minus 1 kHz at fL 10 Hz, fH nearest 7.5 kHz, dB (<= 0.075) | 0.060 | 0.058 | 0.063 | passband |
@@ -61,7 +61,7 @@ passives against transistors): doc/crossings.md, run before the FS and CMRR chan
 | the same with FS high, worst of 4 word ends, deg (>= 60) | 61.8 | 63.0 | 67.2 | stability |
 | pseudores servo's phase margin, worst of VCTRL 0 / VDD, FS low / high, deg (>= 60) | 84.6 | 74.1 | 87.5 (three ends with no crossing) | servo |
 | power-up to settled at 10 Hz with FS, ms (<= 200) | 20 | 28 | 17 | settle |
-| recovery from +50 / -50 mV with FS held 5 ms, ms (<= 20) | 2.96 / 4.64 | 3.39 / 5.03 | 3.13 / 33.8 (pending) | offset |
+| recovery from +50 / -50 mV with FS held 5 ms, ms (<= 20) | 2.93 / 4.62 | 3.39 / 5.01 | 3.12 / 33.8 (pending) | offset |
 | CMRR at 50 Hz, fL 1 Hz, dB (>= 60) | 82.5 | 83.4 | 79.7 | cmrr |
 | PSRR at 1 kHz, dB (stretch, >= 60) | 63.9 | 62.1 | 65.8 | psrr |
 | NEF (stretch, < 5; out of reach, doc/notes/nef-stretch.md) | 8.39 | 8.13 | 9.42 | noise |

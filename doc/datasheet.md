@@ -56,8 +56,8 @@ then pass the charge back at a few pA, and the channel stays at a rail for secon
 
 | step | tt | ss_cold | ff_hot | 10 mismatch samples at tt |
 |---|---|---|---|---|
-| +50 mV, ms | 2.96 | 3.39 | 3.13 | 2.6 .. 3.8 |
-| -50 mV, ms | 4.64 | 5.03 | **33.8** (not met) | 4.5 .. 8.1 in seven, **22.7 .. 47.6** in three (not met) |
+| +50 mV, ms | 2.93 | 3.39 | 3.12 | 2.6 .. 3.8 |
+| -50 mV, ms | 4.62 | 5.01 | **33.8** (not met) | 4.5 .. 8.1 in seven, **22.7 .. 47.6** in three (not met) |
 
 Releasing FS moves OUT by about +10 to +14 mV (the cells' gate charge on TAP), which the -50 mV step's
 own slow tail adds to; where that passes 20 mV, OUT comes back within 20 mV over the next 15 to 40 ms
@@ -160,7 +160,7 @@ program TESTER on that machine, exited 2 before any record ("--driver's program 
 on PATH"). tests/test_trim.py runs the --records and --driver forms on every `make check`.
 
 ## Figures
-Every figure below comes from one run: `.ci/run` on commit 566c4f7 in a fresh clone with an empty
+Every figure below comes from one run: `.ci/run` on commit d8d59a9 in a fresh clone with an empty
 HOME, 2026-12-23, whose `make check` is `signoff run signoff/neuramp.toml` (SIGNOFF OPEN: every row
 met but the two -50 mV recovery rows on signoff/pending; run folders
 build/signoff/neuramp/spec/BENCH/CORNER), with the core (ota and caparray) simulated as its C-only
@@ -170,9 +170,9 @@ Margin: to the nearer limit, at the worst corner.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | margin | source, run |
 |---|---|---|---|---|---|---|
-| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.982 | 45.973 | 45.933 | 0.083 dB | extracted core, trim |
-| gain at the peak after trim, dB | 45.85..46.15 | 46.042 | 46.034 | 45.996 | 0.108 dB | extracted core, trim |
-| upper cutoff after trim, Hz | 6750..8250 | 7633 | 7414 | 7513 | 617 Hz | extracted core, trim |
+| gain at 1 kHz after trim, dB | 45.85..46.15 | 45.982 | 45.973 | 45.981 | 0.123 dB | extracted core, trim |
+| gain at the peak after trim, dB | 45.85..46.15 | 46.042 | 46.034 | 46.045 | 0.105 dB | extracted core, trim |
+| upper cutoff after trim, Hz | 6750..8250 | 7633 | 7414 | 7468 | 617 Hz | extracted core, trim |
 | lowest lower cutoff, Hz | <= 1 | 0.231 | 0.103 | 0.477 | 0.52 Hz | extracted core, hpf |
 | highest lower cutoff, Hz | >= 200 | 494.6 | 363.9 | 560.8 | 164 Hz | extracted core, hpf |
 | input-referred noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 5.65 | 5.59 | 6.29 | 0.71 uVrms | extracted core, noise (.noise, inoise) |
