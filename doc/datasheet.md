@@ -28,7 +28,7 @@ The output sits at VREF and drives a 2 pF sampling load.
 | VSS | supply | 0 V | ground and substrate |
 | INP, INN | analog in | VREF +- the signal; DC-free (capacitive inputs) | electrode, through its 25 kOhm |
 | VREF | analog in | 0.5 V from the SoC | output's DC level and the array's reference |
-| VCTRL | analog in | 0 V .. VDD | lower cutoff: 0 V is the fast end (fL about 360..560 Hz), VDD the slow end (fL 0.1..0.5 Hz); fL = 10 Hz near 0.32..0.37 VDD (corner) |
+| VCTRL | analog in | 0 V .. VDD | lower cutoff, falling as VCTRL rises: 0 V is the fast end, VDD the slow end (fL 0.1..0.5 Hz); the highest fL at which the midband stays within 0.5 dB of the channel's own is 360..560 Hz over the corners, at VCTRL above 0 V (hpf bench, by bisection); at 0 V fL is higher and the midband lies more than 0.5 dB above the channel's own; fL = 10 Hz near 0.32..0.37 VDD (corner) |
 | FS | digital in | 0 / VDD | fast settle: high, every pseudo-resistor goes to a state of its own whatever VCTRL (4.0 to 4.8 nS a cell, fL about 2 kHz); low for recording |
 | GT3..GT0 | digital in | 0 / VDD | gain word (GT0 the LSB): each code moves the gain by about -0.05 dB |
 | BT3..BT0 | digital in | 0 / VDD | bias word (BT0 the LSB): IB = IB(8) (20.5 + code)/28.5, so fH moves about 3.6 % a code |
@@ -166,6 +166,21 @@ met but the two -50 mV recovery rows on signoff/pending; run folders
 build/signoff/neuramp/spec/BENCH/CORNER), with the core (ota and caparray) simulated as its C-only
 extracted layout and the bias and pseudores cells as schematics ("extracted core"). Corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs), ff_hot (ff, 1.32 V, 70 C, passives bcs).
+
+**The MIM units' series resistor, in these runs and in a simulation of the macro on transistors.**
+In every analysis of every channel bench but startup, the operating point and the transients alike,
+each cap_cmim unit's series resistor is 1 kOhm in place of the kit's 55 mOhm (its pole lies above
+1 GHz). The benches source a script of `alter` lines, one per unit (for example
+`alter r.x1.xc.xcap.xc1p[159].r1 resistance = 1k`), after every reset, since `reset` restores
+55 mOhm; benches/include/mim_r1.awk writes it from the netlists simulated (build/mim_r1.ngs from
+`make netlists`; the trim and model benches write their own copy in their run folders). The startup
+bench keeps 55 mOhm: it reads only the bias current in the 400 us after a supply ramp from discharged
+nodes. Over a thousand of the array's units sit on XP, XN and TAP, whose DC only the
+pseudo-resistors hold, at pA; with 55 mOhm the solver's rounding through those units is of the order
+of those currents: the operating point is not found, and in a transient OUT drifts after FS is
+released, at a rate that follows the time step, and can reach a rail. Simulate the macro on
+transistors with 1 kOhm, as the benches do.
+
 Margin: to the nearer limit, at the worst corner.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | margin | source, run |
@@ -201,9 +216,10 @@ recovery from an offset step, above. Crossings of the ranges (ss/ff at 0 and 70 
 passives against transistors): doc/crossings.md, run before FS and the CMRR balance, not rerun.
 
 ## Behavioural model (model/neuramp.va)
-For the SoC's own simulations: Verilog-A, continuous time, compiled by OpenVAF (`make model` writes
-build/model/neuramp.osdi; load it in ngspice with `osdi build/model/neuramp.osdi` and instance
-`N1 VDD VSS INP INN VREF VCTRL FS GT0 GT1 GT2 GT3 BT0 BT1 BT2 BT3 OUT neuramp_va`). Its equations,
+For the SoC's own simulations (a simulation of the macro on transistors instead sets every MIM
+unit's series resistor to 1 kOhm, as under Figures): Verilog-A, continuous time, compiled by OpenVAF
+(`make model` writes build/model/neuramp.osdi; load it in ngspice with
+`osdi build/model/neuramp.osdi` and instance `N1 VDD VSS INP INN VREF VCTRL FS GT0 GT1 GT2 GT3 BT0 BT1 BT2 BT3 OUT neuramp_va`). Its equations,
 with each parameter's source beside it, open the file: H(s) = A(GT) (s/wL)/(1 + s/wL)/(1 + s/wH),
 fH following the attenuator and the bias current (R10), fL exponential in VCTRL, input-referred
 white, 1/f and 1/f^2 noise, soft output limits at 0.25 and 0.75 V, supply current following the
