@@ -28,11 +28,18 @@ The output sits at VREF and drives a 2 pF sampling load.
 | VSS | supply | 0 V | ground and substrate |
 | INP, INN | analog in | VREF +- the signal; DC-free (capacitive inputs) | electrode, through its 25 kOhm |
 | VREF | analog in | 0.5 V from the SoC | output's DC level and the array's reference |
-| VCTRL | analog in | 0 V .. VDD | lower cutoff, falling as VCTRL rises: 0 V is the fast end, VDD the slow end (fL 0.1..0.5 Hz); the highest fL at which the midband stays within 0.5 dB of the channel's own is 360..560 Hz over the corners, at VCTRL above 0 V (hpf bench, by bisection); at 0 V fL is higher and the midband lies more than 0.5 dB above the channel's own; fL = 10 Hz near 0.32..0.37 VDD (corner) |
+| VCTRL | analog in | 0 V .. VDD | lower cutoff: 0 V is the fast end, VDD the slow end (fL 0.1..0.5 Hz); fL = 10 Hz near 0.32..0.37 VDD (corner); the fast end's figures are below the table |
 | FS | digital in | 0 / VDD | fast settle: high, every pseudo-resistor goes to a state of its own whatever VCTRL (4.0 to 4.8 nS a cell, fL about 2 kHz); low for recording |
 | GT3..GT0 | digital in | 0 / VDD | gain word (GT0 the LSB): each code moves the gain by about -0.05 dB |
 | BT3..BT0 | digital in | 0 / VDD | bias word (BT0 the LSB): IB = IB(8) (20.5 + code)/28.5, so fH moves about 3.6 % a code |
 | OUT | analog out | VREF +- 0.25 V | output into a 2 pF load |
+
+VCTRL's fast end (hpf bench, extracted core, .ci/run on 810ed36): the highest fL at which the
+channel's midband, corrected for the band-pass loss, stays within 0.5 dB of its own (read at the
+bench's grid point whose fL is nearest 10 Hz) is 494.6 / 363.9 / 560.8 Hz at tt / ss_cold / ff_hot,
+reached at VCTRL 0.123 and 0.156 VDD at tt and ss_cold (by bisection) and at 0 V itself at ff_hot.
+At 0 V fL is 607 / 443 / 561 Hz, with the corrected midband 0.61 / 0.60 / 0.48 dB above the
+channel's own (the bench's grid point at 0 V), so at tt and ss_cold the bench does not count 0 V.
 
 ## Power-up sequence (design review R26, R48)
 The pseudo-resistors pass at most a few tens of pA at a low fL, so the input nodes of a channel
