@@ -4,6 +4,7 @@
 * Prints gain_1k_db (the locked gain_sigma row runs it with 30 fixed-seed mismatch samples),
 * gain_code0_db, gain_code7_db, gain_code8_db, gain_code15_db, ib_ratio and out_dc_mv (OUT at rest;
 * also over the 30 samples).
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 * Differential 1 V AC at the electrode (INP +0.5, INN -0.5) around VREF.

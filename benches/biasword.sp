@@ -6,6 +6,7 @@
 * part in IB. Prints ib_ratio (code 8, IB over its prediction at this corner), ib_code0_ua,
 * ib_code8_ua, ib_code15_ua, ib_code0_rel, ib_code15_rel (IB over nominal, nominal = IB(8)/factor(8),
 * factor(code) = (20.5 + code)/27.7) and ib_step_max_pct (largest step over the lower code's IB).
+.include benches/include/one_thread.ctl
 .param bcode=8
 VDD vdd 0 dc {vdd}
 VREF vref 0 dc {vref}

@@ -23,6 +23,7 @@
 * the shift of OUT's mean under the tone, against the no-tone record); out_dc_0p1_mv, out_dc_0p3_mv,
 * thd_0p1_db, thd_0p3_db for the smaller tones; out_notone_mv, the no-tone record's mean minus OUT at
 * rest at the last reading (no row).
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}

@@ -8,6 +8,7 @@
 * Prints ib_ratio, ctrl_found, fl_found (fL at the VCTRL found), gdiff_50_db, gcm_50_db, cmrr_50_db,
 * gdiff_1_db, gcm_1_db, cmrr_1_db. Project rows (signoff/neuramp.toml): cmrr_50 at every corner with
 * no mismatch, and cmrr_50_mismatch over the 30 fixed-seed mismatch samples at tt (printed).
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}

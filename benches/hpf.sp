@@ -14,6 +14,7 @@
 * at rest, the worst over all eleven grid points of the pin, counted or not: a point that did not count
 * because OUT sat over 20 mV off must still show in the out_dc_rest row; R2), and says at which ctrl
 * each end lies. |OUT - VREF| at the lowest fL is printed too, as text.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}

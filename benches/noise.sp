@@ -3,6 +3,7 @@
 * referred to the input by the response's peak (midband) gain.
 * NEF = vni sqrt(2 Itot / (pi UT 4kT BW)), Itot the channel's whole supply current at rest, BW the
 * integration band (7.5 kHz - 1 Hz). Prints ib_ratio, ctrl_found, vni_uvrms, gmid_db and nef.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}

@@ -14,6 +14,7 @@
 * t_recover_nofs_neg_ms).
 * Also printed, judged by no row: gcode_trim, bcode_trim, fh_trim_hz, and for each polarity OUT's
 * largest excursion after the release and OUT - VREF at the record's end.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}

@@ -5,6 +5,7 @@
 * The channel sits in a wrapper that keeps the OTA's inverting input (XNO) apart from the feedback
 * network's node (XN), as in the stability bench, with a zero-valued probe between them: VPRB (0 V,
 * AC 0) closes the loop exactly as the one net of neuramp does, and carries the injection for A0 only.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 * Differential 1 V AC at the electrode (INP +0.5, INN -0.5) around VREF.

@@ -1,6 +1,7 @@
 * psrr: supply rejection at 1 kHz (specification, stretch row): the differential gain over the gain
 * from VDD to OUT, both at 1 kHz, mid codes, control pin at mid range.
 * Prints ib_ratio, psrr_db.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}

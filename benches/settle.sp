@@ -18,6 +18,7 @@
 * With OUT outside the band at the record's end no time is printed.
 * t_fast_ms: from the start of the supply ramp to the release of FS.
 * Prints ib_ratio, ctrl_found, t_fast_ms, t_settle_ms.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}

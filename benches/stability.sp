@@ -7,6 +7,7 @@
 *   run 2 (current injection, 1 A into xno): Ti = -i(vprb)/(1 + i(vprb))
 *   T = (Tv Ti - 1)/(Tv + Ti + 2); pm_deg = 180 + phase(T) at the last fall of |T| through 1.
 * At params gcode, bcode, ctrl (the locked row runs all eight ends). Prints ib_ratio, pm_deg, fc_hz.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 VSP sp 0 dc {vref}

@@ -11,6 +11,7 @@
 * (cells/pseudores.sch; doc/notes/out-dc-rest-ff-hot.md, "Power-up"). The kit's isolbox model is
 * made for reverse bias: a ring sink drawn from D let this reach about 0.35 V, where the record
 * stopped on a time step too small at M.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}

@@ -5,6 +5,7 @@
 * 50 mV across, at the core resistor's own potential (VDD end), body at VSS.
 * Prediction (R16): IB_pred = M x factor(code) x n UT ln(K) / R, factor(code) = (20.5 + code)/27.7,
 *   n = 1.551 (slope factor of the gm-setting sg13_hv_pmos, fitted at tt), K = 4, M = 55.4/28.
+.include benches/include/one_thread.ctl
 .param vr=0.05
 vdd vdd 0 {vdd}
 but ut 0 v=8.617333e-5*(temper+273.15)

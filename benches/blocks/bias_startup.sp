@@ -6,6 +6,7 @@
 *   M = 55.4/28, factor(8) = 28.5/27.7.
 * t_start_us: from VDD reaching 90% of {vdd} to IB entering +-10% of IB_pred for good (last exit).
 * inject_pct: injector (XMINJ) current over IB at the end; ib_ratio: IB over IB_pred at the end.
+.include benches/include/one_thread.ctl
 .param tramp=1e-6
 .param tstop={tramp+300e-6}
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

@@ -11,6 +11,7 @@ caparray_ac: closed-loop gain of the capacitor array around an ideal amplifier a
 * OUT - VREF = A (INP - INN): differential drive of 1 V, so vdb(out) at 1 kHz is the gain.
 * Prints gain_code0_db, gain_code7_db, gain_code8_db, gain_code15_db and max_step_db (largest step
 * between neighbouring codes); a step that is not monotonic is echoed as text.
+.include benches/include/one_thread.ctl
 .param gcode=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -4,6 +4,7 @@ ota_ol: open-loop gain of the ota alone
 * IB sink 1.0 uA, VREF source, 3.2 pF load, and a DC servo (1 GH from OUTS to XN, 1 F from XN
 * to ground) that closes DC like the channel (XN held near OUTS, XP at REFS) and leaves AC open;
 * XP gets REFS the same way, so the followers' noise stays out as it does behind RP in the channel.
+.include benches/include/one_thread.ctl
 .option method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VREF vref 0 {vref}

@@ -32,6 +32,7 @@ pseudores_dc: the pseudo-resistor cell alone: conductance, control range, held c
 * gmin 1e-18: ngspice's default 1e-12 S across every junction of the isolbox puts pA on M, 1000x the
 * reverse leak (doc/notes/pseudores-gmin-on-isolbox.md). Node sets: the floating-well loop has a false
 * operating point (doc/notes/pseudores-false-operating-point.md); M and RING at Vc, G 0.35 V above.
+.include benches/include/one_thread.ctl
 .option gmin=1e-18 method=gear
 .param vcc=0.3 off=0 aa=0.215 ab=0.05 vsig=0 dv=0.01 fsv=0
 Vdd vdd 0 {vdd}

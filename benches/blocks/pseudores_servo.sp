@@ -13,6 +13,7 @@ pseudores_servo: the pseudo-resistor's replica servo, its loop gain and phase ma
 *   the phase wrapped into (-360, 0] deg; servo_fc_hz that crossing; servo_t0_db |T| at 1 mHz,
 *   servo_tmax_db its largest; servo_d_v, servo_e_v, servo_g_minus_m_v the operating point.
 * gmin 1e-18 and the node sets: as the pseudores bench (doc/notes/pseudores-gmin-on-isolbox.md).
+.include benches/include/one_thread.ctl
 .include build/netlists/pseudores_loop.spice
 .option gmin=1e-18 method=gear
 .param ctrl=0 fs=0

@@ -2,6 +2,7 @@
 * bias word 8, VCTRL for fL = 10 Hz at the corner, for the datasheet (doc/datasheet.md; drawn by
 * doc/curves.py). Writes gain_code0.dat, gain_code8.dat, gain_code15.dat (frequency, gain dB) in its
 * run folder; prints ib_ratio and ctrl_found.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}

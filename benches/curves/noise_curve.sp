@@ -2,6 +2,7 @@
 * mid codes, as the noise bench reads it (output noise over the response's peak gain; the 25 kOhm
 * source resistors noiseless), for the datasheet (doc/curves.py). Writes noise_density.dat
 * (frequency, V/sqrt(Hz) at the input) in its run folder; prints ib_ratio and ctrl_found.
+.include benches/include/one_thread.ctl
 .include cells/neuramp.spice
 .include benches/include/fixture.sp
 .nodeset v(x1.xn)={vcm}
