@@ -32,15 +32,15 @@ Every channel bench simulates their C-only extractions with the bias and pseudor
 schematics (transistors), from a true operating point (benches/include/op_*.ngs: node sets; a guard
 that refuses a transient fallback or a false state). In every analysis of a channel bench but
 startup (the bias current alone, from discharged nodes), the operating point and the transients
-alike, each cap_cmim unit's series resistor is 1 kOhm in place of the kit's 55 mOhm (its pole lies
-above 1 GHz): a script of `alter` lines that benches/include/mim_r1.awk writes from the simulated
-netlists, extracted ones included, is sourced after every reset. With 55 mOhm the solver's rounding
-on XP, XN and TAP, whose DC only the pseudo-resistors hold, is of the order of their pA currents:
-the operating point is not found, and in a transient OUT drifts after FS is released, at a rate that
-follows the time step, and can reach a rail. Figures below: extracted core, from `.ci/run` on commit
-d8d59a9 in a fresh clone with an empty HOME (`signoff run signoff/neuramp.toml`, run folders
-build/signoff/neuramp/spec/BENCH/CORNER), trimmed figures at the words that the trim bench picked at
-that corner (20 ms noisy records, the complete trim procedure).
+alike, each cap_cmim unit's series resistor is 1 kOhm in place of the kit's 55 mOhm (with a 7 x 7 um
+unit, a pole at about 2 GHz): a script of `alter` lines that benches/include/mim_r1.awk writes from
+the simulated netlists, extracted ones included, is sourced after every reset. With 55 mOhm the
+solver's rounding on XP, XN and TAP, whose DC only the pseudo-resistors hold, is of the order of
+their pA currents: the operating point is not found, and in a transient OUT drifts after FS is
+released, at a rate that follows the time step, and can reach a rail. Figures below: extracted core,
+from `.ci/run` on commit d8d59a9 in a fresh clone with an empty HOME (`signoff run
+signoff/neuramp.toml`, run folders build/signoff/neuramp/spec/BENCH/CORNER), trimmed figures at the
+words that the trim bench picked at that corner (20 ms noisy records, the complete trim procedure).
 Also pending: the stretch row NEF and design review R22's fH centring, both shown out of reach by
 three recorded attempts. Crossings of the ranges (ss and ff at 0 and 70 C and 1.08 and 1.32 V,
 passives against transistors): doc/crossings.md, run before the FS and CMRR changes.

@@ -176,17 +176,17 @@ extracted layout and the bias and pseudores cells as schematics ("extracted core
 
 **The MIM units' series resistor, in these runs and in a simulation of the macro on transistors.**
 In every analysis of every channel bench but startup, the operating point and the transients alike,
-each cap_cmim unit's series resistor is 1 kOhm in place of the kit's 55 mOhm (its pole lies above
-1 GHz). The benches source a script of `alter` lines, one per unit (for example
-`alter r.x1.xc.xcap.xc1p[159].r1 resistance = 1k`), after every reset, since `reset` restores
-55 mOhm; benches/include/mim_r1.awk writes it from the netlists simulated (build/mim_r1.ngs from
-`make netlists`; the trim and model benches write their own copy in their run folders). The startup
-bench keeps 55 mOhm: it reads only the bias current in the 400 us after a supply ramp from discharged
-nodes. Over a thousand of the array's units sit on XP, XN and TAP, whose DC only the
-pseudo-resistors hold, at pA; with 55 mOhm the solver's rounding through those units is of the order
-of those currents: the operating point is not found, and in a transient OUT drifts after FS is
-released, at a rate that follows the time step, and can reach a rail. Simulate the macro on
-transistors with 1 kOhm, as the benches do.
+each cap_cmim unit's series resistor is 1 kOhm in place of the kit's 55 mOhm (with a 7 x 7 um unit's
+74 fF, a pole at about 2 GHz, by hand: 1/(2 pi 1 kOhm 74 fF)). The benches source a script of
+`alter` lines, one per unit (for example `alter r.x1.xc.xcap.xc1p[159].r1 resistance = 1k`), after
+every reset, since `reset` restores 55 mOhm; benches/include/mim_r1.awk writes it from the netlists
+simulated (build/mim_r1.ngs from `make netlists`; the trim and model benches write their own copy in
+their run folders). The startup bench keeps 55 mOhm: it reads only the bias current in the 400 us
+after a supply ramp from discharged nodes. Over a thousand of the array's units sit on XP, XN and
+TAP, whose DC only the pseudo-resistors hold, at pA; with 55 mOhm the solver's rounding through
+those units is of the order of those currents: the operating point is not found, and in a transient
+OUT drifts after FS is released, at a rate that follows the time step, and can reach a rail.
+Simulate the macro on transistors with 1 kOhm, as the benches do.
 
 Margin: to the nearer limit, at the worst corner.
 
