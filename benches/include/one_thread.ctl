@@ -1,8 +1,7 @@
-* One thread an ngspice run: ngspice's OpenMP build loads its devices on 2 threads unless told
-* otherwise, and signoff runs one bench a core, so two threads a run only contend. Included first in
-* every deck, so that this control block runs before any analysis sets the circuit up (measured:
-* eight noise runs at tt side by side, 178 s and 22.8 CPU min with 2 threads, 102 s and 11.8 CPU min
-* with 1, the same vni_uvrms).
+* One thread an ngspice run (the project's rule for its benches): ngspice's OpenMP build here loads
+* its devices on 2 threads unless num_threads is set. Included first in every deck, so that this
+* control block runs before any analysis sets the circuit up. The figures do not depend on it
+* (doc/notes/ci-time-threads.md).
 .control
 set num_threads=1
 .endc
