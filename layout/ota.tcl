@@ -13,9 +13,13 @@
 #         XN and XP leave on buses of their own, each between two VSS shields, with straps of equal
 #         length; OUT and O1 never come near them (their buses are in other columns, their tracks in the
 #         channel, and XN/XP have no track).
-#   NS1, NS2  the 4/40 NMOS units of MSA, MSB, MN2, MBD (gate VBN): two stacks of ten, MSA/MSB in a
-#         checkerboard (A B A B A B / B A B A B A: common centroid), MN2 and MBD above, a dummy row at
-#         both ends of each stack.
+#   NS1, NS2  the 4/40 NMOS units of MSA, MSB, MN2, MBD (gate VBN): two columns, each of two stacks
+#         of six rows in their own guard rings, a dummy row at both ends of each stack. Six rows, not
+#         one stack of ten: LU.b wants every part of N+Activ outside NWell within 20 um of a substrate
+#         tie, and the middle of a 40 um gate is 20.9 um from the ring's sides, so the ring above or
+#         below must be nearer (14.5 um at most with six rows). MSA/MSB in a checkerboard over the
+#         four lower rows and the first two upper ones (A B A B | A B in NS1, B A B A | B A in NS2:
+#         common centroid), MN2 and MBD above them.
 #   NL4   MCA, MCB (8/4, two 4/4 fingers) side by side between dummy rows, then MCD (three rows of 8/4).
 #   PL20  the 4/20 PMOS units: MLA MLB MLB MLA between dummies, then MP2 (nine rows) and MPB2.
 #   RZ    rppd 0.5/58, beside the second stage, then CC: four cap_cmim of 28.07 um in a 2 x 2 array.
@@ -226,26 +230,32 @@ foreach h {PA PB} {
 close_column PA PB
 
 # ---- NS1, NS2: 4/40 NMOS stacks (gate VBN, sources VSS) ------------------------------------------------
-# rows from the bottom: D dummy, A MSA, B MSB, N MN2, M MBD
-set ROWS(NS1) {D A B A B A B N N D}
-set ROWS(NS2) {D B A B A B A N M D}
+# two stacks a column, lower and upper; rows from the bottom: D dummy, A MSA, B MSB, N MN2, M MBD
+set ROWS(NS1,a) {D A B A B D}
+set ROWS(NS1,b) {D A B N N D}
+set ROWS(NS2,a) {D B A B A D}
+set ROWS(NS2,b) {D B A N M D}
 set DRN(D) VSS; set DRN(A) FA; set DRN(B) FB; set DRN(N) OUT; set DRN(M) VBN
 foreach col {NS1 NS2} {
     set x0 [column $col]
-    set inst X$col
-    place $inst sg13_lv_nmos $x0 0 {w 4 l 40 nf 1 m 10 guard 1 poverlap 0}
-    set r 0
-    foreach t $ROWS($col) {
-        set yc [py $inst D$r]
-        stub $col $DRN($t) [px $inst D$r] [expr {$yc+0.9}]
-        stub $col VSS [px $inst S$r] [expr {$yc-0.9}]
-        # a gate contact per row: a dummy's gate goes to VSS with its drain and source (LVS drops it)
-        if {$t eq "D"} { set gn VSS } else { set gn VBN }
-        stub $col $gn [px $inst G$r] [py $inst G$r]
-        incr r
+    set y0 0
+    foreach h {a b} {
+        set inst X$col$h
+        place $inst sg13_lv_nmos $x0 $y0 {w 4 l 40 nf 1 m 6 guard 1 poverlap 0}
+        set r 0
+        foreach t $ROWS($col,$h) {
+            set yc [py $inst D$r]
+            stub $col $DRN($t) [px $inst D$r] [expr {$yc+0.9}]
+            stub $col VSS [px $inst S$r] [expr {$yc-0.9}]
+            # a gate contact per row: a dummy's gate goes to VSS with its drain and source (LVS drops it)
+            if {$t eq "D"} { set gn VSS } else { set gn VBN }
+            stub $col $gn [px $inst G$r] [py $inst G$r]
+            incr r
+        }
+        tie $col VSS $inst
+        set y0 [expr {[bb $inst 3]+1.0}]
     }
-    tie $col VSS $inst
-    close_column $inst
+    close_column X${col}a X${col}b
 }
 
 # ---- NL4: MCA, MCB, MCD (4/4 fingers, two a row, gate VCN) ---------------------------------------------

@@ -15,7 +15,7 @@ drop to one Metal3 track per net in the channel below the row. Metal5 and TopMet
 | column | content | matching |
 |---|---|---|
 | PAIR | M1/M2 sg13_hv_pmos, two halves of 34 fingers 25/1 (32 + 2 dummies), own n-well tied to TAIL | fingers in drain-sharing pairs, ABBA x4 in the lower half, BAAB x4 in the upper one (common centroid in x and y); dummy gates, drains, sources at TAIL |
-| NS1, NS2 | 4/40 NMOS units: MSA (6), MSB (6), MN2 (3), MBD (1), one unit a row | MSA/MSB checkerboard over six rows of two stacks; a dummy row at both ends of each stack |
+| NS1, NS2 | 4/40 NMOS units: MSA (6), MSB (6), MN2 (3), MBD (1), one unit a row, in two stacks of six rows a column (LU.b, doc/notes/ota-layout-latchup.md) | MSA/MSB checkerboard over the four lower rows and the first two upper ones of the two columns; a dummy row at both ends of each stack |
 | NL4 | MCA, MCB (8/4 as two 4/4 fingers), MCD (eight rows of 8/4) | MCA, MCB in adjacent rows between dummy rows |
 | PL20 | 4/20 PMOS units: MLA, MLB (2 each), MP2 (3), MPB2 | MLA MLB MLB MLA between dummy rows |
 | RZ, CC | rppd 0.5/58 (b=0, bar 0); cap_cmim 2 x 2 units of 28.07 um | beside the second stage (MP2 in PL20) |
@@ -29,7 +29,8 @@ channel track and no other column, so OUT and O1 never run beside them: the extr
 OUT-XN, OUT-XP, O1-XN or O1-XP capacitance. Extracted wiring (build/extracted/ota.spice, C only):
 XN 177.8 fF, XP 177.4 fF in total; XN-TAIL 124.5 fF and XP-TAIL 124.6 fF, XN-FA and XP-FB 34.4 fF
 (poly-to-contact fringe of 64 fingers, beside the model's own overlap capacitance), XN-VSS 11.3 fF,
-XP-VSS 10.5 fF, XN-XP 6.0 fF. Whole cell: 1553 fF of wiring (figure ota.wiring_fF).
+XP-VSS 10.5 fF, XN-XP 6.0 fF. Whole cell: 1683 fF of wiring (figure ota.wiring_fF of `signoff run
+signoff/ota.toml` on the layout with two NS stacks a column).
 
 Cc: the kit's Magic generator draws at most 30 x 30 um, so the 56.2 um plate of
 trim-fh-centre.md is four units of 28.07 um (CC[3:0] in cells/ota.sch; the arithmetic on the kit
