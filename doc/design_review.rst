@@ -6,7 +6,7 @@ R29 to R33 on the plan as changed, R34 to R43 on the signed-off channel, R44 to 
 changed for fast settle, common mode, gain reach and CI), and the three cases of the second review of the plan ("Cases
 from a second review of the plan"), each in brief, with the run that covers it and its status on the
 channel as built. Every status names its run: a bench of signoff/neuramp.toml in ``make check``
-(``signoff run signoff/neuramp.toml``) of ``.ci/run`` on commit d8d59a9 in a fresh clone, with the
+(``signoff run signoff/neuramp.toml``) of ``.ci/run`` on commit 0f36d86 in a fresh clone, with the
 core (ota, caparray) simulated as its extracted layout and the bias and pseudores cells as
 schematics; three figures are tt / ss_cold / ff_hot. Statuses without a figure of this state are as
 before (schematic). Rows not met are on signoff/pending with their figures.
@@ -19,17 +19,17 @@ Ref  Severity  Failing case / fix                               Covered by      
 ==== ========= ================================================ ================================== ===========================================
 R1   blocker   RF2 rectifies the swing / a balanced cell whose  channel out_dc_mv at 0.1/0.3/0.5   met at three corners: worst 3.49 mV at 0.5 Vpp against a no-tone record (channel, tt; R34)
                drive follows its own middle node                Vpp, thd_db
-R2   blocker   thin-oxide gate current on high-Z nodes /        hpf out_dc_mv at the lowest fL;    met: worst over the pin 0.09 / 0.06 / 2.68 mV, at 1.08 V 0.16 / 0.06 /
-               thick oxide only on XP, XN, TAP, M               thick-oxide devices (netlists)     3.64 mV (hpf; the pseudores ring held at M, doc/notes/out-dc-rest-ff-hot.md)
+R2   blocker   thin-oxide gate current on high-Z nodes /        hpf out_dc_mv at the lowest fL;    met: worst over the pin 0.14 / 0.24 / 2.61 mV, at 1.08 V 0.17 / 0.24 /
+               thick oxide only on XP, XN, TAP, M               thick-oxide devices (netlists)     3.70 mV (hpf; the pseudores ring held at M, doc/notes/out-dc-rest-ff-hot.md)
 R3   blocker   headroom at ss 0 C 1.08 V / NMOS followers,      function row at ss_cold            met at ss_cold 45.99 dB (channel)
                HV pair VSG budget
-R4   major     VCTRL's ends / a bounded conductance range,      pseudores g_min_ns, g_max_ns;      met: fL 0.231..495, 0.103..364, 0.477..561 Hz (hpf); stability
+R4   major     VCTRL's ends / a bounded conductance range,      pseudores g_min_ns, g_max_ns;      met: fL 0.231..495, 0.103..362, 0.477..561 Hz (hpf); stability
                every VCTRL a working channel                    stability at ctrl 0 and 1; hpf     80.6..88.4 deg at all 8 ends
 R5   major     gain bank outside the attenuator / moved in      ac gain_code0/7/8/15_db            at tt 46.58 / 46.22 / 46.17 / 45.83 dB, codes 0/7/8/15 (ac): +0.14 dB
                                                                                                    over the schematic (doc/notes/caparray-layout-gain-shift.md)
 R6   major     trim accepts a clipped record / refusals         tests/test_trim.py                 met: 104 tests pass (pytest), every refusal by its own case
                                                                                                    (tests/test_trim.py)
-R7   major     constant gm with the HV pair                     trim fh_hz at every corner         met: 7633 / 7414 / 7468 Hz (trim)
+R7   major     constant gm with the HV pair                     trim fh_hz at every corner         met: 7630 / 7411 / 7464 Hz (trim)
 R8   major     an injector that never lets go passes /          startup inject_pct; planted fault  met: 7.2e-5 % worst (startup); fault no_startup_release caught in CI
                inject_pct and a fault without the release       no_startup_release
 R9   minor     noise and bias-step budgets                      noise row; ac ib_step_max_pct      met: 6.29 uVrms worst (noise, input-referred), 4.88 % (biasword)
@@ -39,9 +39,9 @@ R11  major     THD budget                                       channel thd_db  
 R12  major     gain window after trim / A-infinity search       trim bench; tests/test_trim.py     met: gain_1k 45.973..45.982, peak 46.034..46.045 dB (trim); fL at a
                                                                                                    held VCTRL 1.05..1.41x over 0..70 C for fL 3..120 Hz (crossings, hpf
                                                                                                    grid)
-R13  major     OUT follower at the swing's bottom               channel out_dc_mv, thd_db at       met at ss_cold 3.34 mV, -66.1 dB (channel)
+R13  major     OUT follower at the swing's bottom               channel out_dc_mv, thd_db at       met at ss_cold 3.33 mV, -66.1 dB (channel)
                                                                 ss_cold
-R14  blocker   PMOS pseudo-resistor cannot reach 200 Hz /       pseudores g_cm_ratio; hpf          met: g_cm_ratio 1.023..1.098 (pseudores), fl_highest 364..561 Hz (hpf)
+R14  blocker   PMOS pseudo-resistor cannot reach 200 Hz /       pseudores g_cm_ratio; hpf          met: g_cm_ratio 1.023..1.098 (pseudores), fl_highest 362..561 Hz (hpf)
                HV NMOS in an isolbox with a tracking drive      fl_highest_hz
 R15  blocker   pair flicker noise / 800/1 um pair               noise row                          met: 5.65 / 5.59 / 6.29 uVrms (noise, input-referred, R35)
 R16  blocker   fixed IB design value / ib_ratio against the     ib_ratio of every bench (rows)     met: ib_ratio 0.968..1.036 in every bench (IB read at the bias cell's
@@ -49,7 +49,7 @@ R16  blocker   fixed IB design value / ib_ratio against the     ib_ratio of ever
 R17  major     0.01 dB gain window / C3, C4 doubled             trim bench; ac a0_db               met (trim); a0 see R25
 R18  blocker   the channel's operating point never converged:   every channel bench (op_guard,     met: true operating points at three corners and in all 30 mismatch
                the kit's MIM series resistor / 1 kOhm from a    op_final refuse a fallback)        samples, extracted core included (MIM script from the extracted
-               generated script, node sets, guard                                                  netlists); gain_sigma 0.0071 dB
+               generated script, node sets, guard                                                  netlists); gain_sigma 0.0076 dB
 R19  blocker   the built cell rectifies / M follows the ends'   pseudores offset_rf2_mv,           met: 3.58..6.45 / 0.35..0.43 mV (pseudores); channel as R1
                mean through capacitors, M's own C cut           offset_rf1_mv; channel out_dc_mv
 R20  major     the control acts on VDD - VCTRL / a drive from   pseudores g_held_ratio             met: 1.43 / 1.31 / 1.64 (pseudores)
@@ -80,19 +80,19 @@ R31  major     ends driven in antiphase hide rectification /    pseudores offset
 R32  major     mains pickup biases the gain                     tests/test_trim.py                 met: 50/60 Hz and second harmonics fitted, refused over 20 mV; worst-
                                                                                                    phase cases (tests/test_trim.py)
 R33  minor     a +-3% trimmed-fH row is tighter than its parts  trim bcode at every corner 2..13   open: bcode 7 / 13 / 1 (trim); ff_hot at 1 (pending fh-centre-R22)
-R34  major     OUT shift rows read a slow leftover / records    channel out_dc_mv, out_dc_0p1_mv,  met: 3.49 / 3.34 / 2.18 mV at 0.5 Vpp (channel); the leftover was the bench's pin step (doc/notes/channel-record-leftover.md)
+R34  major     OUT shift rows read a slow leftover / records    channel out_dc_mv, out_dc_0p1_mv,  met: 3.49 / 3.33 / 2.18 mV at 0.5 Vpp (channel); the leftover was the bench's pin step (doc/notes/channel-record-leftover.md)
                from the 10 Hz operating point, each set          out_dc_0p3_mv, out_notone_mv
                against a no-tone record on the same schedule
 R35  major     noise read as output noise over the peak gain /  noise vni_uvrms (inoise_total)     met: 5.65 / 5.59 / 6.29 uVrms (noise, input-referred)
                the input-referred density integrated
 R36  major     undrawn cells and nets carry no wire loads;      issue "bias and pseudores drawn"   open: issue 14 (the next work)
                the isolbox too small / draw them, estimates
-R37  major     blind for up to 1.7 s after a 50 mV offset       offset t_recover_fs_pos_ms,        partly met: +50 mV 2.93 / 3.39 / 3.12 ms, -50 mV 4.62 / 5.01 ms at tt / ss_cold; open (pending): -50 mV 33.8 ms at ff_hot and 22.7..47.6 ms in 3 of 10 samples (offset; doc/notes/offset-recovery-fs.md); without FS 684..1932 ms (doc/offset-recovery.md)
+R37  major     blind for up to 1.7 s after a 50 mV offset       offset t_recover_fs_pos_ms,        partly met: +50 mV 2.93 / 3.39 / 3.12 ms, -50 mV 4.62 / 5.01 ms at tt / ss_cold; open (pending): -50 mV 33.8 ms at ff_hot, and over 10 samples 27.9 ms in one and no time in another (OUT 22.1 mV from VREF at the 60 ms record's end) (offset; doc/notes/offset-recovery-fs.md); without FS 684..1932 ms (doc/offset-recovery.md)
                step / FS input, the cells' own fast state       t_recover_fs_neg_ms (corners and
                                                                 10 samples); make offset-nofs
 R38  major     the pseudores servo's stability not shown /      servo servo_pm_deg (ctrl 0/1,      met: 74.1 deg worst (servo, four ends at three corners; at ff_hot three ends have no crossing)
                loop gain by a probe at its summing node         fs 0/1)
-R39  minor     CMRR 59 dB, unknown below fL / cmrr bench        cmrr cmrr_50_db (row), 30          met: 82.5 / 83.4 / 79.7 dB at 50 Hz (cmrr); 70.0..84.2 dB over 30 samples; cmrr_1_db printed
+R39  minor     CMRR 59 dB, unknown below fL / cmrr bench        cmrr cmrr_50_db (row), 30          met: 82.6 / 83.5 / 79.8 dB at 50 Hz (cmrr); 74.6..89.2 dB over 30 samples; cmrr_1_db printed
                                                                 samples and cmrr_1_db printed
 R40  minor     NEF out of reach at this split, not the          noise nef (stretch);               stated, attempt 4 on the split (not kept): Vni 5.18 uVrms, NEF 7.70 at tt (doc/notes/nef-stretch.md); NEF 8.39 / 8.13 / 9.42 (noise)
                architecture / stated, one attempt on the split  doc/notes/nef-stretch.md

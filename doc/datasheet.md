@@ -34,10 +34,10 @@ The output sits at VREF and drives a 2 pF sampling load.
 | BT3..BT0 | digital in | 0 / VDD | bias word (BT0 the LSB): IB = IB(8) (20.5 + code)/28.5, so fH moves about 3.6 % a code |
 | OUT | analog out | VREF +- 0.25 V | output into a 2 pF load |
 
-VCTRL's fast end (hpf bench, extracted core, .ci/run on 810ed36): the highest fL at which the
+VCTRL's fast end (hpf bench, extracted core, .ci/run on 0f36d86): the highest fL at which the
 channel's midband, corrected for the band-pass loss, stays within 0.5 dB of its own (read at the
-bench's grid point whose fL is nearest 10 Hz) is 494.6 / 363.9 / 560.8 Hz at tt / ss_cold / ff_hot,
-reached at VCTRL 0.123 and 0.156 VDD at tt and ss_cold (by bisection) and at 0 V itself at ff_hot.
+bench's grid point whose fL is nearest 10 Hz) is 494.6 / 362.1 / 560.7 Hz at tt / ss_cold / ff_hot,
+reached at VCTRL 0.123 and 0.158 VDD at tt and ss_cold (by bisection) and at 0 V itself at ff_hot.
 At 0 V fL is 607 / 443 / 561 Hz, with the corrected midband 0.61 / 0.60 / 0.48 dB above the
 channel's own (the bench's grid point at 0 V), so at tt and ss_cold the bench does not count 0 V.
 
@@ -63,12 +63,14 @@ then pass the charge back at a few pA, and the channel stays at a rail for secon
 
 | step | tt | ss_cold | ff_hot | 10 mismatch samples at tt |
 |---|---|---|---|---|
-| +50 mV, ms | 2.93 | 3.39 | 3.12 | 2.6 .. 3.8 |
-| -50 mV, ms | 4.62 | 5.01 | **33.8** (not met) | 4.5 .. 8.1 in seven, **22.7 .. 47.6** in three (not met) |
+| +50 mV, ms | 2.93 | 3.39 | 3.12 | 2.7 .. 3.8 |
+| -50 mV, ms | 4.62 | 5.01 | **33.8** (not met) | 4.4 .. 5.1 in eight, **27.9** in one, **none** in one: OUT still 22.1 mV from VREF at the 60 ms record's end (not met) |
 
 Releasing FS moves OUT by about +10 to +14 mV (the cells' gate charge on TAP), which the -50 mV step's
-own slow tail adds to; where that passes 20 mV, OUT comes back within 20 mV over the next 15 to 40 ms
-(signoff/pending; doc/notes/offset-recovery-fs.md). Without FS the same steps take 684 / 1932 ms at
+own slow tail adds to; where that passes 20 mV, OUT comes back within 20 mV 22 to 28 ms after the
+release in this run, and in one mismatch sample, whose rest is itself 9.6 mV from VREF, it is still
+22.1 mV from VREF (12.5 mV from its rest) at the 60 ms record's end (signoff/pending;
+doc/notes/offset-recovery-fs.md). Without FS the same steps take 684 / 1932 ms at
 tt, 562 / 1162 ms at ss_cold and 366 / 1282 ms at ff_hot (+50 / -50 mV; `make offset-nofs`, outside
 CI, doc/offset-recovery.md). With FS high the channel's phase margin is at least 61.8 deg at the ends
 of both words (row 60 deg) and the pseudo-resistors' servo's at least 74.1 deg.
@@ -167,8 +169,8 @@ program TESTER on that machine, exited 2 before any record ("--driver's program 
 on PATH"). tests/test_trim.py runs the --records and --driver forms on every `make check`.
 
 ## Figures
-Every figure below comes from one run: `.ci/run` on commit d8d59a9 in a fresh clone with an empty
-HOME, 2026-12-23, whose `make check` is `signoff run signoff/neuramp.toml` (SIGNOFF OPEN: every row
+Every figure below comes from one run: `.ci/run` on commit 0f36d86 in a fresh clone with an empty
+HOME, 2026-12-24, whose `make check` is `signoff run signoff/neuramp.toml` (SIGNOFF OPEN: every row
 met but the two -50 mV recovery rows on signoff/pending; run folders
 build/signoff/neuramp/spec/BENCH/CORNER), with the core (ota and caparray) simulated as its C-only
 extracted layout and the bias and pseudores cells as schematics ("extracted core"). Corners: tt
@@ -194,12 +196,12 @@ Margin: to the nearer limit, at the worst corner.
 |---|---|---|---|---|---|---|
 | gain at 1 kHz after trim, dB | 45.85..46.15 | 45.982 | 45.973 | 45.981 | 0.123 dB | extracted core, trim |
 | gain at the peak after trim, dB | 45.85..46.15 | 46.042 | 46.034 | 46.045 | 0.105 dB | extracted core, trim |
-| upper cutoff after trim, Hz | 6750..8250 | 7633 | 7414 | 7468 | 617 Hz | extracted core, trim |
+| upper cutoff after trim, Hz | 6750..8250 | 7630 | 7411 | 7464 | 620 Hz | extracted core, trim |
 | lowest lower cutoff, Hz | <= 1 | 0.231 | 0.103 | 0.477 | 0.52 Hz | extracted core, hpf |
-| highest lower cutoff, Hz | >= 200 | 494.6 | 363.9 | 560.8 | 164 Hz | extracted core, hpf |
+| highest lower cutoff, Hz | >= 200 | 494.6 | 362.1 | 560.7 | 162 Hz | extracted core, hpf |
 | input-referred noise 1 Hz..7.5 kHz, fL 1 Hz, uVrms | <= 7 | 5.65 | 5.59 | 6.29 | 0.71 uVrms | extracted core, noise (.noise, inoise) |
 | THD, 1 kHz, 0.5 Vpp into 2 pF, fL 10 Hz, dB | <= -46 | -68.4 | -66.1 | -66.3 | 20.1 dB | extracted core, channel (transient) |
-| gain sigma before trim, dB | <= 0.3 | 0.0071 | | | 0.29 dB | extracted core, ac, 30 fixed-seed samples at tt |
+| gain sigma before trim, dB | <= 0.3 | 0.0076 | | | 0.29 dB | extracted core, ac, 30 fixed-seed samples at tt |
 | supply power, uW | <= 24 (tt) | 13.38 | 9.55 | 19.58 | 10.6 uW | extracted core, channel |
 | whole channel at mid codes, dB | 45.5..46.5 (tt); 45..47 | 46.036 | 45.995 | 46.061 | 0.46 dB | extracted core, channel (transient) |
 | phase margin, worst of 8 word and pin ends, deg | >= 60 | 80.6 | 81.5 | 82.2 | 20.6 deg | extracted core, stability |
@@ -209,13 +211,13 @@ Margin: to the nearer limit, at the worst corner.
 | supply rejection at 1 kHz, dB (stretch) | > 60 | 63.9 | 62.1 | 65.8 | 2.1 dB | extracted core, psrr |
 
 Project rows (design review), same run: A0 103.6 / 104.8 / 99.3 dB (>= 96); peak minus 1 kHz at fL
-10 Hz 0.060 / 0.058 / 0.063 dB (<= 0.075; passband bench); OUT at rest, worst over VCTRL, 0.09 / 0.06
-/ 2.68 mV, and at 1.08 V 0.16 / 0.06 / 3.64 mV (<= 20); OUT's mean shift under a 0.5 Vpp signal,
-against a record with no tone on the same schedule, 3.49 / 3.34 / 2.18 mV (<= 20; the earlier
+10 Hz 0.060 / 0.058 / 0.063 dB (<= 0.075; passband bench); OUT at rest, worst over VCTRL, 0.14 / 0.24
+/ 2.61 mV, and at 1.08 V 0.17 / 0.24 / 3.70 mV (<= 20); OUT's mean shift under a 0.5 Vpp signal,
+against a record with no tone on the same schedule, 3.49 / 3.33 / 2.18 mV (<= 20; the earlier
 14.5 / 11.5 / 6.2 mV held a leftover of the bench's own pin step, doc/notes/channel-record-leftover.md);
-OUT at rest over the 30 mismatch samples, worst 7.26 mV (<= 20); power-up to settled at the 10 Hz
-point with FS 20 / 28 / 17 ms (<= 200); CMRR at 50 Hz with fL near 1 Hz 82.5 / 83.4 / 79.7 dB (>= 60),
-70.0 to 84.2 dB over 30 samples, and at 1 Hz about 54 dB at tt (cmrr_1_db, printed); the
+OUT at rest over the 30 mismatch samples, worst 9.69 mV (<= 20); power-up to settled at the 10 Hz
+point with FS 20 / 28 / 17 ms (<= 200); CMRR at 50 Hz with fL near 1 Hz 82.6 / 83.5 / 79.8 dB (>= 60),
+74.6 to 89.2 dB over 30 samples, and at 1 Hz about 54 dB at tt (cmrr_1_db, printed); the
 pseudo-resistor with FS high 4.77 / 3.99 / 3.96 nS (>= 3.2); phase margin with FS high, worst of the
 word ends, 61.8 / 63.0 / 67.2 deg (>= 60); the pseudo-resistors' servo 84.6 / 74.1 / 87.5 deg (>= 60,
 worst of VCTRL 0 and VDD with FS low and high; at ff_hot three of the four have no gain crossing);

@@ -14,7 +14,12 @@ extracted ota and caparray, bias and pseudores as schematics, same commits as na
 | ff_hot | 3.13 / 7.0 | **33.8** / 25.1 |
 | tt, 10 mismatch samples | 2.6 .. 3.8; worst excursion 19.4 | 4.5 .. 8.1 in seven; **22.7, 36.5, 47.6** in three (excursions 21.8 .. 32.6) |
 
-The -50 mV rows stand in signoff/pending with these figures.
+On 0f36d86 (.ci/run; the ota's NMOS sink stacks two a column, doc/notes/ota-layout-latchup.md) the
+corners read the same; over the 10 samples at tt, +50 mV 2.7 .. 3.8 ms, -50 mV 4.4 .. 5.1 ms in eight,
+**27.9** in sample 7 (excursion 22.0 mV), and no time in sample 4: its rest is 9.6 mV from VREF, and
+OUT is still 22.1 mV from VREF (12.5 mV from its rest) at the 60 ms record's end. The samples' OUT at
+rest reads up to 9.69 mV there (7.26 mV on d8d59a9). The -50 mV rows stand in signoff/pending with the
+figures of 0f36d86.
 
 ## Why: two parts that add for -50 mV and cancel for +50 mV
 The excursion after the release is about d + r for -50 mV and d - r for +50 mV:
