@@ -14,5 +14,6 @@ noise bench at tt side by side, 178 s and 22.8 CPU min with 2 threads, 102 s and
 and 332 CPU min, rc 0, the same figures and the same verdicts as on 810ed36. So the threads were not
 the cause: with one thread a run, the CPU time itself is 2.5 times that recorded.
 Kept: the one-thread include (the project's rule; figures unchanged). Open: the cause of the longer
-runs on this machine was not traced, and CI here is over the budget of 30 min and about 150 CPU min
-(it stays within CI's 120 min).
+runs was not traced. `.ci/run` on 0f36d86 (the ota's layout changed, benches and schedules not) in a
+fresh clone with an empty HOME took 20 min 8 s and 125.7 CPU min, within the budget of 30 min and
+about 150 CPU min; what made the 810ed36 and 6a48d15 runs 2.5 times slower is still not known.
