@@ -16,8 +16,8 @@
 #   NS1, NS2  the 4/40 NMOS units of MSA, MSB, MN2, MBD (gate VBN): two columns, each of two stacks
 #         of six rows in their own guard rings, a dummy row at both ends of each stack. Six rows, not
 #         one stack of ten: LU.b wants every part of N+Activ outside NWell within 20 um of a substrate
-#         tie, and the middle of a 40 um gate is 20.9 um from the ring's sides, so the ring above or
-#         below must be nearer (14.5 um at most with six rows). MSA/MSB in a checkerboard over the
+#         tie, and the middle of a 40 um gate is 20.55 um from the ring's sides, so the ring above or
+#         below must be nearer (14.33 um at most with six rows). MSA/MSB in a checkerboard over the
 #         four lower rows and the first two upper ones (A B A B | A B in NS1, B A B A | B A in NS2:
 #         common centroid), MN2 and MBD above them.
 #   NL4   MCA, MCB (8/4, two 4/4 fingers) side by side between dummy rows, then MCD (three rows of 8/4).
